@@ -1,0 +1,8 @@
+* enable held high and clamp low for operating-point and small-signal runs, from 1.2 V cells
+ven en_src 0 {vddl}
+vclamp clamp_src 0 0
+ren en_src en 2k
+rclamp clamp_src clamp 2k
+
+* the level shifters latch: start the operating point enabled and unclamped
+.nodeset v(xdut.en_h)={vdd} v(xdut.en_hb)=0 v(xdut.clamp_h)=0 v(xdut.clamp_hb)={vdd}

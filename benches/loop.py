@@ -1,0 +1,225 @@
+"""Loop-gain benches: break a loop at one device terminal, inject there, and report the worst phase margin.
+
+Run by sign-off as a command bench: `python3 benches/loop.py tia` or `python3 benches/loop.py x`."""
+
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+import measure
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# Each break moves one terminal of one instance onto a new node; the probe joins the two.
+# The drive side keeps the old node, the load side is the moved terminal.
+LOOPS = {
+    "tia": {
+        "breaks": [("camdcc", "xtia", 4)],
+        "cases": [
+            ("running", {"clampv": 0}),
+            ("clamped", {"clampv": 1}),
+        ],
+    },
+    "x": {
+        "breaks": [("mdcc", "XMS1", 1), ("mdcc", "XMS2", 1)],
+        "cases": [
+            ("most_out", {"w": 1, "x": -0.5}),
+            ("most_in", {"w": 1, "x": 0.5}),
+        ],
+    },
+}
+
+
+def logical_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def break_terminal(text, subckt, device, terminal, tag):
+    """Move `terminal` (0-based) of `device` inside `subckt` to a new node and add a probe with its injections.
+    Returns the new text and the drive and load node names, local to the subcircuit."""
+    lines = logical_lines(text)
+    inside = False
+    found = None
+    start = None
+    for number, line in enumerate(lines):
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1 and words[1].lower() == subckt.lower():
+            inside, start = True, number
+            continue
+        if head == ".ends" and inside:
+            inside = False
+            if found is not None:
+                break
+            continue
+        if inside and head == device.lower():
+            if found is not None:
+                raise measure.MeasureError(f"loop: {device} twice in {subckt}")
+            found = number
+    if found is None or start is None:
+        raise measure.MeasureError(f"loop: no {device} in subcircuit {subckt}")
+    words = lines[found].split()
+    if terminal + 1 >= len(words) or "=" in words[terminal + 1]:
+        raise measure.MeasureError(f"loop: {device} has no terminal {terminal}")
+    drive = words[terminal + 1]
+    load = f"loop_{tag}_load"
+    words[terminal + 1] = load
+    lines[found] = " ".join(words)
+    probe = [
+        f"vloop_{tag} {load} {drive} dc 0 ac {{va_{tag}}}",
+        f"iloop_{tag} 0 {drive} dc 0 ac {{ia_{tag}}}",
+    ]
+    lines[found + 1:found + 1] = probe
+    return "\n".join(lines) + "\n", drive, load
+
+
+def ports(text, subckt):
+    for line in logical_lines(text):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == subckt.lower():
+            return [word for word in words[2:] if "=" not in word]
+    raise measure.MeasureError(f"loop: no subcircuit {subckt}")
+
+
+def node_path(subckt, node, port_names):
+    """Name of a subcircuit's node as seen from the bench. camdcc is xdut, with its ports on nets of the same
+    name (vss on 0); mdcc is xdut.xmdcc, probed on inner nodes only."""
+    if subckt == "camdcc":
+        if node in port_names:
+            return "0" if node == "vss" else node
+        return "xdut." + node
+    if subckt == "mdcc" and node not in port_names:
+        return "xdut.xmdcc." + node
+    raise measure.MeasureError(f"loop: cannot name node {node} of {subckt} from the bench")
+
+
+def deck(loop, folder):
+    header = os.environ["SIGNOFF_HEADER"]
+    with open(os.environ["SIGNOFF_NETLIST"]) as handle:
+        cells = handle.read()
+    with open(os.path.join(ROOT, "spice", "camdcc.spice")) as handle:
+        top = handle.read()
+    probes = []
+    for index, (subckt, device, terminal) in enumerate(LOOPS[loop]["breaks"]):
+        tag = str(index)
+        if subckt == "camdcc":
+            top, drive, load = break_terminal(top, subckt, device, terminal, tag)
+            port_names = ports(top, subckt)
+        else:
+            cells, drive, load = break_terminal(cells, subckt, device, terminal, tag)
+            port_names = ports(cells, subckt)
+        source = "v." + node_path(subckt, f"vloop_{tag}", port_names)
+        probes.append((tag, node_path(subckt, drive, port_names), node_path(subckt, load, port_names), source))
+    with open(os.path.join(folder, "loop_cells.spice"), "w") as handle:
+        handle.write(cells)
+    with open(os.path.join(folder, "loop_top.spice"), "w") as handle:
+        handle.write(top)
+
+    lines = [f"loop gain: {loop}", f".include {header}", ".include loop_cells.spice", ".include loop_top.spice"]
+    for name in ("supplies.inc", "drive.inc"):
+        lines.append(f".include {os.path.join(ROOT, 'benches', 'lib', name)}")
+    lines += [
+        ".param x1=0 x2=0 x3=0 x4=0 w1=0 w2=0 w3=0 w4=0 ac1=0 amp1=0 f1=100k clampv=0",
+        "." + "param " + " ".join(f"va_{tag}=0 ia_{tag}=0" for tag, *_ in probes),
+        "ven en_src 0 {vddl}",
+        "vclamp clamp_src 0 {clampv*vddl}",
+        "ren en_src en 2k",
+        "rclamp clamp_src clamp 2k",
+        ".control",
+        "set num_threads=1",
+    ]
+    runs = []
+    for case, settings in LOOPS[loop]["cases"]:
+        values = {}
+        if "clampv" in settings:
+            values["clampv"] = settings["clampv"]
+        if "w" in settings:
+            for channel in range(1, 5):
+                values[f"w{channel}"] = settings["w"]
+                values[f"x{channel}"] = settings["x"]
+        for tag, drive, load, source in probes:
+            for mode in ("v", "i"):
+                assignments = dict(values)
+                for other, *_ in probes:
+                    assignments[f"va_{other}"] = 1 if (other == tag and mode == "v") else 0
+                    assignments[f"ia_{other}"] = 1 if (other == tag and mode == "i") else 0
+                name = f"{case}_{tag}_{mode}"
+                for key, value in assignments.items():
+                    lines.append(f"alterparam {key}={value}")
+                lines += [
+                    "reset",
+                    "op",
+                    "let idd = -i(vdd)",
+                    f"wrdata {name}_op.txt idd",
+                    "ac dec 40 1k 10g",
+                    f"let vdrive = v({drive})",
+                    f"let vload = v({load})",
+                    f"let iload = -i({source})",
+                    f"wrdata {name}.txt real(vdrive) imag(vdrive) real(vload) imag(vload) real(iload) imag(iload)",
+                ]
+                runs.append((case, tag, mode, name))
+    lines += [".endc", ".end"]
+    with open(os.path.join(folder, "loop.sp"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return runs
+
+
+def complex_columns(path):
+    f, data = measure.read_columns(path, 6)
+    return f, data[:, 0] + 1j * data[:, 1], data[:, 2] + 1j * data[:, 3], data[:, 4] + 1j * data[:, 5]
+
+
+def evaluate(folder, runs, least_current=300e-6):
+    margins = []
+    by_case = {}
+    for case, tag, mode, name in runs:
+        supply = measure.read_value(os.path.join(folder, f"{name}_op.txt"))
+        if supply < least_current:
+            raise measure.MeasureError(f"loop: {name}: {supply:.3g} A from vdd, the macro is not biased")
+        by_case.setdefault((case, tag), {})[mode] = complex_columns(os.path.join(folder, f"{name}.txt"))
+    for (case, tag), results in sorted(by_case.items()):
+        f, v_drive, v_load, _ = results["v"]
+        f_i, _, _, i_load = results["i"]
+        if f.size != f_i.size or not np.allclose(f, f_i):
+            raise measure.MeasureError("loop: the two injections have different sweeps")
+        gain = measure.loop_gain(v_drive, v_load, i_load)
+        margin, crossover = measure.phase_margin(f, gain)
+        margins.append((margin, crossover, case, tag))
+    return min(margins)
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in LOOPS:
+        print("usage: loop.py " + "|".join(LOOPS), file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        runs = deck(sys.argv[1], folder)
+        result = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True,
+                                timeout=1800)
+        with open(os.path.join(folder, "loop.log"), "w") as handle:
+            handle.write(result.stdout + result.stderr)
+        if result.returncode != 0:
+            raise measure.MeasureError(f"loop: ngspice exited {result.returncode}, see loop.log")
+        margin, crossover, case, tag = evaluate(folder, runs)
+    except (measure.MeasureError, KeyError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        return 1
+    print(f"worst case: {case}, break {tag}")
+    print(f"pm_deg = {margin:.3f}")
+    print(f"ugf_mhz = {crossover / 1e6:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

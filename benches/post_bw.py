@@ -1,0 +1,31 @@
+"""Figure of the bw bench: -3 dB frequency of out against in1, with the macro biased."""
+
+import os
+import sys
+
+import measure
+
+LEAST_ACTIVE_CURRENT = 300e-6
+
+
+def figures(folder):
+    supply = measure.read_value(os.path.join(folder, "bw_op.txt"))
+    if supply < LEAST_ACTIVE_CURRENT:
+        raise measure.MeasureError(f"bw: {supply:.3g} A from vdd, the macro is not biased")
+    f, data = measure.read_columns(os.path.join(folder, "bw.txt"), 1)
+    return {"bw_mhz": measure.bandwidth(f, data[:, 0]) / 1e6}
+
+
+def main():
+    try:
+        values = figures(os.environ.get("SIGNOFF_DIR", "."))
+    except measure.MeasureError as error:
+        print(f"post_bw: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,63 @@
+"""Figures of the wake bench: wake-up time, vmid's settling, the clamp's hold and the output at ready."""
+
+import os
+import sys
+
+import numpy as np
+
+import measure
+
+BAND = 0.01
+VMID_BAND = 1e-3
+PRECHARGE = 0.6e-6
+FINAL_WINDOW = 0.2e-6
+
+
+def crossing(t, y, level, rising):
+    above = y > level
+    edges = np.nonzero(above[1:] != above[:-1])[0]
+    for k in edges:
+        if above[k + 1] == rising:
+            return t[k] + (level - y[k]) * (t[k + 1] - t[k]) / (y[k + 1] - y[k])
+    raise measure.MeasureError(f"wake: no {'rising' if rising else 'falling'} edge through {level:g} V")
+
+
+def figures(path, vdd, vddl):
+    t, data = measure.read_columns(path, 6)
+    out, vmid, pd, clamp, en, ready = (data[:, k] for k in range(6))
+    tail = t >= t[-1] - FINAL_WINDOW
+    final = float(np.mean(out[tail]))
+    mid = float(np.mean(vmid[tail]))
+    step = final - mid
+    released = crossing(t, pd, vddl / 2, rising=False)
+    enabled = crossing(t, en, vddl / 2, rising=True)
+    unclamped = crossing(t, clamp, vddl / 2, rising=False)
+    ready_at = crossing(t, ready, vddl / 2, rising=True)
+    if not released < enabled < unclamped <= ready_at:
+        raise measure.MeasureError("wake: pd, en, clamp and ready are out of order")
+    hold = (t >= enabled + PRECHARGE) & (t <= unclamped)
+    if not np.any(hold):
+        raise measure.MeasureError("wake: clamp released before the precharge ends")
+    return {
+        "wake_us": measure.settling_time(t, out, released, final, step, BAND) * 1e6,
+        "vmid_us": measure.settling_time(t, vmid, released, mid, VMID_BAND / BAND, BAND) * 1e6,
+        "clamp_mv": float(np.max(np.abs(out[hold] - vdd / 2))) * 1e3,
+        "ready_err_pct": abs(float(np.interp(ready_at, t, out)) - final) / abs(step) * 100,
+    }
+
+
+def main():
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        vddl = float(os.environ["SIGNOFF_VDDL"])
+        values = figures(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "wake.txt"), vdd, vddl)
+    except (KeyError, ValueError) as error:
+        print(f"post_wake: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,13 @@
+thd: one channel at full weight, 1 Vpp at 100 kHz through 1 kOhm, the others at zero weight
+.include $ROOT/spice/camdcc.spice
+.include $ROOT/benches/lib/supplies.inc
+.include $ROOT/benches/lib/run.inc
+.param x1=0 x2=0 x3=0 x4=0 w1=1 w2=0 w3=0 w4=0 ac1=0 amp1=0.5 f1=100k
+.include $ROOT/benches/lib/drive.inc
+
+.control
+save v(out)
+tran 10n 25u 0 10n
+wrdata thd.txt v(out)
+.endc
+.end
