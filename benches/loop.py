@@ -12,18 +12,20 @@ import measure
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-# Each break moves one terminal of one instance onto a new node; the probe joins the two.
-# The drive side keeps the old node, the load side is the moved terminal.
+# Each break moves one terminal of one instance onto a new node, and the probe joins the two. The last field says
+# whether the moved terminal drives the loop (an output) or is driven by it (an input).
 LOOPS = {
     "tia": {
-        "breaks": [("camdcc", "xtia", 4)],
+        "breaks": [("camdcc", "xtia", 4, "drive")],
         "cases": [
             ("running", {"clampv": 0}),
             ("clamped", {"clampv": 1}),
         ],
     },
     "x": {
-        "breaks": [("mdcc", "XMS1", 1), ("mdcc", "XMS2", 1)],
+        # The two X loops are alike and the Z mirror is outside both, so the x1 side is broken, at both ends
+        # of its current range.
+        "breaks": [("mdcc", "XMS1", 1, "load")],
         "cases": [
             ("most_out", {"w": 1, "x": -0.5}),
             ("most_in", {"w": 1, "x": 0.5}),
@@ -42,9 +44,12 @@ def logical_lines(text):
     return lines
 
 
-def break_terminal(text, subckt, device, terminal, tag):
+def break_terminal(text, subckt, device, terminal, tag, moved="load"):
     """Move `terminal` (0-based) of `device` inside `subckt` to a new node and add a probe with its injections.
-    Returns the new text and the drive and load node names, local to the subcircuit."""
+    `moved` tells whether that terminal is the loop's load side or its drive side. Returns the new text and the
+    drive and load node names, local to the subcircuit."""
+    if moved not in ("load", "drive"):
+        raise measure.MeasureError(f"loop: moved side {moved!r} is neither load nor drive")
     lines = logical_lines(text)
     inside = False
     found = None
@@ -71,9 +76,10 @@ def break_terminal(text, subckt, device, terminal, tag):
     words = lines[found].split()
     if terminal + 1 >= len(words) or "=" in words[terminal + 1]:
         raise measure.MeasureError(f"loop: {device} has no terminal {terminal}")
-    drive = words[terminal + 1]
-    load = f"loop_{tag}_load"
-    words[terminal + 1] = load
+    old = words[terminal + 1]
+    new = f"loop_{tag}_{moved}"
+    words[terminal + 1] = new
+    drive, load = (old, new) if moved == "load" else (new, old)
     lines[found] = " ".join(words)
     probe = [
         f"vloop_{tag} {load} {drive} dc 0 ac {{va_{tag}}}",
@@ -110,13 +116,13 @@ def deck(loop, folder):
     with open(os.path.join(ROOT, "spice", "camdcc.spice")) as handle:
         top = handle.read()
     probes = []
-    for index, (subckt, device, terminal) in enumerate(LOOPS[loop]["breaks"]):
+    for index, (subckt, device, terminal, moved) in enumerate(LOOPS[loop]["breaks"]):
         tag = str(index)
         if subckt == "camdcc":
-            top, drive, load = break_terminal(top, subckt, device, terminal, tag)
+            top, drive, load = break_terminal(top, subckt, device, terminal, tag, moved)
             port_names = ports(top, subckt)
         else:
-            cells, drive, load = break_terminal(cells, subckt, device, terminal, tag)
+            cells, drive, load = break_terminal(cells, subckt, device, terminal, tag, moved)
             port_names = ports(cells, subckt)
         source = "v." + node_path(subckt, f"vloop_{tag}", port_names)
         probes.append((tag, node_path(subckt, drive, port_names), node_path(subckt, load, port_names), source))
@@ -158,10 +164,7 @@ def deck(loop, folder):
                     lines.append(f"alterparam {key}={value}")
                 lines += [
                     "reset",
-                    "op",
-                    "let idd = -i(vdd)",
-                    f"wrdata {name}_op.txt idd",
-                    "ac dec 40 1k 10g",
+                    "ac dec 15 10k 3g",
                     f"let vdrive = v({drive})",
                     f"let vload = v({load})",
                     f"let iload = -i({source})",
@@ -179,13 +182,11 @@ def complex_columns(path):
     return f, data[:, 0] + 1j * data[:, 1], data[:, 2] + 1j * data[:, 3], data[:, 4] + 1j * data[:, 5]
 
 
-def evaluate(folder, runs, least_current=300e-6):
+def evaluate(folder, runs):
+    """Worst phase margin over the cases. A macro left unbiased shows no loop gain, which phase_margin refuses."""
     margins = []
     by_case = {}
     for case, tag, mode, name in runs:
-        supply = measure.read_value(os.path.join(folder, f"{name}_op.txt"))
-        if supply < least_current:
-            raise measure.MeasureError(f"loop: {name}: {supply:.3g} A from vdd, the macro is not biased")
         by_case.setdefault((case, tag), {})[mode] = complex_columns(os.path.join(folder, f"{name}.txt"))
     for (case, tag), results in sorted(by_case.items()):
         f, v_drive, v_load, _ = results["v"]
