@@ -30,8 +30,12 @@ build/rtl/camdcc_seq: rtl/camdcc_seq.sv
 # the main job: every bench of the macro at the typical corner, no mismatch
 tt: all
 	@for bench in $(TT_BENCHES); do \
-	  signoff sim signoff/camdcc.toml $$bench --corner tt --samples 0 || exit 1; \
+	  signoff sim signoff/camdcc.toml $$bench --corner tt --samples 0 >build/tt.$$bench.log 2>&1 || exit 1; \
+	  head -n 1 build/tt.$$bench.log; \
 	done
+	@echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
+	@echo "|---|---|---|---|---|---|---|---|"
+	@for bench in $(TT_BENCHES); do tail -n +3 build/signoff/camdcc.sim.$$bench/spec/table.md; done
 
 pytest:
 	python3 -m pytest -q tests

@@ -29,9 +29,11 @@ rwn2 wn2_src wn2 1k
 rwn3 wn3_src wn3 1k
 rwn4 wn4_src wn4 1k
 
+* Transients start from a power-on with every node at 0 V: the operating point in power-down is
+* ill-conditioned (high-impedance nodes held only by leakage) and failed for some mismatch samples.
 .control
 save v(out)
-tran 5n 10u
+tran 5n 10u uic
 meas tran up1 avg v(out) from=3.7u to=3.95u
 meas tran down1 avg v(out) from=5.7u to=5.95u
 meas tran up2 avg v(out) from=7.7u to=7.95u

@@ -132,10 +132,12 @@ rwn2 wn2_src wn2 1k
 rwn3 wn3_src wn3 1k
 rwn4 wn4_src wn4 1k
 
+* Transients start from a power-on with every node at 0 V: the operating point in power-down is
+* ill-conditioned (high-impedance nodes held only by leakage) and failed for some mismatch samples.
 .control
 save v(out) v(xdut.x1) v(xdut.x2) v(in1_src) v(in2_src) v(in3_src) v(in4_src) v(wp1_src) v(wp2_src)
 + v(wp3_src) v(wp4_src) v(wn1_src) v(wn2_src) v(wn3_src) v(wn4_src) i(vvb_src)
-tran 5n 35u
+tran 5n 35u uic
 wrdata mac.txt v(out) v(xdut.x1) v(xdut.x2) v(in1_src) v(in2_src) v(in3_src) v(in4_src) v(wp1_src) v(wp2_src)
 + v(wp3_src) v(wp4_src) v(wn1_src) v(wn2_src) v(wn3_src) v(wn4_src) i(vvb_src)
 .endc

@@ -1,6 +1,7 @@
 """Measurements on ngspice results: spectra, bandwidth, loop gain, settling and the weighted-sum fit."""
 
 import math
+import sys
 import os
 
 import numpy as np
@@ -216,3 +217,15 @@ def read_value(path):
     if not math.isfinite(value):
         raise MeasureError(f"{path}: not finite")
     return value
+
+
+def report(name, compute):
+    """Print the figures that compute() returns as "name = value" lines; exit status 1 when it cannot."""
+    try:
+        values = compute()
+    except (MeasureError, KeyError, ValueError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for figure, value in values.items():
+        print(f"{figure} = {value:.6g}")
+    return 0

@@ -16,15 +16,12 @@ def figures(folder):
     return {"bw_mhz": measure.bandwidth(f, data[:, 0]) / 1e6}
 
 
+def folder():
+    return os.environ.get("SIGNOFF_DIR", ".")
+
+
 def main():
-    try:
-        values = figures(os.environ.get("SIGNOFF_DIR", "."))
-    except measure.MeasureError as error:
-        print(f"post_bw: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return measure.report("post_bw", lambda: figures(folder()))
 
 
 if __name__ == "__main__":

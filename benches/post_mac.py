@@ -53,15 +53,12 @@ def figures(path):
     }
 
 
+def folder():
+    return os.environ.get("SIGNOFF_DIR", ".")
+
+
 def main():
-    try:
-        values = figures(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "mac.txt"))
-    except measure.MeasureError as error:
-        print(f"post_mac: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.report("post_mac", lambda: figures(os.path.join(folder(), "mac.txt")))
 
 
 if __name__ == "__main__":

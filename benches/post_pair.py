@@ -19,15 +19,12 @@ def figures(folder):
     return values
 
 
+def folder():
+    return os.environ.get("SIGNOFF_DIR", ".")
+
+
 def main():
-    try:
-        values = figures(os.environ.get("SIGNOFF_DIR", "."))
-    except measure.MeasureError as error:
-        print(f"post_pair: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return measure.report("post_pair", lambda: figures(folder()))
 
 
 if __name__ == "__main__":

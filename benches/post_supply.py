@@ -7,8 +7,8 @@ import numpy as np
 
 import measure
 
-POWER_DOWN_WINDOWS = ((1.5e-6, 2.0e-6), (15.0e-6, 16.0e-6))
-ACTIVE_WINDOW = (8.0e-6, 10.0e-6)
+POWER_DOWN_WINDOWS = ((1.5e-6, 1.95e-6), (15.0e-6, 15.95e-6))
+ACTIVE_WINDOW = (8.0e-6, 9.9e-6)
 
 
 def mean_over(t, y, window):
@@ -26,15 +26,12 @@ def figures(path):
     return {"ipd_ua": power_down * 1e6, "iact_ma": mean_over(t, current, ACTIVE_WINDOW) * 1e3}
 
 
+def folder():
+    return os.environ.get("SIGNOFF_DIR", ".")
+
+
 def main():
-    try:
-        values = figures(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "supply.txt"))
-    except measure.MeasureError as error:
-        print(f"post_supply: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.report("post_supply", lambda: figures(os.path.join(folder(), "supply.txt")))
 
 
 if __name__ == "__main__":

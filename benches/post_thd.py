@@ -15,15 +15,12 @@ def figures(path):
     return {"thd_db": total, "h2_db": second, "h3_db": third}
 
 
+def folder():
+    return os.environ.get("SIGNOFF_DIR", ".")
+
+
 def main():
-    try:
-        values = figures(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "thd.txt"))
-    except measure.MeasureError as error:
-        print(f"post_thd: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return measure.report("post_thd", lambda: figures(os.path.join(folder(), "thd.txt")))
 
 
 if __name__ == "__main__":

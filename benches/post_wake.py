@@ -46,17 +46,12 @@ def figures(path, vdd, vddl):
     }
 
 
+def folder():
+    return os.environ.get("SIGNOFF_DIR", ".")
+
+
 def main():
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        vddl = float(os.environ["SIGNOFF_VDDL"])
-        values = figures(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "wake.txt"), vdd, vddl)
-    except (KeyError, ValueError) as error:
-        print(f"post_wake: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.report("post_wake", lambda: figures(os.path.join(folder(), "wake.txt"), float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDL"])))
 
 
 if __name__ == "__main__":

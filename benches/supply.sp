@@ -10,9 +10,11 @@ vclamp clamp_src 0 pwl(0 {vddl} 2.8u {vddl} 2.802u 0 10u 0 10.002u {vddl})
 ren en_src en 2k
 rclamp clamp_src clamp 2k
 
+* Transients start from a power-on with every node at 0 V: the operating point in power-down is
+* ill-conditioned (high-impedance nodes held only by leakage) and failed for some mismatch samples.
 .control
 save i(vdd)
-tran 5n 16u
+tran 5n 16u uic
 let idd = -i(vdd)
 wrdata supply.txt idd
 .endc

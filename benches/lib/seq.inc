@@ -21,6 +21,3 @@ aseq_out [d_en d_clamp d_ready] [en_drv clamp_drv ready] seq_out
 ren en_drv en 2k
 rclamp clamp_drv clamp 2k
 cready ready 0 5f
-
-* the level shifters latch: start the operating point from power-down
-.nodeset v(xdut.en_h)=0 v(xdut.en_hb)={vdd} v(xdut.clamp_h)={vdd} v(xdut.clamp_hb)=0

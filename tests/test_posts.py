@@ -1,0 +1,123 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+import post_mac  # noqa: E402
+import post_supply  # noqa: E402
+import post_wake  # noqa: E402
+
+VECTORS = [  # weights, inputs
+    ([0, 0, 0, 0], [0, 0, 0, 0]), ([1, 1, 1, 1], [.5, .5, .5, .5]), ([1, 1, 1, 1], [-.5, -.5, -.5, -.5]),
+    ([1, 0, 0, 0], [.5, 0, 0, 0]), ([0, -1, 0, 0], [0, .5, 0, 0]), ([.5, .5, .5, .5], [.25, .25, .25, .25]),
+]
+
+
+def write(path, t, columns):
+    with open(path, "w") as handle:
+        for k, time in enumerate(t):
+            handle.write(" ".join(f"{time:.9e} {column[k]:.9e}" for column in columns) + "\n")
+
+
+def mac_record(path, bend=0.0, vb_current=0.1e-6):
+    t = np.arange(0, post_mac.FIRST_SAMPLE + len(VECTORS) * post_mac.HOLD, 10e-9)
+    index = np.clip(((t - post_mac.FIRST_SAMPLE + post_mac.HOLD) // post_mac.HOLD).astype(int), 0, len(VECTORS) - 1)
+    weights = np.array([VECTORS[k][0] for k in index])
+    inputs = np.array([VECTORS[k][1] for k in index])
+    sums = np.sum(weights * inputs, axis=1)
+    out = 1.65 + 0.4 * sums + bend * sums ** 3
+    columns = [out, np.full(t.size, 0.8003), np.full(t.size, 0.8001)]
+    columns += [0.8 + inputs[:, i] for i in range(4)]
+    columns += [2.75 + 0.25 * weights[:, i] for i in range(4)]
+    columns += [2.75 - 0.25 * weights[:, i] for i in range(4)]
+    columns.append(np.full(t.size, vb_current))
+    write(path, t, columns)
+
+
+def test_mac_of_a_straight_sum(tmp_path):
+    path = tmp_path / "mac.txt"
+    mac_record(path)
+    post_mac.VECTORS, saved = len(VECTORS), post_mac.VECTORS
+    try:
+        values = post_mac.figures(str(path))
+    finally:
+        post_mac.VECTORS = saved
+    assert values["err_pct"] < 1e-3
+    assert values["gain"] == pytest.approx(0.4, rel=1e-4)
+    assert values["fs_v"] == pytest.approx(0.8, rel=1e-4)
+    assert values["ivb_ua"] == pytest.approx(0.1, rel=1e-3)
+    assert values["xcm_mv"] == pytest.approx(0.2, rel=1e-2)
+
+
+def test_mac_sees_a_bend(tmp_path):
+    path = tmp_path / "mac.txt"
+    mac_record(path, bend=-0.01)
+    post_mac.VECTORS, saved = len(VECTORS), post_mac.VECTORS
+    try:
+        values = post_mac.figures(str(path))
+    finally:
+        post_mac.VECTORS = saved
+    assert 0.5 < values["err_pct"] < 3
+
+
+def test_mac_refuses_a_short_record(tmp_path):
+    path = tmp_path / "mac.txt"
+    mac_record(path)
+    with pytest.raises(measure.MeasureError):
+        post_mac.figures(str(path))
+    with pytest.raises(measure.MeasureError):
+        post_mac.figures(str(tmp_path / "none.txt"))
+
+
+def wake_record(path, settle=0.3e-6, ready_late=True, excursion=0.0):
+    t = np.arange(0, 6e-6, 2e-9)
+    pd_fall, en_rise, clamp_fall = 0.5337e-6, 0.75e-6, 1.55e-6
+    ready_rise = 2.05e-6 if ready_late else 1.4e-6
+    vmid = 1.65 * (1 - np.exp(-np.clip(t - en_rise, 0, None) / 0.05e-6))
+    out = np.where(t < clamp_fall, vmid, 1.65 + 0.6 * (1 - np.exp(-(t - clamp_fall) / (settle / np.log(100)))))
+    out = out + np.where((t > 1.45e-6) & (t < 1.5e-6), excursion, 0.0)
+    vddl = 1.2
+    write(path, t, [out, vmid, np.where(t < pd_fall, vddl, 0.0), np.where(t < clamp_fall, vddl, 0.0),
+                    np.where(t < en_rise, 0.0, vddl), np.where(t < ready_rise, 0.0, vddl)])
+
+
+def test_wake_times_and_checks(tmp_path):
+    path = tmp_path / "wake.txt"
+    wake_record(path)
+    values = post_wake.figures(str(path), 3.3, 1.2)
+    assert values["wake_us"] == pytest.approx(1.55 - 0.5337 + 0.3, abs=0.01)
+    assert values["clamp_mv"] < 1
+    assert values["ready_err_pct"] < 0.1
+    wake_record(path, settle=0.6e-6, excursion=0.05)
+    slower = post_wake.figures(str(path), 3.3, 1.2)
+    assert slower["wake_us"] == pytest.approx(values["wake_us"] + 0.3, abs=0.01)
+    assert slower["clamp_mv"] == pytest.approx(50, abs=1)
+
+
+def test_wake_sees_an_early_ready_and_refuses_disorder(tmp_path):
+    path = tmp_path / "wake.txt"
+    wake_record(path, ready_late=False)
+    with pytest.raises(measure.MeasureError):
+        post_wake.figures(str(path), 3.3, 1.2)
+    with pytest.raises(measure.MeasureError):
+        post_wake.figures(str(tmp_path / "none.txt"), 3.3, 1.2)
+
+
+def test_supply_takes_the_worse_power_down(tmp_path):
+    path = tmp_path / "supply.txt"
+    t = np.arange(0, 16.01e-6, 5e-9)
+    current = np.where((t > 2e-6) & (t < 10e-6), 0.9e-3, 1e-9)
+    current = np.where(t > 12e-6, 1.5e-6, current)
+    write(path, t, [current])
+    values = post_supply.figures(str(path))
+    assert values["ipd_ua"] == pytest.approx(1.5, rel=1e-3)
+    assert values["iact_ma"] == pytest.approx(0.9, rel=1e-3)
+    current = np.where(t < 2e-6, 1.5e-6, np.where(t < 10e-6, 0.9e-3, 1e-9))
+    write(path, t, [current])
+    assert post_supply.figures(str(path))["ipd_ua"] == pytest.approx(1.5, rel=1e-3)
+    write(path, t[t < 12e-6], [current[t < 12e-6]])
+    with pytest.raises(measure.MeasureError):
+        post_supply.figures(str(path))
