@@ -164,7 +164,7 @@ def deck(loop, folder):
                     lines.append(f"alterparam {key}={value}")
                 lines += [
                     "reset",
-                    "ac dec 15 10k 3g",
+                    "ac dec 15 1 3g",
                     f"let vdrive = v({drive})",
                     f"let vload = v({load})",
                     f"let iload = -i({source})",

@@ -19,11 +19,18 @@ fallback starts the core through its start-up branch, as the circuit does on sil
 on the right solution every time (9.32e-4 A from vdd at tt, the same as after a transient
 wake-up).
 
-Fix
----
+What was tried
+--------------
 
-The configuration's ngspice options skip the stepping (``noopiter gminsteps=0 srcsteps=0``), so
-the transient fallback runs at once: 14 s instead of 23 s for the operating point at tt. The
-benches that depend on the bias check the supply current (``xoff``, ``bw``) or the loop gain
-(``tia_loop``, ``xloop``) and fail if the macro is not biased. A start-up that also converges
-in a plain DC solution is still open.
+Skipping the stepping (``noopiter gminsteps=0 srcsteps=0``) let the transient fallback run at once,
+14 s instead of 23 s at tt, but in the whole sign-off run the fallback then failed with "timestep
+too small" at power-on for the mac bench at tt and for thd and supply at ss_cold, so the options
+were taken back out.
+
+Where things stand
+------------------
+
+The transients start from a power-on with every node at 0 V (``uic``), which avoids the
+operating point in power-down altogether. The operating-point benches (``xoff``, ``bw``, the loop
+benches) keep the slow fallback and check the supply current or the loop gain, so a macro left
+unbiased fails them. A start-up that also converges in a plain DC solution is still open.
