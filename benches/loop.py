@@ -82,8 +82,8 @@ def break_terminal(text, subckt, device, terminal, tag, moved="load"):
     drive, load = (old, new) if moved == "load" else (new, old)
     lines[found] = " ".join(words)
     probe = [
-        f"vloop_{tag} {load} {drive} dc 0 ac {{va_{tag}}}",
-        f"iloop_{tag} 0 {drive} dc 0 ac {{ia_{tag}}}",
+        f"vloop_{tag} {load} {drive} dc 0 ac 0",
+        f"iloop_{tag} 0 {drive} dc 0 ac 0",
     ]
     lines[found + 1:found + 1] = probe
     return "\n".join(lines) + "\n", drive, load
@@ -109,7 +109,7 @@ def node_path(subckt, node, port_names):
     raise measure.MeasureError(f"loop: cannot name node {node} of {subckt} from the bench")
 
 
-def deck(loop, folder):
+def deck(loop, folder, reverse=False):
     header = os.environ["SIGNOFF_HEADER"]
     with open(os.environ["SIGNOFF_NETLIST"]) as handle:
         cells = handle.read()
@@ -134,36 +134,36 @@ def deck(loop, folder):
     lines = [f"loop gain: {loop}", f".include {header}", ".include loop_cells.spice", ".include loop_top.spice"]
     for name in ("supplies.inc", "drive.inc"):
         lines.append(f".include {os.path.join(ROOT, 'benches', 'lib', name)}")
+    vddl = float(os.environ["SIGNOFF_VDDL"])
     lines += [
-        ".param x1=0 x2=0 x3=0 x4=0 w1=0 w2=0 w3=0 w4=0 ac1=0 amp1=0 f1=100k clampv=0",
-        "." + "param " + " ".join(f"va_{tag}=0 ia_{tag}=0" for tag, *_ in probes),
+        ".param x1=0 x2=0 x3=0 x4=0 w1=0 w2=0 w3=0 w4=0 ac1=0 amp1=0 f1=100k",
         "ven en_src 0 {vddl}",
-        "vclamp clamp_src 0 {clampv*vddl}",
+        "vclamp clamp_src 0 0",
         "ren en_src en 2k",
         "rclamp clamp_src clamp 2k",
         ".control",
         "set num_threads=1",
     ]
+    # Settings change by alter, never by reset, so each operating point starts from the one before it.
     runs = []
-    for case, settings in LOOPS[loop]["cases"]:
-        values = {}
+    cases = LOOPS[loop]["cases"]
+    for case, settings in (cases[::-1] if reverse else cases):
         if "clampv" in settings:
-            values["clampv"] = settings["clampv"]
+            lines.append(f"alter vclamp dc = {settings['clampv'] * vddl:g}")
         if "w" in settings:
             for channel in range(1, 5):
-                values[f"w{channel}"] = settings["w"]
-                values[f"x{channel}"] = settings["x"]
+                lines.append(f"alter vin{channel} dc = {0.8 + settings['x']:g}")
+                lines.append(f"alter vwp{channel} dc = {2.75 + 0.25 * settings['w']:g}")
+                lines.append(f"alter vwn{channel} dc = {2.75 - 0.25 * settings['w']:g}")
         for tag, drive, load, source in probes:
             for mode in ("v", "i"):
-                assignments = dict(values)
-                for other, *_ in probes:
-                    assignments[f"va_{other}"] = 1 if (other == tag and mode == "v") else 0
-                    assignments[f"ia_{other}"] = 1 if (other == tag and mode == "i") else 0
+                for other, _, _, other_source in probes:
+                    current = "i" + other_source[1:]
+                    lines.append(f"alter @{other_source}[acmag] = {1 if (other == tag and mode == 'v') else 0}")
+                    lines.append(f"alter @{current.replace('vloop', 'iloop')}[acmag] = "
+                                 f"{1 if (other == tag and mode == 'i') else 0}")
                 name = f"{case}_{tag}_{mode}"
-                for key, value in assignments.items():
-                    lines.append(f"alterparam {key}={value}")
                 lines += [
-                    "reset",
                     "ac dec 15 1 3g",
                     f"let vdrive = v({drive})",
                     f"let vload = v({load})",
@@ -204,17 +204,31 @@ def main():
         print("usage: loop.py " + "|".join(LOOPS), file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        runs = deck(sys.argv[1], folder)
-        result = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=1800)
-        with open(os.path.join(folder, "loop.log"), "w") as handle:
-            handle.write(result.stdout + result.stderr)
-        if result.returncode != 0:
-            raise measure.MeasureError(f"loop: ngspice exited {result.returncode}, see loop.log")
-        margin, crossover, case, tag = evaluate(folder, runs)
-    except (measure.MeasureError, KeyError, OSError, subprocess.TimeoutExpired) as error:
-        print(f"loop: {error}", file=sys.stderr)
+    # The macro's first operating point comes from ngspice's transient fallback, which now and then fails;
+    # the later ones start from the one before. A failed run is tried once more with the cases reversed.
+    failure = None
+    for attempt, reverse in enumerate((False, True)):
+        runs = []
+        try:
+            runs = deck(sys.argv[1], folder, reverse)
+            result = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True,
+                                    timeout=1800)
+            with open(os.path.join(folder, f"loop.{attempt}.log"), "w") as handle:
+                handle.write(result.stdout + result.stderr)
+            missing = [name for *_, name in runs if not os.path.exists(os.path.join(folder, f"{name}.txt"))]
+            if result.returncode != 0 or missing:
+                raise measure.MeasureError(f"loop: ngspice exited {result.returncode}, {len(missing)} sweeps "
+                                           f"missing, see loop.{attempt}.log")
+            margin, crossover, case, tag = evaluate(folder, runs)
+            break
+        except (measure.MeasureError, KeyError, ValueError, OSError, subprocess.TimeoutExpired) as error:
+            failure = error
+            for *_, name in runs:
+                path = os.path.join(folder, f"{name}.txt")
+                if os.path.exists(path):
+                    os.remove(path)
+    else:
+        print(f"loop: {failure}", file=sys.stderr)
         return 1
     print(f"worst case: {case}, break {tag}")
     print(f"pm_deg = {margin:.3f}")

@@ -18,13 +18,13 @@ def netlist():
 def test_break_moves_one_terminal_of_the_named_device():
     text, drive, load = loop.break_terminal(netlist(), "amp", "XM2", 1, "0")
     assert (drive, load) == ("n1", "loop_0_load")
-    assert "iloop_0 0 n1 dc 0 ac {ia_0}" in text.splitlines()
+    assert "iloop_0 0 n1 dc 0 ac 0" in text.splitlines()
     lines = text.splitlines()
     device = next(line for line in lines if line.startswith("XM2 out"))
     assert device.split()[:5] == ["XM2", "out", "loop_0_load", "vdd", "vdd"]
     assert "w=2u" in device
-    assert "vloop_0 loop_0_load n1 dc 0 ac {va_0}" in lines
-    assert "iloop_0 0 n1 dc 0 ac {ia_0}" in lines
+    assert "vloop_0 loop_0_load n1 dc 0 ac 0" in lines
+    assert "iloop_0 0 n1 dc 0 ac 0" in lines
     # the device of the same name in another subcircuit is left alone
     assert "XM2 a b a a sg13_hv_nmos w=1u l=1u ng=1 m=1" in lines
     # XM1 still drives n1
@@ -36,8 +36,8 @@ def test_break_at_an_output_puts_the_injection_on_the_moved_side():
     assert (drive, load) == ("loop_0_drive", "out")
     lines = text.splitlines()
     assert next(line for line in lines if line.startswith("XM2 ")).split()[1] == "loop_0_drive"
-    assert "vloop_0 out loop_0_drive dc 0 ac {va_0}" in lines
-    assert "iloop_0 0 loop_0_drive dc 0 ac {ia_0}" in lines
+    assert "vloop_0 out loop_0_drive dc 0 ac 0" in lines
+    assert "iloop_0 0 loop_0_drive dc 0 ac 0" in lines
     with pytest.raises(measure.MeasureError):
         loop.break_terminal(netlist(), "amp", "XM2", 0, "0", moved="sideways")
 

@@ -64,7 +64,40 @@ the swing on each device.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the leaf schematics with junction areas and the estimated wire loads of
+spice/camdcc.spice, simulated in ngspice 45 with the kit's corner models; none comes from an extracted layout or
+from the model yet. "run A" is `signoff run signoff/camdcc.toml` on this tree before the last bench changes
+(2026-12-23, 1865 s of benches); "sim" is `signoff sim signoff/camdcc.toml BENCH --corner C` on the tree as
+committed. CI repeats every row at every corner and prints the table in its log.
+
+| row | limit | tt | ss_cold | ff_hot | view | run |
+|---|---|---|---|---|---|---|
+| function_tt: weighted-sum error, best fit | <= 1 % FS at tt | 0.34 % | | | schematic | run A |
+| function: weighted-sum error, best fit | <= 2 % FS | 0.34 % | 0.38 % | 0.30 % | schematic | run A |
+| gain G_fw (fitted), full scale fs_v | | 0.406 V/V, 0.812 V | | 0.277 V/V, 0.555 V | schematic | run A (mac) |
+| thd: 1 Vpp 100 kHz, one channel full weight | <= -40 dB | -50.4 dB | -48.5 dB | -52.4 dB | schematic (extracted pending) | run A |
+| thd_stretch | <= -50 dB at tt | -50.4 dB (met) | | | schematic | run A |
+| bw: -3 dB into 2 pF | >= 2 MHz | 7.82 MHz | 6.67 MHz | 8.80 MHz | schematic (extracted pending) | run A |
+| xoff: X1-X2 offset, 3 sigma of 30 samples | <= 6 mV | 2.71 mV | in CI | in CI | schematic | sim, tt, 30 samples |
+| xoff_stretch | <= 3 mV | 2.71 mV (met) | in CI | in CI | schematic | sim, tt, 30 samples |
+| gain_mm: channel gain mismatch, 3 sigma of 30 samples | <= 2 % | 0.72 % | | | schematic | run A |
+| wake: pd release to 1 % of the step | <= 2 us | 1.23 us | 1.26 us | 1.25 us | schematic | run A |
+| ipd: power-down current, worse of before and after active | <= 2 uA | 0.017 uA | 0.016 uA | 0.040 uA | schematic | run A |
+| iact: active current | <= 1.2 mA at tt | 0.932 mA | (0.794 mA) | (1.205 mA) | schematic | run A |
+| tia_pm: TIA loop, running and clamped, 0 and 100 C | >= 45 deg | 61.1 deg | 64.0 deg | 57.2 deg | schematic | run A; ss_cold 100 C from sim |
+| x_pm: x1 loop at both ends of its current, 0 and 100 C | >= 45 deg | 67.4 deg | 70.9 deg | 63.1 deg | schematic | run A |
+| startup: bias enable to 2 %, 0 and 100 C | <= 1 us | 0.20 us | 0.23 us | 0.18 us | schematic | run A |
+| wake_clamp (own): out against vdd/2 while clamped | <= 20 mV | 1.5 mV | 2.0 mV | 0.13 mV | schematic | run A |
+| wake_ready (own): output error when ready rises | <= 1 % | 0.02 % | 0.004 % | 0.008 % | schematic | run A |
+| vb_pin (own): DC current of vb | <= 0.5 uA | 0.074 uA | 0.032 uA | 0.151 uA | schematic | run A |
+| x_common (own): common X against B | <= 1 mV | 0.46 mV | 0.31 mV | 1.51 mV (pending) | schematic | run A |
+| pair_h2 (stretch): one pair alone, 0/27/100 C | <= -46 dB | -29.1/-28.6/-28.3 dB | | | schematic | run A |
+| pair_bal_h3 (stretch): balanced channel at half swing | <= -46 dB | -51.5/-53.3/-58.0 dB | | | schematic | run A |
+| model: Verilog-A model against transistors | <= 2 % FS | pending | pending | pending | model | not built |
+| seq_bench, seq_reset, seq_setup, seq_hold, seq_route | | pending | | | | not built |
+
+The iact row holds at tt alone; the figures in parentheses are printed for information. gain_mm at tt with
+mismatch is the larger of -0.71 % and +0.72 % about the mean.
 
 ## Sign-off
 
@@ -88,7 +121,7 @@ The tests, which CI runs (`.ci/run` installs the Python packages first): the mea
 Python packages: numpy, scipy and pytest, all served by the registry (`requirements.txt`). The tools (ngspice 45
 with d_cosim, Icarus Verilog, xschem, signoff) and the IHP kit under `$PDK_ROOT` are on the machine.
 
-CI_TIME
+On 8 cores the sign-off benches of run A took 31 minutes (1865 s); `.ci/run` prints its own time in its last lines.
 
 ## Layout of the repository
 
