@@ -121,7 +121,7 @@ The tests, which CI runs (`.ci/run` installs the Python packages first): the mea
 Python packages: numpy, scipy and pytest, all served by the registry (`requirements.txt`). The tools (ngspice 45
 with d_cosim, Icarus Verilog, xschem, signoff) and the IHP kit under `$PDK_ROOT` are on the machine.
 
-On 8 cores the sign-off benches of run A took 31 minutes (1865 s); `.ci/run` prints its own time in its last lines.
+On 8 cores the sign-off benches of run A took 31 minutes (1865 s). A clean clone with an empty HOME took 28 minutes of benches and 2 minutes for the planted fault, and there one loop bench needed its retry and passed the old 20-minute time-out, which is now 60 minutes for the two loop benches. `.ci/run` prints its own time in its last lines.
 
 ## Layout of the repository
 
