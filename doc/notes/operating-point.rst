@@ -34,3 +34,9 @@ The transients start from a power-on with every node at 0 V (``uic``), which avo
 operating point in power-down altogether. The operating-point benches (``xoff``, ``bw``, the loop
 benches) keep the slow fallback and check the supply current or the loop gain, so a macro left
 unbiased fails them. A start-up that also converges in a plain DC solution is still open.
+
+The loop benches cannot avoid the operating point, because an AC sweep needs one. Their settings
+change by ``alter`` without a reset, so each operating point after the first starts from the one
+before it, and a run whose first operating point fails is repeated once with the cases in the
+opposite order (seen at ff_hot, 0 C for the x1 loop). In a clean-clone run the x1 loop at tt, 0 C
+needed that repeat and passed the bench's 20-minute time-out, which is now 60 minutes.
