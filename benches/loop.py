@@ -144,7 +144,9 @@ def deck(loop, folder, reverse=False):
         ".control",
         "set num_threads=1",
     ]
-    # Settings change by alter, never by reset, so each operating point starts from the one before it.
+    # Settings change by alter, never by reset, so each operating point starts from the one before it. The
+    # first is taken at rest (inputs at B, zero weights), where the macro's operating point is found reliably.
+    lines.append("op")
     runs = []
     cases = LOOPS[loop]["cases"]
     for case, settings in (cases[::-1] if reverse else cases):
