@@ -16,6 +16,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # whether the moved terminal drives the loop (an output) or is driven by it (an input).
 LOOPS = {
     "tia": {
+        "rest_first": False,
         "breaks": [("camdcc", "xtia", 4, "drive")],
         "cases": [
             ("running", {"clampv": 0}),
@@ -23,6 +24,7 @@ LOOPS = {
         ],
     },
     "x": {
+        "rest_first": True,
         # The two X loops are alike and the Z mirror is outside both, so the x1 side is broken, at both ends
         # of its current range.
         "breaks": [("mdcc", "XMS1", 1, "load")],
@@ -144,9 +146,10 @@ def deck(loop, folder, reverse=False):
         ".control",
         "set num_threads=1",
     ]
-    # Settings change by alter, never by reset, so each operating point starts from the one before it. The
-    # first is taken at rest (inputs at B, zero weights), where the macro's operating point is found reliably.
-    lines.append("op")
+    # Settings change by alter, never by reset, so each operating point starts from the one before it. The x
+    # loop takes its first at rest (inputs at B, zero weights): from the extremes it failed at tt and 0 C.
+    if LOOPS[loop]["rest_first"]:
+        lines.append("op")
     runs = []
     cases = LOOPS[loop]["cases"]
     for case, settings in (cases[::-1] if reverse else cases):

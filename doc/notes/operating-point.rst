@@ -39,7 +39,9 @@ The loop benches cannot avoid the operating point, because an AC sweep needs one
 change by ``alter`` without a reset, so each operating point after the first starts from the one
 before it, and a run whose first operating point fails is repeated once with the cases in the
 opposite order (seen at ff_hot, 0 C for the x1 loop). In a clean-clone run the x1 loop at tt, 0 C
-needed that repeat and passed the bench's 20-minute time-out, which is now 60 minutes. The deck now
-takes its first operating point at rest (inputs at B, zero weights), where it converges at every
-corner, and reaches the extreme X currents from there: at tt, 0 C the whole x1 loop bench then took
-4.5 minutes with no repeat.
+needed that repeat and passed the bench's 20-minute time-out, which is now 60 minutes. The x1 loop
+deck now takes its first operating point at rest (inputs at B, zero weights) and reaches the
+extreme X currents from there: at tt, 0 C the bench then took 4.5 minutes with no repeat, and at
+ff_hot it needed no repeat either; at ss_cold, 100 C it still needed one. The TIA loop's first case
+is already at rest, and an extra operating point there made its first run at tt, 100 C fail, so the
+TIA deck goes without it.
