@@ -111,7 +111,7 @@ def node_path(subckt, node, port_names):
     raise measure.MeasureError(f"loop: cannot name node {node} of {subckt} from the bench")
 
 
-def deck(loop, folder, reverse=False):
+def deck(loop, folder, reverse=False, rest_first=None):
     header = os.environ["SIGNOFF_HEADER"]
     with open(os.environ["SIGNOFF_NETLIST"]) as handle:
         cells = handle.read()
@@ -148,7 +148,7 @@ def deck(loop, folder, reverse=False):
     ]
     # Settings change by alter, never by reset, so each operating point starts from the one before it. The x
     # loop takes its first at rest (inputs at B, zero weights): from the extremes it failed at tt and 0 C.
-    if LOOPS[loop]["rest_first"]:
+    if LOOPS[loop]["rest_first"] if rest_first is None else rest_first:
         lines.append("op")
     runs = []
     cases = LOOPS[loop]["cases"]
@@ -210,12 +210,14 @@ def main():
         return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
     # The macro's first operating point comes from ngspice's transient fallback, which now and then fails;
-    # the later ones start from the one before. A failed run is tried once more with the cases reversed.
+    # the later ones start from the one before. A failed run is tried once more with the cases reversed and the
+    # other choice of a first operating point at rest.
     failure = None
-    for attempt, reverse in enumerate((False, True)):
+    rest_first = LOOPS[sys.argv[1]]["rest_first"]
+    for attempt, (reverse, rest) in enumerate(((False, rest_first), (True, not rest_first))):
         runs = []
         try:
-            runs = deck(sys.argv[1], folder, reverse)
+            runs = deck(sys.argv[1], folder, reverse, rest)
             result = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True,
                                     timeout=1800)
             with open(os.path.join(folder, f"loop.{attempt}.log"), "w") as handle:

@@ -45,3 +45,8 @@ extreme X currents from there: at tt, 0 C the bench then took 4.5 minutes with n
 ff_hot it needed no repeat either; at ss_cold, 100 C it still needed one. The TIA loop's first case
 is already at rest, and an extra operating point there made its first run at tt, 100 C fail, so the
 TIA deck goes without it.
+
+At ss_cold, 100 C the x1 loop failed both runs when both started at rest, while in the clean-clone
+run the repeat from the extremes, without the rest point, had passed there. The repeat therefore
+takes the other choice of first operating point. This last combination was not run as a whole
+before the session ended.
