@@ -25,21 +25,21 @@ the mobility falls with gate voltage, so the device at 3.0 V and the one at 2.5 
 percent, and a term in w x^2 is left. It is independent of W, L and K, and at -28.5 dB it is far
 from the -46 dB that the THD budget allows the pair.
 
-Fix
----
+Fix, first attempt
+------------------
 
-Every input has balanced drive. An inverting unity-gain buffer (cell inv) gives 2 V_B - V_in to a
-second pair whose gates are swapped, so the w x^2 terms of the two pairs cancel and the signal
-doubles. The balanced HD2 is the source-impedance term of the shared input pin, below -57 dB.
-R_F is halved to 100 kOhm to keep G_fw at 0.4 V/V.
+An inverting unity-gain buffer (cell inv) gave 2 V_B - V_in to a second pair whose gates are swapped,
+so the w x^2 terms of the two pairs cancel and the signal doubles. The balanced HD2 fell below
+-57 dB, but the odd terms were left alone: the pair's HD3 is -40.9 dB at 27 C and -39.1 dB at 0 C, and
+in the mac bench at tt the cubic put the vectors at x = 0.25 V 1.17 % of FS off the best-fit line,
+against the 1 % of function_tt.
 
-Still open
-----------
+Fix as built
+------------
 
-The balance leaves the odd terms alone. The pair's own HD3 is -40.9 dB at 27 C and -39.1 dB at
-0 C on the typical process (-38.1 dB at slow and cold, from an earlier run of the same sweep with
-the ss models), so the THD row of -40 dB at every corner is not met by this channel as drawn. The
-cubic comes from the second-order dependence of mobility on the channel potential and scales with
-the square of the swing on each device. Halving the swing on each pair (buffers of gain +1/2 and
--1/2 about B, so each pair sees x/2 and the two add to x) would bring HD3 near -50 dB at 0 C, for
-four more buffers and about 150 uA.
+Each pair now sees half the swing. Cell half (gain -1/2, Rin = 200 kOhm, Rf = 100 kOhm) gives
+V_B - x/2 to the swapped pair, and cell inv turns that into V_B + x/2 for the direct pair, so the two
+add to x while the cubic on each device falls by 12 dB. R_F is 200 kOhm to keep G_fw near 0.4 V/V.
+The pair bench's balanced channel at half swing has HD3 of -51.5 dB at 0 C, and function_tt is
+0.34 % of FS at tt on the schematic. The pairs no longer sit on the input pin, which sees only the
+200 kOhm of cell half.
