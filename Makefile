@@ -6,11 +6,11 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(CONFIGS))
-TT_BENCHES := pair startup mac thd bw wake supply xoff gainmm tia_loop xloop
+TT_BENCHES := pair startup mac thd bw wake supply xoff gainmm offset headroom tia_loop xloop buf_loop
 
-.PHONY: all cells rtl tt test pytest signoff clean
+.PHONY: all cells rtl layout layout-png tt test pytest signoff crossings cm-leak clean
 
-all: cells rtl
+all: cells rtl layout
 
 cells: $(NETLISTS)
 
@@ -22,6 +22,21 @@ build/cells/%.spice: cells/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
 
 rtl: build/rtl/camdcc_seq
+
+# drawn blocks: Magic writes the GDS from the block's script
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/array.gds build/layout/mdcc.gds
+
+build/layout/%.gds: layout/%.tcl layout/common.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/layout/$*.log 2>&1 </dev/null
+	@test -s $@ || { echo "magic wrote no $@ (build/layout/$*.log)"; exit 1; }
+
+# the committed picture of the drawn array
+layout-png: build/layout/array.gds
+	python3 layout/picture.py $< doc/array-layout.png 900 520
 
 build/rtl/camdcc_seq: rtl/camdcc_seq.sv
 	@mkdir -p build/rtl
@@ -36,6 +51,30 @@ tt: all
 	@echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
 	@echo "|---|---|---|---|---|---|---|---|"
 	@for bench in $(TT_BENCHES); do tail -n +3 build/signoff/camdcc.sim.$$bench/spec/table.md; done
+
+# records outside CI: each crossing once, its failures kept in the log and the table
+RECORDS := records/camdcc_records.toml
+CROSSINGS := ss_hot:100 ff_cold:0 ff_hot_3v0:100 ls_cold:0 ss_cold_rc_fast:0 ff_hot_rc_slow:100
+CROSS_BENCHES := startup mac bw wake supply
+
+crossings: all
+	@mkdir -p build/records/crossings
+	@for crossing in $(CROSSINGS); do \
+	  corner=$${crossing%%:*}; temp=$${crossing##*:}; \
+	  echo "== $$corner, $$temp C: signoff sim $(RECORDS) $(CROSS_BENCHES) --corner $$corner --at temp=$$temp --samples 0"; \
+	  signoff sim $(RECORDS) $(CROSS_BENCHES) --corner $$corner --at temp=$$temp --samples 0 \
+	    --out build/records/crossings/$$corner >build/records/crossings/$$corner.log 2>&1; \
+	  cat build/records/crossings/$$corner/spec/table.md; \
+	done
+	@echo "== bias alone in power-down: signoff sim $(RECORDS) bias_pd --corner ff_hot"
+	@signoff sim $(RECORDS) bias_pd --corner ff_hot --out build/records/crossings/bias_pd \
+	  >build/records/crossings/bias_pd.log 2>&1; cat build/records/crossings/bias_pd/spec/table.md
+
+cm-leak: all
+	@mkdir -p build/records
+	@echo "== signoff sim $(RECORDS) cmleak --corner tt --samples 30"
+	@signoff sim $(RECORDS) cmleak --corner tt --samples 30 -j 3 --out build/records/cm_leak \
+	  >build/records/cm_leak.log 2>&1; cat build/records/cm_leak/spec/table.md
 
 pytest:
 	python3 -m pytest -q tests

@@ -1,7 +1,8 @@
 """Loop-gain benches: break a loop at one device terminal, inject there, and report the worst phase margin.
 
-Run by sign-off as a command bench: `python3 benches/loop.py tia` or `python3 benches/loop.py x`."""
+Run by sign-off as a command bench: `python3 benches/loop.py tia`, `x` or `buf`."""
 
+import math
 import os
 import subprocess
 import sys
@@ -26,14 +27,29 @@ LOOPS = {
     "x": {
         "rest_first": True,
         # The two X loops are alike and the Z mirror is outside both, so the x1 side is broken, at both ends
-        # of its current range.
-        "breaks": [("mdcc", "XMS1", 1, "load")],
+        # of its current range. The break is the level shift's input, a net of the top level, which survives
+        # extraction of mdcc.
+        "breaks": [("camdcc", "xlshift1", 2, "load")],
         "cases": [
             ("most_out", {"w": 1, "x": -0.5}),
             ("most_in", {"w": 1, "x": 0.5}),
         ],
     },
+    "buf": {
+        "rest_first": True,
+        # Channel 1's buffers, each broken at its input pair's gate, with the array and the other buffer as they
+        # are in the macro. The break edits the cell, so every channel carries a probe and only channel 1's is
+        # driven.
+        "breaks": [("half", "XM1", 1, "load"), ("inv", "XM1", 1, "load")],
+        "cases": [
+            ("low", {"w": 1, "x": -0.5}),
+            ("high", {"w": 1, "x": 0.5}),
+        ],
+    },
 }
+
+# the instance of a cell whose inner nodes a probe reads
+INSTANCES = {"mdcc": "xdut.xmdcc", "half": "xdut.xhalf1", "inv": "xdut.xinv1"}
 
 
 def logical_lines(text):
@@ -101,17 +117,51 @@ def ports(text, subckt):
 
 def node_path(subckt, node, port_names):
     """Name of a subcircuit's node as seen from the bench. camdcc is xdut, with its ports on nets of the same
-    name (vss on 0); mdcc is xdut.xmdcc, probed on inner nodes only."""
+    name (vss on 0); the cells in INSTANCES are probed on inner nodes only."""
     if subckt == "camdcc":
         if node in port_names:
             return "0" if node == "vss" else node
         return "xdut." + node
-    if subckt == "mdcc" and node not in port_names:
-        return "xdut.xmdcc." + node
+    if subckt in INSTANCES and node not in port_names:
+        return f"{INSTANCES[subckt]}.{node}"
     raise measure.MeasureError(f"loop: cannot name node {node} of {subckt} from the bench")
 
 
-def deck(loop, folder, reverse=False, rest_first=None):
+def nodesets(text):
+    """.nodeset lines for the macro's nets from ngspice's `print all` after an operating point. Device-internal
+    nodes and branch currents are left out."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) != 3 or words[1] != "=" or not words[0].startswith("xdut.") or "#" in words[0]:
+            continue
+        try:
+            value = float(words[2])
+        except ValueError:
+            raise measure.MeasureError(f"loop: operating point of {words[0]} is not a number") from None
+        if not math.isfinite(value):
+            raise measure.MeasureError(f"loop: operating point of {words[0]} is not finite")
+        lines.append(f".nodeset v({words[0]})={value:.6g}")
+    if not lines:
+        raise measure.MeasureError("loop: no node in the operating point")
+    return "\n".join(lines) + "\n"
+
+
+def settings_lines(settings, vddl):
+    lines = []
+    if "clampv" in settings:
+        lines.append(f"alter vclamp dc = {settings['clampv'] * vddl:g}")
+    if "w" in settings:
+        for channel in range(1, 5):
+            lines.append(f"alter vin{channel} dc = {0.8 + settings['x']:g}")
+            lines.append(f"alter vwp{channel} dc = {2.75 + 0.25 * settings['w']:g}")
+            lines.append(f"alter vwn{channel} dc = {2.75 - 0.25 * settings['w']:g}")
+    return lines
+
+
+def deck(loop, folder):
+    """Write the operating-point deck (loop_op.sp) and a sweep deck for each case; return (case, sweep deck,
+    runs) for each. A sweep deck includes its case's operating point as nodesets, written by the caller."""
     header = os.environ["SIGNOFF_HEADER"]
     with open(os.environ["SIGNOFF_NETLIST"]) as handle:
         cells = handle.read()
@@ -133,33 +183,34 @@ def deck(loop, folder, reverse=False, rest_first=None):
     with open(os.path.join(folder, "loop_top.spice"), "w") as handle:
         handle.write(top)
 
-    lines = [f"loop gain: {loop}", f".include {header}", ".include loop_cells.spice", ".include loop_top.spice"]
+    circuit = [f"loop gain: {loop}", f".include {header}", ".include loop_cells.spice", ".include loop_top.spice"]
     for name in ("supplies.inc", "drive.inc"):
-        lines.append(f".include {os.path.join(ROOT, 'benches', 'lib', name)}")
+        circuit.append(f".include {os.path.join(ROOT, 'benches', 'lib', name)}")
     vddl = float(os.environ["SIGNOFF_VDDL"])
-    lines += [
+    circuit += [
         ".param x1=0 x2=0 x3=0 x4=0 w1=0 w2=0 w3=0 w4=0 ac1=0 amp1=0 f1=100k",
         "ven en_src 0 {vddl}",
         "vclamp clamp_src 0 0",
         "ren en_src en 2k",
         "rclamp clamp_src clamp 2k",
-        ".control",
-        "set num_threads=1",
     ]
-    # Settings change by alter, never by reset, so each operating point starts from the one before it. The x
-    # loop takes its first at rest (inputs at B, zero weights): from the extremes it failed at tt and 0 C.
-    if LOOPS[loop]["rest_first"] if rest_first is None else rest_first:
-        lines.append("op")
-    runs = []
-    cases = LOOPS[loop]["cases"]
-    for case, settings in (cases[::-1] if reverse else cases):
-        if "clampv" in settings:
-            lines.append(f"alter vclamp dc = {settings['clampv'] * vddl:g}")
-        if "w" in settings:
-            for channel in range(1, 5):
-                lines.append(f"alter vin{channel} dc = {0.8 + settings['x']:g}")
-                lines.append(f"alter vwp{channel} dc = {2.75 + 0.25 * settings['w']:g}")
-                lines.append(f"alter vwn{channel} dc = {2.75 - 0.25 * settings['w']:g}")
+    control = [".control", "set num_threads=1"]
+
+    # Every AC sweep solves its own operating point, which the DC stepping does not find from 0 V. One deck
+    # solves the cases in turn, each from the one before (from 0 V the clamped TIA failed at ff_hot, 100 C),
+    # and hands each case's operating point to its sweeps as nodesets. The x and buffer loops start at rest:
+    # from the extremes they failed at tt, 0 C and at ss_cold, 0 C.
+    op_lines = circuit + control + (["op"] if LOOPS[loop]["rest_first"] else []) + ["set width=1000"]
+    for case, settings in LOOPS[loop]["cases"]:
+        op_lines += settings_lines(settings, vddl) + ["op", f"print all > loop_{case}_op.txt"]
+    op_lines += [".endc", ".end"]
+    with open(os.path.join(folder, "loop_op.sp"), "w") as handle:
+        handle.write("\n".join(op_lines) + "\n")
+
+    result = []
+    for case, settings in LOOPS[loop]["cases"]:
+        lines = circuit + [f".include loop_{case}_nodeset.inc"] + control + settings_lines(settings, vddl)
+        runs = []
         for tag, drive, load, source in probes:
             for mode in ("v", "i"):
                 for other, _, _, other_source in probes:
@@ -176,10 +227,12 @@ def deck(loop, folder, reverse=False, rest_first=None):
                     f"wrdata {name}.txt real(vdrive) imag(vdrive) real(vload) imag(vload) real(iload) imag(iload)",
                 ]
                 runs.append((case, tag, mode, name))
-    lines += [".endc", ".end"]
-    with open(os.path.join(folder, "loop.sp"), "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    return runs
+        lines += [".endc", ".end"]
+        sweep_deck = f"loop_{case}.sp"
+        with open(os.path.join(folder, sweep_deck), "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+        result.append((case, sweep_deck, runs))
+    return result
 
 
 def complex_columns(path):
@@ -204,38 +257,37 @@ def evaluate(folder, runs):
     return min(margins)
 
 
+def ngspice(folder, name):
+    result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True, timeout=1800)
+    log = name.replace(".sp", ".log")
+    with open(os.path.join(folder, log), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise measure.MeasureError(f"loop: ngspice exited {result.returncode}, see {log}")
+
+
 def main():
     if len(sys.argv) != 2 or sys.argv[1] not in LOOPS:
         print("usage: loop.py " + "|".join(LOOPS), file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    # The macro's first operating point comes from ngspice's transient fallback, which now and then fails;
-    # the later ones start from the one before. A failed run is tried once more with the cases reversed and the
-    # other choice of a first operating point at rest.
-    failure = None
-    rest_first = LOOPS[sys.argv[1]]["rest_first"]
-    for attempt, (reverse, rest) in enumerate(((False, rest_first), (True, not rest_first))):
+    try:
+        cases = deck(sys.argv[1], folder)
+        ngspice(folder, "loop_op.sp")
         runs = []
-        try:
-            runs = deck(sys.argv[1], folder, reverse, rest)
-            result = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True,
-                                    timeout=1800)
-            with open(os.path.join(folder, f"loop.{attempt}.log"), "w") as handle:
-                handle.write(result.stdout + result.stderr)
-            missing = [name for *_, name in runs if not os.path.exists(os.path.join(folder, f"{name}.txt"))]
-            if result.returncode != 0 or missing:
-                raise measure.MeasureError(f"loop: ngspice exited {result.returncode}, {len(missing)} sweeps "
-                                           f"missing, see loop.{attempt}.log")
-            margin, crossover, case, tag = evaluate(folder, runs)
-            break
-        except (measure.MeasureError, KeyError, ValueError, OSError, subprocess.TimeoutExpired) as error:
-            failure = error
-            for *_, name in runs:
-                path = os.path.join(folder, f"{name}.txt")
-                if os.path.exists(path):
-                    os.remove(path)
-    else:
-        print(f"loop: {failure}", file=sys.stderr)
+        for case, sweep_deck, case_runs in cases:
+            with open(os.path.join(folder, f"loop_{case}_op.txt")) as handle:
+                text = handle.read()
+            with open(os.path.join(folder, f"loop_{case}_nodeset.inc"), "w") as handle:
+                handle.write(nodesets(text))
+            ngspice(folder, sweep_deck)
+            missing = [name for *_, name in case_runs if not os.path.exists(os.path.join(folder, f"{name}.txt"))]
+            if missing:
+                raise measure.MeasureError(f"loop: {len(missing)} sweeps missing, see {sweep_deck}")
+            runs += case_runs
+        margin, crossover, case, tag = evaluate(folder, runs)
+    except (measure.MeasureError, KeyError, ValueError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"loop: {error}", file=sys.stderr)
         return 1
     print(f"worst case: {case}, break {tag}")
     print(f"pm_deg = {margin:.3f}")

@@ -99,6 +99,18 @@ def bandwidth(f, h):
     return 10 ** (x0 + (level - y0) * (x1 - x0) / (y1 - y0))
 
 
+def peaking_db(f, h):
+    """Largest gain of a response over its value at the lowest frequency, in dB; 0 when it never rises."""
+    f = np.asarray(f, float)
+    magnitude = np.abs(np.asarray(h))
+    _finite("peaking_db", f, magnitude)
+    if f.size < 3 or f.size != magnitude.size or np.any(np.diff(f) <= 0) or f[0] <= 0:
+        raise MeasureError("peaking_db: frequencies must be positive and increasing, one a gain")
+    if magnitude[0] <= 0:
+        raise MeasureError("peaking_db: no response at the lowest frequency")
+    return max(0.0, 20 * math.log10(float(np.max(magnitude)) / magnitude[0]))
+
+
 def loop_gain(v_drive, v_load, i_load, i_inject=1.0):
     """Middlebrook's double injection at one break of the loop.
 
@@ -200,6 +212,15 @@ def transfer_harmonics(v, y, centre, amplitude, count=5, points=256):
         raise MeasureError("transfer_harmonics: no fundamental")
     floor = 1e-15 * spectrum[0]
     return tuple(20 * math.log10(max(value, floor) / spectrum[0]) for value in spectrum[1:3])
+
+
+def step_mean(t, y, first, step, index, window, name):
+    """Mean of y over `window` (offsets before the end) of step `index` of a staircase of equal steps."""
+    end = first + (index + 1) * step
+    grid = np.linspace(end + window[0], end + window[1], 41)
+    if grid[0] < t[0] or grid[-1] > t[-1]:
+        raise MeasureError(f"{name}: step {index} outside the record")
+    return float(np.mean(np.interp(grid, t, y)))
 
 
 def read_value(path):

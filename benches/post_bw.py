@@ -1,4 +1,4 @@
-"""Figure of the bw bench: -3 dB frequency of out against in1, with the macro biased."""
+"""Figures of the bw bench: -3 dB frequency and peaking of out against in1, with the macro biased."""
 
 import os
 import sys
@@ -13,7 +13,7 @@ def figures(folder):
     if supply < LEAST_ACTIVE_CURRENT:
         raise measure.MeasureError(f"bw: {supply:.3g} A from vdd, the macro is not biased")
     f, data = measure.read_columns(os.path.join(folder, "bw.txt"), 1)
-    return {"bw_mhz": measure.bandwidth(f, data[:, 0]) / 1e6}
+    return {"bw_mhz": measure.bandwidth(f, data[:, 0]) / 1e6, "peaking_db": measure.peaking_db(f, data[:, 0])}
 
 
 def folder():

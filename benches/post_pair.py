@@ -10,12 +10,13 @@ AMPLITUDE = 0.5
 
 
 def figures(folder):
-    values = {}
-    for name, prefix in (("pair.txt", ""), ("pair_bal.txt", "bal_")):
-        v, data = measure.read_columns(os.path.join(folder, name), 1)
-        second, third = measure.transfer_harmonics(v, data[:, 0], B, AMPLITUDE)
-        values[prefix + "h2_db"] = second
-        values[prefix + "h3_db"] = third
+    v, data = measure.read_columns(os.path.join(folder, "pair.txt"), 1)
+    second, third = measure.transfer_harmonics(v, data[:, 0], B, AMPLITUDE)
+    values = {"h2_db": second, "h3_db": third}
+
+    # The balanced channel's HD2 is left out: its two ideal drives cancel it exactly, to about -260 dB.
+    v, data = measure.read_columns(os.path.join(folder, "pair_bal.txt"), 1)
+    values["bal_h3_db"] = measure.transfer_harmonics(v, data[:, 0], B, AMPLITUDE)[1]
     return values
 
 

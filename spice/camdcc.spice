@@ -3,7 +3,7 @@
 * Wire loads are estimated from a floorplan with the array and conveyor in the middle, the buffers along the
 * input edge, TIA and clamp at the output edge and bias and level shifters along the control edge (about
 * 450 um x 350 um). Each net gets its routed length on Metal2/Metal3 at 0.1 fF/um, plus 10 fF for every pin
-* it reaches. They go away where a block is extracted.
+* it reaches. A drawn block's pins come with its extracted netlist, so their 10 fF go; the routing stays.
 
 .subckt camdcc vdd vss vddl in1 in2 in3 in4 wp1 wp2 wp3 wp4 wn1 wn2 wn3 wn4 vb iref en clamp out
 
@@ -27,7 +27,10 @@ xinv4 vdd vss inn4 vb inp4 ib_inv4 en_h en_hb inv
 
 * weight pairs and conveyor
 xarray vss inp1 inp2 inp3 inp4 inn1 inn2 inn3 inn4 wp1 wp2 wp3 wp4 wn1 wn2 wn3 wn4 x1 x2 array
-xmdcc vdd vss x1 x2 vb sum ib_mdcc en_h en_hb mdcc
+xmdcc vdd vss x1 x2 vb sum ib_mdcc en_h en_hb nbias_x drain1 drain2 sink1 sink2 mdcc
+* The X level shifts sit outside mdcc, so that the x loop can be broken on a net that survives extraction.
+xlshift1 vdd vss drain1 sink1 nbias_x en_hb lshift
+xlshift2 vdd vss drain2 sink2 nbias_x en_hb lshift
 
 * output
 xtia vdd vss sum vmid out out ib_tia en_h en_hb tia
@@ -38,29 +41,34 @@ cw_in1 in1 vss 40f $ 300 um, 1 pin
 cw_in2 in2 vss 40f $ 300 um, 1 pin
 cw_in3 in3 vss 40f $ 300 um, 1 pin
 cw_in4 in4 vss 40f $ 300 um, 1 pin
-cw_inn1 inn1 vss 50f $ 200 um, 3 pins
-cw_inn2 inn2 vss 50f $ 200 um, 3 pins
-cw_inn3 inn3 vss 50f $ 200 um, 3 pins
-cw_inn4 inn4 vss 50f $ 200 um, 3 pins
-cw_inp1 inp1 vss 40f $ 200 um, 2 pins
-cw_inp2 inp2 vss 40f $ 200 um, 2 pins
-cw_inp3 inp3 vss 40f $ 200 um, 2 pins
-cw_inp4 inp4 vss 40f $ 200 um, 2 pins
-cw_wp1 wp1 vss 40f $ 300 um, 1 pin
-cw_wp2 wp2 vss 40f $ 300 um, 1 pin
-cw_wp3 wp3 vss 40f $ 300 um, 1 pin
-cw_wp4 wp4 vss 40f $ 300 um, 1 pin
-cw_wn1 wn1 vss 40f $ 300 um, 1 pin
-cw_wn2 wn2 vss 40f $ 300 um, 1 pin
-cw_wn3 wn3 vss 40f $ 300 um, 1 pin
-cw_wn4 wn4 vss 40f $ 300 um, 1 pin
-cw_x1 x1 vss 35f $ 150 um, 2 pins
-cw_x2 x2 vss 35f $ 150 um, 2 pins
-cw_vb vb vss 140f $ 400 um, 10 pins
-cw_sum sum vss 50f $ 100 um, 3 pins
+cw_inn1 inn1 vss 40f $ 200 um, 3 pins, 1 in a drawn block
+cw_inn2 inn2 vss 40f $ 200 um, 3 pins, 1 in a drawn block
+cw_inn3 inn3 vss 40f $ 200 um, 3 pins, 1 in a drawn block
+cw_inn4 inn4 vss 40f $ 200 um, 3 pins, 1 in a drawn block
+cw_inp1 inp1 vss 30f $ 200 um, 2 pins, 1 in a drawn block
+cw_inp2 inp2 vss 30f $ 200 um, 2 pins, 1 in a drawn block
+cw_inp3 inp3 vss 30f $ 200 um, 2 pins, 1 in a drawn block
+cw_inp4 inp4 vss 30f $ 200 um, 2 pins, 1 in a drawn block
+cw_wp1 wp1 vss 30f $ 300 um, 1 pin, in a drawn block
+cw_wp2 wp2 vss 30f $ 300 um, 1 pin, in a drawn block
+cw_wp3 wp3 vss 30f $ 300 um, 1 pin, in a drawn block
+cw_wp4 wp4 vss 30f $ 300 um, 1 pin, in a drawn block
+cw_wn1 wn1 vss 30f $ 300 um, 1 pin, in a drawn block
+cw_wn2 wn2 vss 30f $ 300 um, 1 pin, in a drawn block
+cw_wn3 wn3 vss 30f $ 300 um, 1 pin, in a drawn block
+cw_wn4 wn4 vss 30f $ 300 um, 1 pin, in a drawn block
+cw_x1 x1 vss 15f $ 150 um, 2 pins, 2 in a drawn block
+cw_x2 x2 vss 15f $ 150 um, 2 pins, 2 in a drawn block
+cw_drain1 drain1 vss 15f $ 50 um, 2 pins, 1 in a drawn block
+cw_drain2 drain2 vss 15f $ 50 um, 2 pins, 1 in a drawn block
+cw_sink1 sink1 vss 15f $ 50 um, 2 pins, 1 in a drawn block
+cw_sink2 sink2 vss 15f $ 50 um, 2 pins, 1 in a drawn block
+cw_nbias_x nbias_x vss 30f $ 100 um, 3 pins, 1 in a drawn block
+cw_vb vb vss 130f $ 400 um, 10 pins, 1 in a drawn block
+cw_sum sum vss 30f $ 100 um, 3 pins, 1 in a drawn block
 cw_vmid vmid vss 40f $ 200 um, 2 pins
 cw_out out vss 60f $ 300 um, 3 pins
-cw_ib_mdcc ib_mdcc vss 40f $ 200 um, 2 pins
+cw_ib_mdcc ib_mdcc vss 30f $ 200 um, 2 pins, 1 in a drawn block
 cw_ib_tia ib_tia vss 50f $ 300 um, 2 pins
 cw_ib_inv1 ib_inv1 vss 40f $ 200 um, 2 pins
 cw_ib_inv2 ib_inv2 vss 40f $ 200 um, 2 pins
@@ -70,8 +78,8 @@ cw_ib_half1 ib_half1 vss 40f $ 200 um, 2 pins
 cw_ib_half2 ib_half2 vss 40f $ 200 um, 2 pins
 cw_ib_half3 ib_half3 vss 40f $ 200 um, 2 pins
 cw_ib_half4 ib_half4 vss 40f $ 200 um, 2 pins
-cw_en_h en_h vss 250f $ 1200 um, 13 pins
-cw_en_hb en_hb vss 250f $ 1200 um, 13 pins
+cw_en_h en_h vss 240f $ 1200 um, 13 pins, 1 in a drawn block
+cw_en_hb en_hb vss 240f $ 1200 um, 13 pins, 1 in a drawn block
 cw_clamp_h clamp_h vss 40f $ 200 um, 2 pins
 cw_clamp_hb clamp_hb vss 40f $ 200 um, 2 pins
 

@@ -56,5 +56,33 @@ def test_node_names_from_the_bench():
     assert loop.node_path("camdcc", "vss", ["vdd", "vss", "out"]) == "0"
     assert loop.node_path("camdcc", "tout", ["vdd", "vss", "out"]) == "xdut.tout"
     assert loop.node_path("mdcc", "sink1", ["x1", "x2"]) == "xdut.xmdcc.sink1"
+    assert loop.node_path("half", "loop_0_load", ["in", "out"]) == "xdut.xhalf1.loop_0_load"
+    assert loop.node_path("inv", "neg", ["in", "out"]) == "xdut.xinv1.neg"
+    with pytest.raises(measure.MeasureError):
+        loop.node_path("inv", "out", ["in", "out"])
+    with pytest.raises(measure.MeasureError):
+        loop.node_path("clamp", "hold", ["out"])
     with pytest.raises(measure.MeasureError):
         loop.node_path("mdcc", "x1", ["x1", "x2"])
+
+
+def test_nodesets_keep_the_macro_nets_only():
+    text = "\n".join([
+        "xdut.sum = 1.6500000000e+00",
+        "xdut.xtia.rf[3] = 1.6512000000e+00",
+        "n.xdut.xtia.xm1.nsg13_hv_nmos#di = 1.0e+00",
+        "vdd#branch = -9.3e-04",
+        "in1 = 8.0e-01",
+        "",
+    ])
+    lines = loop.nodesets(text).splitlines()
+    assert lines == [".nodeset v(xdut.sum)=1.65", ".nodeset v(xdut.xtia.rf[3])=1.6512"]
+
+
+def test_nodesets_refuse_an_empty_or_garbled_operating_point():
+    with pytest.raises(measure.MeasureError):
+        loop.nodesets("vdd#branch = -9.3e-04\n")
+    with pytest.raises(measure.MeasureError):
+        loop.nodesets("xdut.sum = nan\n")
+    with pytest.raises(measure.MeasureError):
+        loop.nodesets("xdut.sum = 1.6x\n")

@@ -81,6 +81,38 @@ def test_bandwidth_fails_without_fall_or_with_bad_data():
         measure.bandwidth(f, np.full(f.size, np.nan))
 
 
+# peaking
+
+def second_order(f, corner, quality):
+    s = 1j * f / corner
+    return 0.8 / (1 + s / quality + s ** 2)
+
+
+def test_peaking_of_a_pole_is_zero():
+    f = np.logspace(3, 9, 301)
+    assert measure.peaking_db(f, first_order(f, 3e6)) == 0.0
+
+
+def test_peaking_of_a_second_order_response():
+    f = np.logspace(5, 8, 3001)
+    # |H| peaks at Q / sqrt(1 - 1/(4 Q^2)) over its value at DC
+    assert measure.peaking_db(f, second_order(f, 5e6, 1.0)) == pytest.approx(1.249, abs=0.01)
+    assert measure.peaking_db(f, second_order(f, 5e6, 2.0)) == pytest.approx(6.301, abs=0.01)
+    assert measure.peaking_db(f, second_order(f, 5e6, 0.5)) == 0.0
+
+
+def test_peaking_fails_on_garbled_input():
+    f = np.logspace(3, 9, 50)
+    with pytest.raises(measure.MeasureError):
+        measure.peaking_db(f, np.full(f.size, np.nan))
+    with pytest.raises(measure.MeasureError):
+        measure.peaking_db(f[::-1], first_order(f[::-1], 1e6))
+    with pytest.raises(measure.MeasureError):
+        measure.peaking_db(f[:2], first_order(f[:2], 1e6))
+    with pytest.raises(measure.MeasureError):
+        measure.peaking_db(f, first_order(f, 1e6)[:-1])
+
+
 # loop gain and phase margin
 
 def test_loop_gain_recovers_a_loaded_loop():

@@ -1,4 +1,5 @@
 import os
+import shutil
 import sys
 
 import numpy as np
@@ -6,9 +7,12 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import measure  # noqa: E402
+import post_bw  # noqa: E402
 import post_mac  # noqa: E402
 import post_supply  # noqa: E402
 import post_wake  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 VECTORS = [  # weights, inputs
     ([0, 0, 0, 0], [0, 0, 0, 0]), ([1, 1, 1, 1], [.5, .5, .5, .5]), ([1, 1, 1, 1], [-.5, -.5, -.5, -.5]),
@@ -121,3 +125,33 @@ def test_supply_takes_the_worse_power_down(tmp_path):
     write(path, t[t < 12e-6], [current[t < 12e-6]])
     with pytest.raises(measure.MeasureError):
         post_supply.figures(str(path))
+
+
+def bw_record(folder, quality, supply=0.9e-3):
+    f = np.logspace(3, 9, 241)
+    s = 1j * f / 6e6
+    gain = np.abs(0.4 / (1 + s / quality + s ** 2))
+    write(os.path.join(folder, "bw.txt"), f, [gain])
+    with open(os.path.join(folder, "bw_op.txt"), "w") as handle:
+        handle.write(f" 0.000000000e+00 {supply:.9e}\n")
+
+
+def test_bw_prints_bandwidth_and_peaking(tmp_path):
+    bw_record(str(tmp_path), 1.0)
+    values = post_bw.figures(str(tmp_path))
+    assert values["peaking_db"] == pytest.approx(1.249, abs=0.02)
+    assert 6 < values["bw_mhz"] < 10
+    bw_record(str(tmp_path), 2.0)
+    assert post_bw.figures(str(tmp_path))["peaking_db"] == pytest.approx(6.301, abs=0.05)
+    bw_record(str(tmp_path), 0.5)
+    assert post_bw.figures(str(tmp_path))["peaking_db"] == 0.0
+
+
+def test_bw_refuses_an_unbiased_macro_or_a_garbled_record(tmp_path):
+    bw_record(str(tmp_path), 1.0, supply=1e-6)
+    with pytest.raises(measure.MeasureError):
+        post_bw.figures(str(tmp_path))
+    bw_record(str(tmp_path), 1.0)
+    shutil.copy(os.path.join(CASES, "garbled_wrdata.txt"), os.path.join(str(tmp_path), "bw.txt"))
+    with pytest.raises(measure.MeasureError):
+        post_bw.figures(str(tmp_path))

@@ -33,3 +33,6 @@ RSH gives a fixed shift, while the follower drain level tracks the thresholds of
 the level shift. The offset therefore returns at the process corners: +0.34 mV at ss_cold and
 -1.28 mV at ff_hot, where the follower drain is 0.13 V below the replica drain. A shift element
 that tracks the threshold is still needed.
+
+The second cut cascodes the follower and replica drains instead (see "mdcc: common X voltage,
+second attempt").

@@ -1,0 +1,39 @@
+Common-mode leak into the weighted sum
+======================================
+
+Z subtracts whole side currents, so any gain mismatch between the conveyor's two sides turns the
+current that both X terminals carry alike into output. The record below measures that leak on
+vectors whose weighted sum is zero while the inputs' sum is not: w = (1, -1, 1, -1) with every
+input at B, at +0.5 V and at -0.5 V (sum x = 0, +2 V and -2 V), followed by w = (1, 1, 1, 1)
+with every input at +0.5 V for full scale. The leak is the odd part of the output's move,
+(out(+2 V) - out(-2 V)) / 2, in % of that sample's full scale; the even part,
+(out(+2 V) + out(-2 V)) / 2 - out(0), is printed beside it.
+
+Command and view
+----------------
+
+``make cm-leak``, which runs ``signoff sim records/camdcc_records.toml cmleak --corner tt
+--samples 30``: 30 fixed-seed mismatch samples at tt, 3.3 V, 27 C, the drawn array and conveyor
+on their extracted netlists and the other blocks as schematics. Bench ``benches/cmleak.sp``,
+measurement ``benches/post_cmleak.py``. The row ``cm_leak`` (stretch, outside CI) holds
+|mean| + 3 sigma to the typical corner's function bar of 1 % FS.
+
+Results
+-------
+
+============================== ==========================================
+figure                         value (30 samples, tt)
+============================== ==========================================
+leak_pct, range                -0.186 to +0.155 % FS
+leak_pct, sigma                0.092 % FS
+leak_pct, abs(mean) + 3 sigma  0.278 % FS (met, limit 1 % FS)
+even_pct, range                -0.063 to +0.153 % FS
+full scale, range              0.795 to 0.837 V
+============================== ==========================================
+
+The same command on the first cut (40 uA a side, schematic conveyor, an ideal reference current)
+gave 0.30 % FS at |mean| + 3 sigma (sigma 0.094 %). A run on the present circuit before the
+bench's reference was decoupled lost two of its 30 samples at the enable edge (see the note on the
+bench reference). With the
+balanced half-swing drive the X terminals carry little common-mode current, so the leak stays well
+inside the function bar without a Z-ratio trim.

@@ -1,0 +1,551 @@
+# mdcc: conveyor devices in matched groups, wired on channel and net tracks (sg13_hv, kit generators)
+
+source [file join [file dirname [info script]] common.tcl]
+layout::start mdcc
+
+# Terminals: drain gate source of every transistor, top and bottom end of
+# every resistor. The dummies RD1 and RD2 have both ends on vss.
+array set terminals {
+    MZ1 {zcas1 mirror zdeg1}  MZ2 {zcas2 mirror zdeg2}
+    MZC1 {mirror pcas zcas1}  MZC2 {z pcas zcas2}
+    MK1 {z gate copy1}        MK2 {mirror gate copy2}
+    MC1 {copy1 sink1 cdeg1}   MC2 {copy2 sink2 cdeg2}
+    MS1 {x1 sink1 sdeg1}      MS2 {x2 sink2 sdeg2}
+    MP2 {drain1 ib pdeg4}     MP5 {drain2 ib pdeg5}
+    MF1 {drain1 cas fol1}     MF2 {drain2 cas fol2}
+    M2 {fol1 gate x1}         M5 {fol2 gate x2}
+    MXN3 {drain1 en_hb vss}   MXN4 {drain2 en_hb vss}
+    MP1A {cas ib pdeg2}       MP1B {cas ib pdeg3}
+    MKR {cas cas replica}     M1 {replica gate b}
+    MNR {b nbias vss}         MKS {gate gate shift}
+    MNS {shift nbias vss}     MXN2 {gate en_hb vss}
+    MXP1 {ib en_h vdd}        MPB {ib ib pdeg0}
+    MPN {nbias ib pdeg1}      MNB {nbias nbias vss}
+    MXN1 {nbias en_hb vss}    MPC {pcas pcas pcdeg}
+    MNC {pcas nbias vss}      MXP2 {pcas en_h vdd}
+    MXP3 {mirror en_h vdd}
+    RZ1 {vdd zdeg1}    RZ2 {vdd zdeg2}
+    RC1 {cdeg1 vss}    RC2 {cdeg2 vss}
+    RS1 {sdeg1 vss}    RS2 {sdeg2 vss}
+    RMP2 {vdd pdeg4}   RMP5 {vdd pdeg5}
+    RMP1A {vdd pdeg2}  RMP1B {vdd pdeg3}
+    RMPB {vdd pdeg0}   RMPN {vdd pdeg1}
+    RPC {vdd pcdeg}    RSH {cas gate}
+    RD1 {vss vss}      RD2 {vss vss}
+}
+
+# Vertical metal4 tracks, one a net, between the resistor bank and the
+# transistor rows. The nets of side 2 stand in the mirror order of side 1
+# about the x1-x2 pair, so every net of a pair has its partner's
+# neighbours; vss and vdd close the two ends. Note that en_hb stands beside
+# drain1 where vdd stands beside drain2: the extraction gives drain1 14 fF
+# more than drain2, against about 0.5 pF of compensation cap on each.
+set side1 {drain1 pdeg4 zdeg1 zcas1 z copy1 cdeg1 sdeg1 fol1 sink1 x1}
+set side2 {drain2 pdeg5 zdeg2 zcas2 mirror copy2 cdeg2 sdeg2 fol2 sink2 x2}
+set nets [concat vss {b replica gate shift cas ib pdeg0 pdeg1 pdeg2 pdeg3 nbias pcas pcdeg en_h en_hb} \
+    $side1 [lreverse $side2] vdd]
+set pins {vdd vss x1 x2 b z ib en_h en_hb nbias drain1 drain2 sink1 sink2}
+
+# One generated cell for each size, kept for reuse. Widths are per finger:
+# every finger of a matched device is its own instance, so that fingers of
+# two devices can be interleaved.
+array set made {}
+proc layout::dev {gen w l} {
+    global made
+    set key "$gen $w $l"
+    if {![info exists made($key)]} {
+        set p [sg13g2::${gen}_defaults]
+        dict set p w $w
+        dict set p l $l
+        dict set p nf 1
+        dict set p doports 0
+        dict set p viasrc 0
+        dict set p viadrn 0
+        dict set p viagate 0
+        set made($key) [magic::gencell_makecell sg13g2::$gen {*}$p]
+    }
+    return $made($key)
+}
+
+proc layout::resistor {w l} {
+    global made
+    set key "rppd $w $l"
+    if {![info exists made($key)]} {
+        set p [sg13g2::rppd_defaults]
+        dict set p w $w
+        dict set p l $l
+        dict set p bar 0
+        dict set p guard 0
+        dict set p doports 0
+        set made($key) [magic::gencell_makecell sg13g2::rppd {*}$p]
+    }
+    return $made($key)
+}
+
+proc layout::size {cell} {
+    load $cell
+    select top cell
+    set b [box values]
+    load mdcc
+    return $b
+}
+
+# A row of instances from left to right, bottoms on y, 1.2 um apart. Each
+# item is {name gen w l}. Returns the row's extent {x1 y1 x2 y2}; the
+# centre, width and length of every instance go to placed().
+array set placed {}
+proc layout::row {x y items} {
+    global placed
+    set x0 $x
+    set top $y
+    foreach item $items {
+        lassign $item name gen w l
+        if {$gen eq "rppd"} {
+            set cell [layout::resistor $w $l]
+        } else {
+            set cell [layout::dev $gen $w $l]
+        }
+        lassign [layout::size $cell] bx1 by1 bx2 by2
+        set cx [expr {$x - $bx1}]
+        set cy [expr {$y - $by1}]
+        box values 0 0 0 0
+        getcell $cell child 0 0 parent $cx $cy
+        select cell [lindex [what -list] 2 end]
+        identify $name
+        set placed($name) [list $cx $cy $w $l]
+        set x [expr {$x + ($bx2 - $bx1) + 1.2}]
+        set top [expr {max($top, $y + $by2 - $by1)}]
+    }
+    return [list $x0 $y [expr {$x - 1.2}] $top]
+}
+
+# Expand a finger pattern: names repeated in the given order, numbered per
+# device, e.g. {M2 M5} -> M2_f1 M5_f1.
+proc layout::fingers {pattern gen w l} {
+    array set count {}
+    set items {}
+    foreach name $pattern {
+        if {![info exists count($name)]} { set count($name) 0 }
+        incr count($name)
+        lappend items [list ${name}_f$count($name) $gen $w $l]
+    }
+    return $items
+}
+
+# N-well tie along a line, as layout::tie with N+ in the well
+proc layout::ntie {x1 y x2} {
+    layout::rect hvnsd [expr {$x1 - 0.17}] [expr {$y - 0.17}] [expr {$x2 + 0.17}] [expr {$y + 0.17}]
+    layout::rect m1 [expr {$x1 - 0.08}] [expr {$y - 0.08}] [expr {$x2 + 0.08}] [expr {$y + 0.08}]
+    layout::rect hvnsc [expr {$x1 + 0.3}] [expr {$y - 0.08}] [expr {$x2 - 0.3}] [expr {$y + 0.08}]
+}
+
+# Via with 0.4 um pads, for stacks whose pads would stand alone under the
+# metal area minimum
+proc layout::pad_via {cut lower upper x y} {
+    layout::rect $lower [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    layout::rect $upper [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    layout::rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc device_of {instance} {
+    regsub {_f[0-9]+$} $instance {} name
+    return $name
+}
+
+# Nets a transistor row takes up (gates) and down (source and drain)
+proc row_nets {names} {
+    global terminals
+    set up {}
+    set down {}
+    foreach instance $names {
+        lassign $terminals([device_of $instance]) drain gate source
+        lappend up $gate
+        lappend down $drain $source
+    }
+    return [list [lsort -unique $up] [lsort -unique $down]]
+}
+
+# Channel between two rows: gate nets of the row below at the bottom,
+# nets shared by both rows in the middle, source and drain nets of the row
+# above on top, so that no two metal2 stubs overlap. The tie net joins
+# the upper group.
+set channel_count 0
+proc channel {below above tie} {
+    global nets channel_count channel_nets
+    set shared {}
+    set low {}
+    set high {}
+    foreach net $nets {
+        set in_low [expr {[lsearch $below $net] >= 0}]
+        set in_high [expr {[lsearch $above $net] >= 0 || $net eq $tie}]
+        if {$in_low && $in_high} {
+            lappend shared $net
+        } elseif {$in_low} {
+            lappend low $net
+        } elseif {$in_high} {
+            lappend high $net
+        }
+    }
+    set tracks {}
+    set shields 0
+    foreach group [list $low $shared $high] {
+        lappend tracks {*}[shield_pairs $group $tie shields]
+    }
+    set channel_nets($channel_count) $tracks
+    incr channel_count
+    return [expr {$channel_count - 1}]
+}
+
+# Shield tracks on the tie net close a group's paired nets at both ends,
+# so that both nets of a pair have alike neighbours in the channel. Names
+# of shields are the tie net with a number, e.g. vdd:1.
+proc shield_pairs {group tie counter} {
+    global side1 side2
+    upvar $counter shields
+    set paired [concat $side1 $side2]
+    set first -1
+    set last -1
+    set i 0
+    foreach net $group {
+        if {[lsearch $paired $net] >= 0} {
+            if {$first < 0} { set first $i }
+            set last $i
+        }
+        incr i
+    }
+    if {$first < 0} { return $group }
+    set before "$tie:[incr shields]"
+    set after "$tie:[incr shields]"
+    return [concat [lrange $group 0 [expr {$first - 1}]] [list $before] \
+        [lrange $group $first $last] [list $after] [lrange $group [expr {$last + 1}] end]]
+}
+
+proc channel_place {k y} {
+    global channel_nets channel_y
+    set i 0
+    foreach net $channel_nets($k) {
+        set channel_y($k,$net) [expr {$y + 0.6 * $i}]
+        incr i
+    }
+    return [expr {$y + 0.6 * ($i - 1)}]
+}
+
+# Track extents: both ends of every channel track
+array set track_end {}
+proc reach {k net x} {
+    global track_end
+    if {![info exists track_end($k,$net)]} {
+        set track_end($k,$net) [list $x $x]
+    }
+    lassign $track_end($k,$net) low high
+    set track_end($k,$net) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+}
+
+# Metal2 stub from a via1 on a terminal to a via2 on its channel track
+proc stub {k net x y} {
+    global channel_y
+    set ty $channel_y($k,$net)
+    layout::via1 $x $y
+    layout::via2 $x $ty
+    layout::rect m2 [expr {$x - 0.15}] [expr {min($y, $ty) - 0.15}] [expr {$x + 0.15}] [expr {max($y, $ty) + 0.15}]
+    reach $k $net $x
+}
+
+# Every terminal of a transistor row to its channels: gates from the top
+# contact up to channel k_up, source (left) and drain (right) from the
+# bottom of their contact columns down to channel k_down.
+proc wire_row {names k_down k_up} {
+    global terminals placed
+    foreach instance $names {
+        lassign $terminals([device_of $instance]) drain gate source
+        lassign $placed($instance) cx cy w l
+        set column [expr {$l / 2.0 + 0.19}]
+        set bottom [expr {$cy - $w / 2.0 + 0.25}]
+        stub $k_up $gate $cx [expr {$cy + $w / 2.0 + 0.22}]
+        stub $k_down $source [expr {$cx - $column}] $bottom
+        stub $k_down $drain [expr {$cx + $column}] $bottom
+    }
+}
+
+# Tie strip to the tie net's track in its channel, at the rows' left edge
+proc wire_tie {k net x y} {
+    layout::rect m1 [expr {$x - 0.15}] [expr {$y - 0.08}] [expr {$x + 1.0}] [expr {$y + 0.08}]
+    stub $k $net $x $y
+}
+
+proc names_of {items} {
+    set names {}
+    foreach item $items { lappend names [lindex $item 0] }
+    return $names
+}
+
+# Resistor bank, left: 30 kOhm units and RSH. Matched pairs mirror about the
+# bank's centre (RS1/RS2 and RC1/RC2 common-centroid, RZ1/RZ2, RMP2/RMP5),
+# with a dummy at each end.
+set bank {}
+foreach name {RD1 RS1 RC2 RZ1 RMP2 RMPB RMP1A RPC RMP1B RMPN RMP5 RZ2 RC1 RS2 RD2} {
+    lappend bank [list $name rppd 2 232]
+}
+lappend bank [list RSH rppd 1 154]
+set bank_extent [layout::row 0 0 $bank]
+set bank_right [lindex $bank_extent 2]
+layout::tie 0 -2 $bank_right -2
+set track_left [expr {$bank_right + 3}]
+set x0 [expr {$track_left + 0.6 * [llength $nets] + 2.5}]
+proc track_x {net} {
+    global nets track_left
+    return [expr {$track_left + 0.6 * [lsearch $nets $net]}]
+}
+
+# Row contents
+set pattern {MS1 MC1 MC2 MS2 MS2 MC2 MC1 MS1 MS1 MC1 MC2 MS2 MS2 MC2 MC1 MS1}
+set sink_items [layout::fingers $pattern sg13_hv_nmos 10 4]
+set pattern {M2 M5 M1 M1 M5 M2 M2 M5 M1 M1 M5 M2 MKS MKS MKS MKS}
+set follower_items [layout::fingers $pattern sg13_hv_nmos 15 3]
+set pattern {MK1 MK2 MK2 MK1 MK1 MK2 MK2 MK1}
+set cascode_items [layout::fingers $pattern sg13_hv_nmos 15 1.5]
+set pattern {MF1 MKR MF2 MF2 MKR MF1}
+lappend cascode_items {*}[layout::fingers $pattern sg13_hv_nmos 10 1]
+set small_items [list {MNB sg13_hv_nmos 10 2} {MNR sg13_hv_nmos 10 2} {MNS sg13_hv_nmos 10 2} {MNC sg13_hv_nmos 10 2}]
+foreach {name} {MXN1 MXN2 MXN3 MXN4} { lappend small_items [list $name sg13_hv_nmos 2 0.65] }
+set pattern {
+    MPB MP1A MPN MP1B MP2 MP5 MP5 MP2 MPB MP1A MPN MP1B
+    MP1B MPN MP1A MPB MP2 MP5 MP5 MP2 MP1B MPN MP1A MPB
+}
+set unit_items [layout::fingers $pattern sg13_hv_pmos 10 6]
+set pattern {MZ1 MZ2 MZ2 MZ1}
+set zmirror_items [layout::fingers $pattern sg13_hv_pmos 12 2]
+set pattern {MZC1 MZC2 MZC2 MZC1 MZC1 MZC2 MZC2 MZC1}
+set zcas_items [layout::fingers $pattern sg13_hv_pmos 10 1]
+lappend zcas_items {MPC sg13_hv_pmos 1.6 1}
+foreach {name} {MXP1 MXP2 MXP3} { lappend zcas_items [list $name sg13_hv_pmos 2 0.65] }
+
+set rows {sink follower cascode small unit zmirror zcas}
+foreach row $rows {
+    lassign [row_nets [names_of [set ${row}_items]]] up($row) down($row)
+}
+
+# Channels, bottom to top: under the sinks, between every two rows, and
+# over the Z cascodes (with the caps' bottom plates)
+set ch(sink) [channel {} $down(sink) vss]
+set ch(follower) [channel $up(sink) $down(follower) vss]
+set ch(cascode) [channel $up(follower) $down(cascode) vss]
+set ch(small) [channel $up(cascode) $down(small) vss]
+set ch(unit) [channel $up(small) $down(unit) vdd]
+set ch(zmirror) [channel $up(unit) $down(zmirror) vdd]
+set ch(zcas) [channel $up(zmirror) $down(zcas) vdd]
+set ch(top) [channel $up(zcas) {vss} vdd]
+
+# Sinks and copies: the four 4-finger devices in common centroid, so that
+# MS1/MC1 and MS2/MC2 match each other (sink to copy) and side to side.
+set last [channel_place $ch(sink) 3.0]
+set tie_y [expr {$last + 1.0}]
+set sinks [layout::row $x0 [expr {$tie_y + 1.5}] $sink_items]
+layout::tie $x0 $tie_y [lindex $sinks 2] $tie_y
+wire_tie $ch(sink) vss [expr {$x0 - 1.0}] $tie_y
+
+# Followers and replica interdigitated, every device centred on the row's
+# middle: the X1-X2 offset is the followers' mismatch, and X - B is M1
+# against the followers. Cascodes: MK1/MK2 and MF1/MF2 side to side, MKR
+# with the followers' pair. NMOS bias mirror (MNR matches M1's current for
+# the B pin) and switches.
+set previous $sinks
+foreach row {follower cascode small} {
+    set last [channel_place $ch($row) [expr {[lindex $previous 3] + 1.0}]]
+    set tie_y [expr {max($last + 1.0, [lindex $previous 3] + 2.5)}]
+    set extent($row) [layout::row $x0 [expr {$tie_y + 1.5}] [set ${row}_items]]
+    layout::tie $x0 $tie_y [lindex $extent($row) 2] $tie_y
+    wire_tie $ch($row) vss [expr {$x0 - 1.0}] $tie_y
+    set previous $extent($row)
+}
+set extent(sink) $sinks
+
+# PMOS rows share one N-well, with a well tie below, between and above the
+# rows. The six 4-finger source units share one common centroid, MP2 and
+# MP5 in two groups among the replica and bias units.
+# The Z mirror is common-centroid for the copy-to-Z gain match of the two
+# sides; the Z cascodes stand side to side next to the cascode bias and
+# the switches.
+set last [channel_place $ch(unit) [expr {[lindex $previous 3] + 1.0}]]
+set well_bottom [expr {max($last + 1.0, [lindex $previous 3] + 4)}]
+set tie_y [expr {$well_bottom + 1.5}]
+set well_right 0
+foreach row {unit zmirror zcas} {
+    if {$row ne "unit"} {
+        set last [channel_place $ch($row) [expr {[lindex $previous 3] + 1.0}]]
+        set tie_y [expr {max($last + 1.0, [lindex $previous 3] + 2)}]
+    }
+    set extent($row) [layout::row $x0 [expr {$tie_y + 2}] [set ${row}_items]]
+    set well_right [expr {max($well_right, [lindex $extent($row) 2])}]
+    lappend ntie_rows $tie_y
+    set previous $extent($row)
+}
+set tie_y [expr {[lindex $previous 3] + 2}]
+lappend ntie_rows $tie_y
+set last [channel_place $ch(top) [expr {$tie_y + 1.0}]]
+set ntie_channels [list $ch(unit) $ch(zmirror) $ch(zcas) $ch(top)]
+foreach y $ntie_rows k $ntie_channels {
+    layout::ntie $x0 $y $well_right
+    wire_tie $k vdd [expr {$x0 - 1.0}] $y
+}
+layout::rect nwell [expr {$x0 - 2}] $well_bottom [expr {$well_right + 2}] [expr {$tie_y + 1.5}]
+
+# Every transistor row to its channels
+foreach row $rows above {follower cascode small unit zmirror zcas top} {
+    wire_row [names_of [set ${row}_items]] $ch($row) $ch($above)
+}
+
+# Loop compensation caps, one a side, beside each other above the PMOS
+# rows. The bottom plates (metal5) go down to the vss track, the top
+# plates (TopMetal1) up to a via stack on drain1 and drain2. The drain2
+# stack sits 0.8 um higher than the drain1 stack, so that its track
+# passes the drain1 stack.
+set p [sg13g2::cap_cmim_defaults]
+dict set p w 18
+dict set p l 18
+dict set p doports 0
+if {[dict exists $p guard]} { dict set p guard 0 }
+set cap [magic::gencell_makecell sg13g2::cap_cmim {*}$p]
+lassign [layout::size $cap] cx1 cy1 cx2 cy2
+set capy [expr {$last + 2.5 - $cy1}]
+set cap_tracks {}
+foreach {name net dx} {CC1 drain1 0 CC2 drain2 1} {
+    set cx [expr {$x0 - $cx1 + $dx * ($cx2 - $cx1 + 2)}]
+    box values 0 0 0 0
+    getcell $cap child 0 0 parent $cx $capy
+    set vy $channel_y($ch(top),vss)
+    layout::rect m5 [expr {$cx - 0.5}] [expr {$vy - 0.2}] [expr {$cx + 0.5}] [expr {$capy + $cy1 + 0.5}]
+    layout::pad_via via4 m4 m5 $cx $vy
+    layout::pad_via via3 m3 m4 $cx $vy
+    reach $ch(top) vss $cx
+    set ty [expr {$capy + $cy2 + 3.0 + 0.8 * $dx}]
+    layout::rect m6 [expr {$cx - 1.1}] [expr {$capy + $cy2 - 2.0}] [expr {$cx + 1.1}] [expr {$ty + 1.1}]
+    layout::rect m5 [expr {$cx - 0.8}] [expr {$ty - 0.8}] [expr {$cx + 0.8}] [expr {$ty + 0.8}]
+    layout::rect via5 [expr {$cx - 0.6}] [expr {$ty - 0.6}] [expr {$cx + 0.6}] [expr {$ty + 0.6}]
+    layout::pad_via via4 m4 m5 $cx $ty
+    layout::pad_via via3 m3 m4 $cx $ty
+    set channel_y(cap,$net) $ty
+    reach cap $net $cx
+}
+set rows_top [expr {$capy + $cy2 + 5.0}]
+
+# Resistor bank: top ends to tracks above the bank, bottom ends to tracks
+# below it. The bank's tie joins the vss track below.
+set bank_top [lindex $bank_extent 3]
+if {$rows_top > $bank_top} { error "rows reach over the bank's tracks" }
+set bank_nets(top) {}
+set bank_nets(bottom) {}
+foreach name [names_of $bank] {
+    lassign $terminals($name) high low
+    lappend bank_nets(top) $high
+    lappend bank_nets(bottom) $low
+}
+set ordered(top) {}
+set ordered(bottom) {}
+foreach net $nets {
+    foreach end {top bottom} {
+        if {[lsearch $bank_nets($end) $net] >= 0} { lappend ordered($end) $net }
+    }
+}
+set i 0
+foreach net $ordered(top) {
+    set channel_y(banktop,$net) [expr {$bank_top + 1.5 + 0.6 * $i}]
+    incr i
+}
+set i 0
+foreach net $ordered(bottom) {
+    set channel_y(bankbottom,$net) [expr {-3.0 - 0.6 * $i}]
+    incr i
+}
+foreach name [names_of $bank] {
+    lassign $terminals($name) high low
+    lassign $placed($name) cx cy w l
+    set end [expr {$l / 2.0 + 0.24}]
+    set ty $channel_y(banktop,$high)
+    layout::via2 $cx $ty
+    layout::rect m2 [expr {$cx - 0.15}] [expr {$cy + $end}] [expr {$cx + 0.15}] [expr {$ty + 0.15}]
+    reach banktop $high $cx
+    set ty $channel_y(bankbottom,$low)
+    layout::via2 $cx $ty
+    layout::rect m2 [expr {$cx - 0.15}] [expr {$ty - 0.15}] [expr {$cx + 0.15}] [expr {$cy - $end}]
+    reach bankbottom $low $cx
+}
+set x [expr {$bank_right + 1.0}]
+layout::rect m1 [expr {$bank_right - 0.5}] -2.08 [expr {$x + 0.15}] -1.92
+layout::via1 $x -2
+set ty $channel_y(bankbottom,vss)
+layout::via2 $x $ty
+layout::rect m2 [expr {$x - 0.15}] [expr {$ty - 0.15}] [expr {$x + 0.15}] -1.85
+reach bankbottom vss $x
+
+# Shields run the whole length of their channel
+foreach k [array names channel_nets] {
+    set low {}
+    set high {}
+    foreach key [array names track_end $k,*] {
+        lappend low [lindex $track_end($key) 0]
+        lappend high [lindex $track_end($key) 1]
+    }
+    foreach net $channel_nets($k) {
+        if {[string match *:* $net]} {
+            set track_end($k,$net) [list [tcl::mathfunc::min {*}$low] [tcl::mathfunc::max {*}$high]]
+        }
+    }
+}
+
+# The two tracks of a pair in one channel run to the same ends
+foreach net1 $side1 net2 $side2 {
+    foreach key [array names track_end *,$net1] {
+        set k [lindex [split $key ,] 0]
+        if {![info exists track_end($k,$net2)]} continue
+        lassign $track_end($k,$net1) low1 high1
+        lassign $track_end($k,$net2) low2 high2
+        set track_end($k,$net1) [list [expr {min($low1, $low2)}] [expr {max($high1, $high2)}]]
+        set track_end($k,$net2) $track_end($k,$net1)
+    }
+}
+
+# Channel tracks (metal3) from their metal4 track to their last stub
+array set span {}
+foreach key [array names track_end] {
+    lassign [split $key ,] k net
+    set y $channel_y($k,$net)
+    set net [lindex [split $net :] 0]
+    set tx [track_x $net]
+    lassign $track_end($key) low high
+    layout::rect m3 [expr {min($tx, $low) - 0.15}] [expr {$y - 0.15}] [expr {max($tx, $high) + 0.15}] [expr {$y + 0.15}]
+    layout::via3 $tx $y
+    if {![info exists span($net)]} { set span($net) [list $y $y] }
+    lassign $span($net) low high
+    set span($net) [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
+}
+
+# Metal4 tracks up to a common top, port labels at the top in the
+# schematic's pin order
+set top [expr {$bank_top + 1.5 + 0.6 * [llength $ordered(top)] + 1.0}]
+foreach net $nets {
+    if {![info exists span($net)]} { error "net $net has no track" }
+    set tx [track_x $net]
+    set low [lindex $span($net) 0]
+    set high [expr {[lsearch $pins $net] >= 0 ? $top : [lindex $span($net) 1]}]
+    layout::rect m4 [expr {$tx - 0.15}] [expr {$low - 0.15}] [expr {$tx + 0.15}] [expr {$high + 0.15}]
+}
+set index 1
+foreach net $pins {
+    set tx [track_x $net]
+    layout::port $net $index m4 [expr {$tx - 0.15}] [expr {$top - 0.85}] [expr {$tx + 0.15}] [expr {$top + 0.15}]
+    incr index
+}
+
+# EXTBlock over every resistor, which Magic leaves out of its GDS
+set blocks {}
+foreach name [names_of $bank] {
+    lassign $placed($name) cx cy w l
+    set dx [expr {$w / 2.0 + 0.18}]
+    set dy [expr {$l / 2.0 + 0.43 + 0.18}]
+    lappend blocks [list [expr {$cx - $dx}] [expr {$cy - $dy}] [expr {$cx + $dx}] [expr {$cy + $dy}]]
+}
+
+layout::write_gds mdcc build/layout/mdcc.gds
+layout::add_gds_rects build/layout/mdcc.gds mdcc 111 0 $blocks
+quit -noprompt

@@ -39,14 +39,15 @@ the swing on each device.
 
 | block | source | what it does |
 |---|---|---|
-| array | cells/array.sch | four channels, each a direct and a swapped pair; every device 12 units of W = 3 um, L = 8 um in series |
+| array | cells/array.sch, layout/array.tcl | four channels, each a direct and a swapped pair; every device 12 units of W = 3 um, L = 8 um in series; drawn common-centroid, each device split in two halves about the centre |
 | half, inv | cells/half.sch, cells/inv.sch | gain -1/2 and gain -1 buffers about vb for the half-swing balanced drive |
-| mdcc | cells/mdcc.sch | replica, NMOS X followers in flipped-voltage-follower loops, degenerated sinks and copies, cascoded Z mirror, on-chip return of the replica current |
+| mdcc | cells/mdcc.sch, layout/mdcc.tcl | replica, cascoded NMOS X followers in flipped-voltage-follower loops, 10 uA a side through degenerated sinks, copies and Z mirror, on-chip return of the replica current; drawn with followers and replica interdigitated, mirrors and resistors common-centroid |
+| lshift | cells/lshift.sch | the X loop's level shift from follower drain to sink gate, one per side, placed beside mdcc in the top level |
 | tia | cells/tia.sch | folded-cascode input, floating class-AB control, rail-to-rail output, R_F = 200 kOhm rppd, C_F and Miller cap_cmim |
 | clamp | cells/clamp.sch | vmid divider with precharge, R_F bypass while clamped, output pull-down in power-down |
 | bias | cells/bias.sch | beta multiplier with gated start-up (gm-constant lines for tia and buffers), iref mirror for mdcc, power-down switches |
 | ls | cells/ls.sch | 1.2 V to vdd level shifter |
-| camdcc | spice/camdcc.spice | the macro: leaf cells with estimated wire loads |
+| camdcc | spice/camdcc.spice | the macro: leaf cells with estimated wire loads, the drawn array and conveyor extracted |
 | camdcc_seq | rtl/camdcc_seq.sv | wake-up sequencer: OFF, START (8 cycles, clamped), SETTLE (5 cycles), RUN (ready) |
 
 ## Pins
@@ -58,46 +59,58 @@ the swing on each device.
 | in1..in4 | 0.8 V +- 0.5 V | through 1 kOhm from the system; each input sees 200 kOhm to vb |
 | wp1..wp4, wn1..wn4 | 2.5 to 3.0 V | weight gates; zero weight when equal |
 | vb | 0.8 V | terminal B, the input reference; carries under 0.5 uA |
-| iref | 10 uA into the pin | sets the conveyor's currents; held at vss in power-down |
+| iref | 10 uA into the pin | sets the conveyor's currents; open in power-down |
 | en, clamp | 1.2 V logic | from camdcc_seq |
 | out | vmid +- full scale | drives 2 pF; at vmid while clamped, at vss in power-down |
 
 ## Results
 
-Every figure below comes from the leaf schematics with junction areas and the estimated wire loads of
-spice/camdcc.spice, simulated in ngspice 45 with the kit's corner models; none comes from an extracted layout or
-from the model yet. "run A" is `signoff run signoff/camdcc.toml` on this tree before the last bench changes
-(2026-12-23, 1865 s of benches); "sim" is `signoff sim signoff/camdcc.toml BENCH --corner C` on the tree as
-committed. CI repeats every row at every corner and prints the table in its log.
+Every figure below comes from ngspice 45 with the kit's corner models, on the drawn array and conveyor
+extracted (capacitance only) and every other block as a leaf schematic with junction areas and the estimated wire
+loads of spice/camdcc.spice. None comes from the model yet. "run C" is the sign-off run of a clean-clone `.ci/run`
+(`signoff run signoff/camdcc.toml`, 2026-12-24) on the circuit as committed; "run D" is `signoff run
+signoff/array.toml` and `signoff run signoff/mdcc.toml`; "record" is a make target outside CI (doc/cm_leak.rst).
+Mismatch figures are |mean| + 3 sigma of 30 fixed-seed samples. CI repeats every row at every corner and prints
+the table in its log.
 
-| row | limit | tt | ss_cold | ff_hot | view | run |
-|---|---|---|---|---|---|---|
-| function_tt: weighted-sum error, best fit | <= 1 % FS at tt | 0.34 % | | | schematic | run A |
-| function: weighted-sum error, best fit | <= 2 % FS | 0.34 % | 0.38 % | 0.30 % | schematic | run A |
-| gain G_fw (fitted), full scale fs_v | | 0.406 V/V, 0.812 V | | 0.277 V/V, 0.555 V | schematic | run A (mac) |
-| thd: 1 Vpp 100 kHz, one channel full weight | <= -40 dB | -50.4 dB | -48.5 dB | -52.4 dB | schematic (extracted pending) | run A |
-| thd_stretch | <= -50 dB at tt | -50.4 dB (met) | | | schematic | run A |
-| bw: -3 dB into 2 pF | >= 2 MHz | 7.82 MHz | 6.67 MHz | 8.80 MHz | schematic (extracted pending) | run A |
-| xoff: X1-X2 offset, 3 sigma of 30 samples | <= 6 mV | 2.71 mV | in CI | in CI | schematic | sim, tt, 30 samples |
-| xoff_stretch | <= 3 mV | 2.71 mV (met) | in CI | in CI | schematic | sim, tt, 30 samples |
-| gain_mm: channel gain mismatch, 3 sigma of 30 samples | <= 2 % | 0.72 % | | | schematic | run A |
-| wake: pd release to 1 % of the step | <= 2 us | 1.23 us | 1.26 us | 1.25 us | schematic | run A |
-| ipd: power-down current, worse of before and after active | <= 2 uA | 0.017 uA | 0.016 uA | 0.040 uA | schematic | run A |
-| iact: active current | <= 1.2 mA at tt | 0.932 mA | (0.794 mA) | (1.205 mA) | schematic | run A |
-| tia_pm: TIA loop, running and clamped, 0 and 100 C | >= 45 deg | 61.1 deg | 64.0 deg | 57.2 deg | schematic | run A; ss_cold 100 C from sim |
-| x_pm: x1 loop at both ends of its current, 0 and 100 C | >= 45 deg | 67.4 deg | 70.9 deg | 63.1 deg | schematic | run A |
-| startup: bias enable to 2 %, 0 and 100 C | <= 1 us | 0.20 us | 0.23 us | 0.18 us | schematic | run A |
-| wake_clamp (own): out against vdd/2 while clamped | <= 20 mV | 1.5 mV | 2.0 mV | 0.13 mV | schematic | run A |
-| wake_ready (own): output error when ready rises | <= 1 % | 0.02 % | 0.004 % | 0.008 % | schematic | run A |
-| vb_pin (own): DC current of vb | <= 0.5 uA | 0.074 uA | 0.032 uA | 0.151 uA | schematic | run A |
-| x_common (own): common X against B | <= 1 mV | 0.46 mV | 0.31 mV | 1.51 mV (pending) | schematic | run A |
-| pair_h2 (stretch): one pair alone, 0/27/100 C | <= -46 dB | -29.1/-28.6/-28.3 dB | | | schematic | run A |
-| pair_bal_h3 (stretch): balanced channel at half swing | <= -46 dB | -51.5/-53.3/-58.0 dB | | | schematic | run A |
-| model: Verilog-A model against transistors | <= 2 % FS | pending | pending | pending | model | not built |
-| seq_bench, seq_reset, seq_setup, seq_hold, seq_route | | pending | | | | not built |
+| row | limit | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|---|
+| function_tt: weighted-sum error, best fit | <= 1 % FS at tt | 0.33 % | | | run C |
+| function: weighted-sum error, best fit | <= 2 % FS | 0.33 % | 0.36 % | 0.29 % | run C |
+| gain G_fw (fitted), full scale fs_v | | 0.408 V/V, 0.816 V | 0.483 V/V, 0.965 V | 0.279 V/V, 0.558 V | run C (mac) |
+| thd: 1 Vpp 100 kHz, one channel full weight | <= -40 dB | -48.5 dB | -47.1 dB | -49.8 dB | run C |
+| thd_stretch | <= -50 dB at tt | -48.5 dB (missed) | | | run C |
+| bw: -3 dB into 2 pF | >= 2 MHz | 3.36 MHz | 2.67 MHz | 4.03 MHz | run C |
+| peaking (own): largest gain over the low-frequency gain | <= 1 dB | 0.17 dB | 0 dB | 1.08 dB (pending) | run C |
+| xoff: X1-X2 offset | <= 6 mV | 1.85 mV | 1.84 mV | 1.85 mV | run C |
+| xoff_stretch | <= 3 mV | met | met | met | run C |
+| out_offset (own): output at zero sum against vdd/2 | <= 45 mV | 32.4 mV | | 28.7 mV | run C |
+| in1..in4_offset (own): channel offsets referred to the input | <= 6 mV | 37.4 to 42.8 mV (pending) | | 38.1 to 43.1 mV (pending) | run C |
+| gain_mm: channel gain mismatch | <= 2 % | 0.68 % | | | run C |
+| wake: pd release to 1 % of the step | <= 2 us | 1.30 us | 1.44 us | 1.42 us | run C |
+| ipd: power-down current with the iref pin's | <= 2 uA | 0.019 uA | 0.018 uA | 0.037 uA | run C |
+| iact: active current | <= 1.2 mA at tt | 0.809 mA | (0.681 mA) | (1.066 mA) | run C |
+| tia_pm: TIA loop, running and clamped, 0 and 100 C | >= 45 deg | 68.8 deg | 71.1 deg | 65.7 deg | run C |
+| x_pm: x1 loop at both ends of its current, 0 and 100 C | >= 45 deg | 61.4 deg | 64.4 deg | 57.9 deg | run C |
+| buf_pm: input buffers' loops, 0 and 100 C | >= 45 deg | 58.5 deg at 0 C; 100 C not solved | 57.4 deg at 100 C; 0 C not solved | 54.0 deg at 100 C; 0 C not solved | run C (pending) |
+| startup: bias enable to 2 %, 0 and 100 C | <= 1 us | 0.20 us | 0.23 us | 0.18 us | run C |
+| headroom (own): least V_DS - V_DSsat in tia, mdcc, lshift, 0 and 100 C | >= 50 mV | 134.6 mV | 127.5 mV | 115.2 mV | run C |
+| wake_clamp (own): out against vdd/2 while clamped | <= 20 mV | 4.4 mV | 5.9 mV | 6.9 mV | run C |
+| wake_ready (own): output error when ready rises | <= 1 % | 0.47 % | 0.63 % | 0.59 % | run C |
+| vb_pin (own): DC current of vb | <= 0.5 uA | 0.024 uA | 0.034 uA | 0.111 uA | run C |
+| x_common (own): common X against B | <= 1 mV | 0.11 mV | 0.14 mV | 0.49 mV | run C |
+| pair_h2 (stretch): one pair alone, 0/27/100 C | <= -46 dB | -29.1/-28.6/-28.3 dB | | | run C |
+| pair_bal_h3 (stretch): balanced channel at half swing, 0/27/100 C | <= -46 dB | -51.5/-53.4/-58.0 dB | | | run C |
+| array bal_h3 (own): balanced channel, worst of four, extracted array alone | <= -46 dB | -53.3 dB | -50.4 dB | -59.3 dB | run D |
+| x_track (own): X1 against B over the X current range, extracted mdcc alone | <= 1 mV | 0.10 mV | 0.11 mV | 0.40 mV | run D |
+| lub, metal_wide (own rule script) on both drawn blocks | 0 | 0, 0 | | | run D |
+| cm_leak (record): common-mode leak at zero weighted sum, sum x = +-2 V | <= 1 % FS | 0.28 % FS | | | record |
+| model: Verilog-A model against transistors | <= 2 % FS | pending | pending | pending | not built |
+| seq_bench, seq_reset, seq_setup, seq_hold, seq_route | | pending | | | not built |
 
-The iact row holds at tt alone; the figures in parentheses are printed for information. gain_mm at tt with
-mismatch is the larger of -0.71 % and +0.72 % about the mean.
+The iact row holds at tt alone; the figures in parentheses are printed for information. The headroom row reads
+the extracted conveyor's devices by their extracted names. The buffers' loops, the channels' input offsets and the
+peaking at ff_hot are open, with their reasons, in signoff/pending.
 
 ## Sign-off
 
@@ -118,10 +131,24 @@ The tests, which CI runs (`.ci/run` installs the Python packages first): the mea
 
     make test
 
-Python packages: numpy, scipy and pytest, all served by the registry (`requirements.txt`). The tools (ngspice 45
-with d_cosim, Icarus Verilog, xschem, signoff) and the IHP kit under `$PDK_ROOT` are on the machine.
+Python packages: numpy, scipy, pytest and klayout, all served by the registry (`requirements.txt`). The tools
+(ngspice 45 with d_cosim, Icarus Verilog, xschem, Magic, signoff) and the IHP kit under `$PDK_ROOT` are on the
+machine. `make layout` writes the drawn blocks' GDS into build/layout/ from their Magic scripts
+(doc/array-layout.png, doc/mdcc-layout.png); both pass the kit's DRC deck and LVS in their own configurations,
+signoff/array.toml and signoff/mdcc.toml.
 
-On 8 cores the sign-off benches of run A took 31 minutes (1865 s). A clean clone with an empty HOME took 28 minutes of benches and 2 minutes for the planted fault, and there one loop bench needed its retry and passed the old 20-minute time-out, which is now 60 minutes for the two loop benches. `.ci/run` prints its own time in its last lines.
+Records made outside CI, failures included, with the commands in their documents:
+
+    make crossings    # doc/crossings.rst: the corners' crossings and the bias block in power-down
+    make cm-leak      # doc/cm_leak.rst: the common-mode leak, 30 mismatch samples at tt
+
+On 8 cores, `make test` in a clean clone with an empty HOME took 3070 s (51 minutes) on this circuit: 2794 s of
+sign-off benches for camdcc, 242 s for its planted fault, and under a minute each for the array and the conveyor
+with theirs. It ended SIGNOFF PASS for the array and the conveyor and SIGNOFF OPEN for camdcc, every planted fault
+caught. That is over the 30 minutes
+aimed at. The buffer loop bench sets the length, because the macro's operating point still comes from ngspice's
+transient fallback and its cases run up to their 30-minute time-out. `.ci/run` prints its own time in its last
+lines.
 
 ## Layout of the repository
 
@@ -130,6 +157,7 @@ On 8 cores the sign-off benches of run A took 31 minutes (1865 s). A clean clone
 | cells/ | leaf schematics and symbols (xschem) |
 | spice/ | the macro's top level |
 | rtl/ | the wake-up sequencer |
+| layout/ | Magic scripts of the drawn blocks, their shared procedures and the own layout-rule script (LU.b, space beside wide metal) |
 | benches/ | ngspice decks, their measurements (Python) and shared stimulus in benches/lib/ |
 | signoff/ | the sign-off configuration, the locked limits and corners, and the pending list |
 | tests/ | tests of the measurements, their inputs in tests/cases/, planted faults in tests/faults/ |
