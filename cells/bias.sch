@@ -19,12 +19,18 @@ T {K = 4, gm(M1)
 T {R_B sets 10
 uA at tt} 110 380 0 0 0.18 0.18 {}
 T {cascode bias} 380 -600 0 0 0.4 0.4 {}
-T {5 uA for the
-cascode line} 470 -300 0 0 0.18 0.18 {}
+T {about 3.5 uA from a
+resistor, not from the
+core: a line fed by the
+core current made a
+second loop, and gmin
+stepping failed on it} 490 -330 0 0 0.18 0.18 {}
+T {switch: no current
+in power-down} 480 -480 0 0 0.18 0.18 {}
 T {long diode,
-leaves about
-0.34 V on the
-sink bottoms} 470 90 0 0 0.18 0.18 {}
+leaves 0.2 to 0.4 V
+on the sink
+bottoms} 470 90 0 0 0.18 0.18 {}
 T {start-up} 700 -600 0 0 0.4 0.4 {}
 T {weak pull-up,
 loses to MS3
@@ -91,7 +97,10 @@ C {lab_wire.sym} -20 -100 0 0 {name=w7 sig_type=std_logic lab=nb}
 C {lab_wire.sym} -20 180 0 0 {name=w8 sig_type=std_logic lab=n1}
 C {lab_wire.sym} 260 180 0 0 {name=w9 sig_type=std_logic lab=n2}
 C {lab_wire.sym} 260 310 0 0 {name=w10 sig_type=std_logic lab=rb}
-C {sg13g2_pr/sg13_hv_pmos.sym} 440 -420 0 0 {name=M5 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 440 -420 0 0 {name=M5 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -420 0 0 {name=l5a sig_type=std_logic lab=en_hb}
+C {lab_wire.sym} 460 -340 0 0 {name=w5a sig_type=std_logic lab=n5}
+C {sg13g2_pr/rhigh.sym} 460 -300 0 0 {name=R5 w=1u l=440u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 440 260 0 0 {name=MC l=4u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_wire.sym} 460 0 0 0 {name=w11 sig_type=std_logic lab=nc}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 100 0 1 {name=MS4 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -167,7 +176,7 @@ C {lab_pin.sym} 4660 100 0 1 {name=l48 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 4660 180 0 0 {name=w49 sig_type=std_logic lab=k9}
 C {lab_pin.sym} 2680 200 0 0 {name=l50 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 4600 40 0 1 {name=l51 sig_type=std_logic lab=nc}
-C {code_shown.sym} -200 620 0 0 {name=NODESET only_toplevel=false value=".nodeset v(pb)=\{vdd-0.94\} v(nb)=0.74 v(nc)=1.15 v(sn)=0.02"}
+C {code_shown.sym} -200 620 0 0 {name=NODESET only_toplevel=false value=".nodeset v(pb)=\{vdd-0.94\} v(nb)=0.74 v(nc)=1.04 v(sn)=0.02"}
 N -200 -500 -20 -500 {lab=vdd}
 N -20 -500 260 -500 {lab=vdd}
 N 260 -500 460 -500 {lab=vdd}
@@ -219,9 +228,8 @@ N 460 -450 460 -500 {lab=vdd}
 N 460 -420 460 -450 {lab=vdd}
 N 460 290 460 440 {lab=vss}
 N 460 260 460 290 {lab=vss}
-N 420 -420 400 -420 {lab=pb}
-N 400 -420 400 -360 {lab=pb}
-N 460 -390 460 210 {lab=nc}
+N 460 -390 460 -330 {lab=n5}
+N 460 -270 460 210 {lab=nc}
 N 460 210 460 230 {lab=nc}
 N 420 260 400 260 {lab=nc}
 N 400 260 400 210 {lab=nc}
