@@ -196,10 +196,9 @@ def deck(loop, folder):
     ]
     control = [".control", "set num_threads=1"]
 
-    # Every AC sweep solves its own operating point, which the DC stepping does not find from 0 V. One deck
-    # solves the cases in turn, each from the one before (from 0 V the clamped TIA failed at ff_hot, 100 C),
-    # and hands each case's operating point to its sweeps as nodesets. The x and buffer loops start at rest:
-    # from the extremes they failed at tt, 0 C and at ss_cold, 0 C.
+    # Every AC sweep solves its own operating point. One deck solves the cases in turn, each from the one
+    # before, and hands each case's point to its sweeps as nodesets, which keeps gmin stepping short at the
+    # cold corners. The x and buffer loops start from rest.
     op_lines = circuit + control + (["op"] if LOOPS[loop]["rest_first"] else []) + ["set width=1000"]
     for case, settings in LOOPS[loop]["cases"]:
         op_lines += settings_lines(settings, vddl) + ["op", f"print all > loop_{case}_op.txt"]
