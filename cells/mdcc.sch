@@ -71,6 +71,8 @@ C {lab_wire.sym} 1260 -810 0 0 {name=w69 sig_type=std_logic lab=pdeg2}
 C {lab_wire.sym} 1380 -810 0 0 {name=w70 sig_type=std_logic lab=pdeg3}
 C {lab_wire.sym} 1260 -370 0 0 {name=w71 sig_type=std_logic lab=replica}
 C {lab_wire.sym} 1380 -250 0 0 {name=w72 sig_type=std_logic lab=shift}
+C {lab_wire.sym} 1000 -80 0 0 {name=w76 sig_type=std_logic lab=comp1}
+C {lab_wire.sym} 1640 -80 0 0 {name=w77 sig_type=std_logic lab=comp2}
 C {lab_wire.sym} 260 -810 0 0 {name=w73 sig_type=std_logic lab=pdeg0}
 C {lab_wire.sym} 420 -810 0 0 {name=w74 sig_type=std_logic lab=pdeg1}
 C {lab_wire.sym} 580 -810 0 0 {name=w75 sig_type=std_logic lab=pcdeg}
@@ -250,7 +252,8 @@ N 1100 -250 1100 -210 {lab=x1}
 N 940 -210 1100 -210 {lab=x1}
 N 1100 -210 1140 -210 {lab=x1}
 N 940 -90 940 -50 {lab=sdeg1}
-N 1000 -50 1000 -500 {lab=drain1}
+N 1000 -140 1000 -500 {lab=drain1}
+N 1000 -80 1000 -50 {lab=comp1}
 N 1100 -710 1100 -500 {lab=drain1}
 N 1100 -430 1100 -500 {lab=drain1}
 N 1180 -150 1180 -500 {lab=drain1}
@@ -300,7 +303,8 @@ N 1540 -250 1540 -210 {lab=x2}
 N 1500 -210 1540 -210 {lab=x2}
 N 1540 -210 1700 -210 {lab=x2}
 N 1700 -90 1700 -50 {lab=sdeg2}
-N 1640 -50 1640 -500 {lab=drain2}
+N 1640 -140 1640 -500 {lab=drain2}
+N 1640 -80 1640 -50 {lab=comp2}
 N 1540 -710 1540 -500 {lab=drain2}
 N 1540 -430 1540 -500 {lab=drain2}
 N 1460 -150 1460 -500 {lab=drain2}
@@ -347,8 +351,10 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 920 -120 0 0 {name=MS1 l=4u w=40u ng=4 m=1 model=
 T {sink 6 to 11 uA, WL 160 um2} 950 -108 0 0 0.12 0.12 {}
 C {sg13g2_pr/rppd.sym} 940 -20 0 0 {name=RS1 w=2u l=232u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {30k, 0.3 V at 10 uA} 950 -28 0 0 0.12 0.12 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 -20 0 0 {name=CC1 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
-T {about 0.5 pF: x_pm 58 deg at ff_hot} 1010 -28 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 -110 0 0 {name=CC1 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+T {about 0.5 pF: x loop crossover near 3 MHz} 1010 -118 0 0 0.12 0.12 {}
+C {sg13g2_pr/rppd.sym} 1000 -20 0 0 {name=RCC1 w=2u l=232u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {30k: zero near 11 MHz, holds the pairs' rise to 0.7 dB at ff_hot} 1010 -28 0 0 0.12 0.12 {}
 C {sg13g2_pr/rppd.sym} 1100 -840 0 0 {name=RMP2 w=2u l=232u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1080 -740 0 0 {name=MP2 l=6u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {unit, follower bias 10 uA} 1110 -728 0 0 0.12 0.12 {}
@@ -374,8 +380,10 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1720 -120 0 1 {name=MS2 l=4u w=40u ng=4 m=1 model
 T {sink 6 to 11 uA, WL 160 um2} 1570 -108 0 0 0.12 0.12 {}
 C {sg13g2_pr/rppd.sym} 1700 -20 0 0 {name=RS2 w=2u l=232u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {30k, 0.3 V at 10 uA} 1590 -28 0 0 0.12 0.12 {}
-C {sg13g2_pr/cap_cmim.sym} 1640 -20 0 0 {name=CC2 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
-T {about 0.4 pF: x_pm near 58 deg} 1530 -28 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cmim.sym} 1640 -110 0 0 {name=CC2 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+T {about 0.5 pF, as CC1} 1530 -118 0 0 0.12 0.12 {}
+C {sg13g2_pr/rppd.sym} 1640 -20 0 0 {name=RCC2 w=2u l=232u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {30k, as RCC1} 1530 -28 0 0 0.12 0.12 {}
 C {sg13g2_pr/rppd.sym} 1540 -840 0 0 {name=RMP5 w=2u l=232u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1560 -740 0 1 {name=MP5 l=6u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {unit, follower bias 10 uA} 1410 -728 0 0 0.12 0.12 {}

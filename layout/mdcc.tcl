@@ -32,16 +32,15 @@ array set terminals {
     RMPB {vdd pdeg0}   RMPN {vdd pdeg1}
     RPC {vdd pcdeg}    RSH {cas gate}
     RD1 {vss vss}      RD2 {vss vss}
+    RCC1 {comp1 vss}   RCC2 {comp2 vss}
 }
 
 # Vertical metal4 tracks, one a net, between the resistor bank and the
 # transistor rows. The nets of side 2 stand in the mirror order of side 1
 # about the x1-x2 pair, so every net of a pair has its partner's
-# neighbours; vss and vdd close the two ends. Note that en_hb stands beside
-# drain1 where vdd stands beside drain2: the extraction gives drain1 14 fF
-# more than drain2, against about 0.5 pF of compensation cap on each.
-set side1 {drain1 pdeg4 zdeg1 zcas1 z copy1 cdeg1 sdeg1 fol1 sink1 x1}
-set side2 {drain2 pdeg5 zdeg2 zcas2 mirror copy2 cdeg2 sdeg2 fol2 sink2 x2}
+# neighbours; vss and vdd close the two ends.
+set side1 {comp1 drain1 pdeg4 zdeg1 zcas1 z copy1 cdeg1 sdeg1 fol1 sink1 x1}
+set side2 {comp2 drain2 pdeg5 zdeg2 zcas2 mirror copy2 cdeg2 sdeg2 fol2 sink2 x2}
 set nets [concat vss {b replica gate shift cas ib pdeg0 pdeg1 pdeg2 pdeg3 nbias pcas pcdeg en_h en_hb} \
     $side1 [lreverse $side2] vdd]
 set pins {vdd vss x1 x2 b z ib en_h en_hb nbias drain1 drain2 sink1 sink2}
@@ -281,9 +280,10 @@ proc names_of {items} {
 
 # Resistor bank, left: 30 kOhm units and RSH. Matched pairs mirror about the
 # bank's centre (RS1/RS2 and RC1/RC2 common-centroid, RZ1/RZ2, RMP2/RMP5),
-# with a dummy at each end.
+# with a dummy at each end. The loop zero resistors need no match and stand
+# outside the dummies.
 set bank {}
-foreach name {RD1 RS1 RC2 RZ1 RMP2 RMPB RMP1A RPC RMP1B RMPN RMP5 RZ2 RC1 RS2 RD2} {
+foreach name {RCC1 RD1 RS1 RC2 RZ1 RMP2 RMPB RMP1A RPC RMP1B RMPN RMP5 RZ2 RC1 RS2 RD2 RCC2} {
     lappend bank [list $name rppd 2 232]
 }
 lappend bank [list RSH rppd 1 154]
@@ -334,7 +334,7 @@ set ch(small) [channel $up(cascode) $down(small) vss]
 set ch(unit) [channel $up(small) $down(unit) vdd]
 set ch(zmirror) [channel $up(unit) $down(zmirror) vdd]
 set ch(zcas) [channel $up(zmirror) $down(zcas) vdd]
-set ch(top) [channel $up(zcas) {vss} vdd]
+set ch(top) [channel $up(zcas) {comp1 comp2} vdd]
 
 # Sinks and copies: the four 4-finger devices in common centroid, so that
 # MS1/MC1 and MS2/MC2 match each other (sink to copy) and side to side.
@@ -396,7 +396,7 @@ foreach row $rows above {follower cascode small unit zmirror zcas top} {
 }
 
 # Loop compensation caps, one a side, beside each other above the PMOS
-# rows. The bottom plates (metal5) go down to the vss track, the top
+# rows. The bottom plates (metal5) go down to the comp tracks, the top
 # plates (TopMetal1) up to a via stack on drain1 and drain2. The drain2
 # stack sits 0.8 um higher than the drain1 stack, so that its track
 # passes the drain1 stack.
@@ -409,15 +409,15 @@ set cap [magic::gencell_makecell sg13g2::cap_cmim {*}$p]
 lassign [layout::size $cap] cx1 cy1 cx2 cy2
 set capy [expr {$last + 2.5 - $cy1}]
 set cap_tracks {}
-foreach {name net dx} {CC1 drain1 0 CC2 drain2 1} {
+foreach {name net plate dx} {CC1 drain1 comp1 0 CC2 drain2 comp2 1} {
     set cx [expr {$x0 - $cx1 + $dx * ($cx2 - $cx1 + 2)}]
     box values 0 0 0 0
     getcell $cap child 0 0 parent $cx $capy
-    set vy $channel_y($ch(top),vss)
+    set vy $channel_y($ch(top),$plate)
     layout::rect m5 [expr {$cx - 0.5}] [expr {$vy - 0.2}] [expr {$cx + 0.5}] [expr {$capy + $cy1 + 0.5}]
     layout::pad_via via4 m4 m5 $cx $vy
     layout::pad_via via3 m3 m4 $cx $vy
-    reach $ch(top) vss $cx
+    reach $ch(top) $plate $cx
     set ty [expr {$capy + $cy2 + 3.0 + 0.8 * $dx}]
     layout::rect m6 [expr {$cx - 1.1}] [expr {$capy + $cy2 - 2.0}] [expr {$cx + 1.1}] [expr {$ty + 1.1}]
     layout::rect m5 [expr {$cx - 0.8}] [expr {$ty - 0.8}] [expr {$cx + 0.8}] [expr {$ty + 0.8}]
