@@ -41,7 +41,7 @@ the swing on each device.
 |---|---|---|
 | array | cells/array.sch, layout/array.tcl | four channels, each a direct and a swapped pair; every device 12 units of W = 3 um, L = 8 um in series; drawn common-centroid, each device split in two halves about the centre |
 | half, inv | cells/half.sch, cells/inv.sch | gain -1/2 and gain -1 buffers about vb for the half-swing balanced drive |
-| mdcc | cells/mdcc.sch, layout/mdcc.tcl | replica, cascoded NMOS X followers in flipped-voltage-follower loops, 10 uA a side through degenerated sinks, copies and Z mirror, on-chip return of the replica current; drawn with followers and replica interdigitated, mirrors and resistors common-centroid |
+| mdcc | cells/mdcc.sch, layout/mdcc.tcl | replica, cascoded NMOS X followers in flipped-voltage-follower loops (0.5 pF with a 30 kOhm zero resistor on each follower drain), 10 uA a side through degenerated sinks, copies and Z mirror, on-chip return of the replica current; drawn with followers and replica interdigitated, mirrors and resistors common-centroid |
 | lshift | cells/lshift.sch | the X loop's level shift from follower drain to sink gate, one per side, placed beside mdcc in the top level |
 | tia | cells/tia.sch | folded-cascode input, floating class-AB control, rail-to-rail output, R_F = 200 kOhm rppd, C_F and Miller cap_cmim |
 | clamp | cells/clamp.sch | vmid divider with precharge, R_F bypass while clamped, output pull-down in power-down |
@@ -68,7 +68,9 @@ the swing on each device.
 Every figure below comes from ngspice 45 with the kit's corner models, on the drawn array and conveyor
 extracted (capacitance only) and every other block as a leaf schematic with junction areas and the estimated wire
 loads of spice/camdcc.spice. None comes from the model yet. "run C" is the sign-off run of a clean-clone `.ci/run`
-(`signoff run signoff/camdcc.toml`, 2026-12-24) on the circuit as committed; "run D" is `signoff run
+(`signoff run signoff/camdcc.toml`, 2026-12-24) on the circuit before the X loop's zero resistors went in; "run E"
+is `signoff sim signoff/camdcc.toml BENCH --corner CORNER` (the loop benches with `--at temp=0,100`) on the circuit as
+committed, for the rows that those resistors move (doc/notes/mdcc-loop-zero.rst); "run D" is `signoff run
 signoff/array.toml` and `signoff run signoff/mdcc.toml`; "record" is a make target outside CI (doc/cm_leak.rst).
 Mismatch figures are |mean| + 3 sigma of 30 fixed-seed samples. CI repeats every row at every corner and prints
 the table in its log.
@@ -80,8 +82,8 @@ the table in its log.
 | gain G_fw (fitted), full scale fs_v | | 0.408 V/V, 0.816 V | 0.483 V/V, 0.965 V | 0.279 V/V, 0.558 V | run C (mac) |
 | thd: 1 Vpp 100 kHz, one channel full weight | <= -40 dB | -48.5 dB | -47.1 dB | -49.8 dB | run C |
 | thd_stretch | <= -50 dB at tt | -48.5 dB (missed) | | | run C |
-| bw: -3 dB into 2 pF | >= 2 MHz | 3.36 MHz | 2.67 MHz | 4.03 MHz | run C |
-| peaking (own): largest gain over the low-frequency gain | <= 1 dB | 0.17 dB | 0 dB | 1.08 dB (pending) | run C |
+| bw: -3 dB into 2 pF | >= 2 MHz | 2.99 MHz | 2.32 MHz | 3.70 MHz | run E |
+| peaking (own): largest gain over the low-frequency gain | <= 1 dB | 0.02 dB | 0 dB | 0.71 dB | run E |
 | xoff: X1-X2 offset | <= 6 mV | 1.85 mV | 1.84 mV | 1.85 mV | run C |
 | xoff_stretch | <= 3 mV | met | met | met | run C |
 | out_offset (own): output at zero sum against vdd/2 | <= 45 mV | 32.4 mV | | 28.7 mV | run C |
@@ -90,8 +92,8 @@ the table in its log.
 | wake: pd release to 1 % of the step | <= 2 us | 1.30 us | 1.44 us | 1.42 us | run C |
 | ipd: power-down current with the iref pin's | <= 2 uA | 0.019 uA | 0.018 uA | 0.037 uA | run C |
 | iact: active current | <= 1.2 mA at tt | 0.809 mA | (0.681 mA) | (1.066 mA) | run C |
-| tia_pm: TIA loop, running and clamped, 0 and 100 C | >= 45 deg | 68.8 deg | 71.1 deg | 65.7 deg | run C |
-| x_pm: x1 loop at both ends of its current, 0 and 100 C | >= 45 deg | 61.4 deg | 64.4 deg | 57.9 deg | run C |
+| tia_pm: TIA loop, running and clamped, 0 and 100 C | >= 45 deg | 68.8 deg | 71.1 deg | 65.7 deg | run C (ff_hot also run E) |
+| x_pm: x1 loop at both ends of its current, 0 and 100 C | >= 45 deg | 72.0 deg | 76.1 deg | 67.4 deg | run E |
 | buf_pm: input buffers' loops, 0 and 100 C | >= 45 deg | 58.5 deg at 0 C; 100 C not solved | 57.4 deg at 100 C; 0 C not solved | 54.0 deg at 100 C; 0 C not solved | run C (pending) |
 | startup: bias enable to 2 %, 0 and 100 C | <= 1 us | 0.20 us | 0.23 us | 0.18 us | run C |
 | headroom (own): least V_DS - V_DSsat in tia, mdcc, lshift, 0 and 100 C | >= 50 mV | 134.6 mV | 127.5 mV | 115.2 mV | run C |
@@ -109,8 +111,8 @@ the table in its log.
 | seq_bench, seq_reset, seq_setup, seq_hold, seq_route | | pending | | | not built |
 
 The iact row holds at tt alone; the figures in parentheses are printed for information. The headroom row reads
-the extracted conveyor's devices by their extracted names. The buffers' loops, the channels' input offsets and the
-peaking at ff_hot are open, with their reasons, in signoff/pending.
+the extracted conveyor's devices by their extracted names. The buffers' loops and the channels' input offsets are open,
+with their reasons, in signoff/pending.
 
 ## Sign-off
 
