@@ -157,7 +157,8 @@ The ``bw`` and loop benches were run at ff_hot, tt and ss_cold; ``tia_loop`` onl
 where the conveyor's output changed the most. The earlier x_pm figures are run C of the README.
 The resistors carry no DC current, so every operating point, and with it headroom and
 x_common, is the same as before. THD at ff_hot is -49.7 dB (``thd --corner ff_hot --samples 0``,
--49.8 dB in run C).
+-49.8 dB in run C), and xoff at ff_hot is 2.08 mV (``xoff --corner ff_hot``, 30 samples,
+1.85 mV in run C), both within their limits.
 
 ``signoff run signoff/mdcc.toml`` ends SIGNOFF PASS with the two resistors drawn (DRC, LVS,
 x_track and the rule script).
