@@ -9,19 +9,26 @@ T {ib diode, 10 uA,
 2 um units} -40 -270 0 0 0.18 0.18 {}
 T {power-down:
 ib to vdd} -240 -270 0 0 0.18 0.18 {}
-T {tail 6 uA} 340 -400 0 0 0.18 0.18 {}
-T {PMOS pair for the
-0.8 V input level} 440 -250 0 0 0.18 0.18 {}
-T {long mirror for
-first-stage gain} 400 220 0 0 0.18 0.18 {}
+T {tail 12 uA: gm of the pair
+grows faster than the
+mirror's, so its offset
+share falls} 340 -400 0 0 0.18 0.18 {}
+T {80 um2 a side, 0.7 mV sigma
+(4.5 mV um a device); a larger
+pair's gate capacitance costs
+the loop its phase} 440 -250 0 0 0.18 0.18 {}
+T {W/L 1/2 at 6 uA: low gm
+against the pair; small area
+keeps the mirror pole
+clear of the crossover} 400 220 0 0 0.18 0.18 {}
 T {power-down:
 o1m, o1 to vss} -160 160 0 0 0.18 0.18 {}
 T {wide, near weak
 inversion for gm} 740 200 0 0 0.18 0.18 {}
 T {class A, 20 uA covers
 Rf and the pair} 740 -400 0 0 0.18 0.18 {}
-T {Miller cap, crossover about 17 MHz;
-RZ about 10 kOhm puts the zero in the LHP} 420 -70 0 0 0.18 0.18 {}
+T {CC for a crossover near 10 MHz with the
+12 uA pair; RZ 2/80 um for the phase} 420 -70 0 0 0.18 0.18 {}
 T {Rin = 200 kOhm in eight 25 kOhm
 units, Rf = 100 kOhm in four:
 gain -1/2, the unit of inv} -460 -200 0 0 0.18 0.18 {}
@@ -40,15 +47,15 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 0 -360 0 0 {name=MB l=2u w=10u ng=5 m=1 model=sg1
 C {lab_pin.sym} 20 -360 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} -160 -360 0 0 {name=MP1 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -140 -360 0 1 {name=l2 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -360 0 0 {name=MT l=2u w=6u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -360 0 0 {name=MT l=2u w=12u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -360 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_wire.sym} 320 -240 0 0 {name=w1 sig_type=std_logic lab=tail}
-C {sg13g2_pr/sg13_hv_pmos.sym} 240 -180 0 0 {name=M1 l=1u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -180 0 1 {name=M2 l=1u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 -180 0 0 {name=M1 l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -180 0 1 {name=M2 l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 260 -180 0 0 {name=l4 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 380 -180 0 1 {name=l5 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 280 180 0 1 {name=M3 l=2u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 360 180 0 0 {name=M4 l=2u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 280 180 0 1 {name=M3 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 180 0 0 {name=M4 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_wire.sym} 260 40 0 0 {name=w2 sig_type=std_logic lab=o1m}
 C {lab_pin.sym} 260 180 0 0 {name=l6 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 380 180 0 1 {name=l7 sig_type=std_logic lab=vss}
@@ -64,9 +71,9 @@ C {lab_pin.sym} 720 180 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 -360 0 0 {name=ML l=2u w=20u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 680 -360 0 0 {name=l13 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 720 -360 0 1 {name=l14 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/rppd.sym} 460 0 3 0 {name=RZ w=2u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 460 0 3 0 {name=RZ w=2u l=80u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 530 0 0 0 {name=w4 sig_type=std_logic lab=cz}
-C {sg13g2_pr/cap_cmim.sym} 580 0 3 0 {name=CC model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 580 0 3 0 {name=CC model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} -300 -120 3 0 {name=RI[7:0] w=2u l=192u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -330 -120 0 0 {name=l15 sig_type=std_logic lab=in,ri[1:7]}
 C {lab_pin.sym} -270 -120 0 1 {name=l16 sig_type=std_logic lab=ri[1:7],neg}
