@@ -4,7 +4,7 @@ Input buffers: offset against the loop's phase
 Each input drives two pairs through half (gain -1/2) and inv (gain -1), so the pairs see
 inp - inn = x - 3 V_os,half + 2 V_os,inv. An error of either buffer goes straight into the channel's
 input and is scaled by its weight, so an output trim can't remove it. The rows in1_offset to
-in4_offset hold it to 6 mV (|mean| + 3 sigma, referred to the input).
+in4_offset hold it to 6 mV (\|mean\| + 3 sigma, referred to the input).
 
 Symptom
 -------
@@ -29,7 +29,7 @@ build/cells/half.spice and inv.spice after `make cells`, not committed):
 
     signoff sim signoff/camdcc.toml offset --corner tt --samples 10 -j 2
 
-Every channel read the same, 1.47 to 1.51 mV at |mean| + 3 sigma (mean 0.74 mV, sigma 0.25 mV, tt,
+Every channel read the same, 1.47 to 1.51 mV at \|mean\| + 3 sigma (mean 0.74 mV, sigma 0.25 mV, tt,
 extracted array and conveyor). The four channels move together from sample to sample, so this part
 is the conveyor's X offset, common to all inputs. That leaves about 4.5 mV for the buffers.
 
@@ -45,7 +45,7 @@ is M1 and M2, MIRROR is M3 and M4), for example:
         MIRROR.w=2u MIRROR.l=4u CC.w=14u CC.l=14u RZ.l=80u
 
 Phase margin is the worst of half and inv at x = -0.5 and +0.5 V (always half at -0.5 V).
-"spec" is |mean| + 3 sigma of inp - inn, the buffers' part of the row.
+"spec" is \|mean\| + 3 sigma of inp - inn, the buffers' part of the row.
 
 +-------+-----------+------------+-----------+------------+-------------+--------------+-------------+
 | tail  | pair W/L  | mirror W/L | CC side,  | PM tt      | PM ff, 100 C| sigma half,  | spec (seeds)|
