@@ -107,6 +107,25 @@ the table. The active current grows by 8 x 6 uA.
 +-------------------------------------------+-----------------------------------------+-------------+
 | out_offset, tt, 30 samples                | the same run                            | 26.5 mV     |
 +-------------------------------------------+-----------------------------------------+-------------+
+| in1..in4_offset, ff_hot, 30 samples       | the same, --corner ff_hot               | 16.8 to     |
+|                                           |                                         | 19.2 mV     |
++-------------------------------------------+-----------------------------------------+-------------+
+| out_offset, ff_hot, 30 samples            | the same run                            | 24.3 mV     |
++-------------------------------------------+-----------------------------------------+-------------+
+| bw and peaking, ss_cold                   | signoff sim signoff/camdcc.toml bw      | 2.84 MHz, 0 |
+|                                           | --corner ss_cold -j 2                   | dB          |
++-------------------------------------------+-----------------------------------------+-------------+
+| bw and peaking, ff_hot                    | the same, --corner ff_hot               | 4.29 MHz,   |
+|                                           |                                         | 1.30 dB     |
+|                                           |                                         | (1.08 dB    |
+|                                           |                                         | before)     |
++-------------------------------------------+-----------------------------------------+-------------+
+| thd, tt                                   | signoff sim signoff/camdcc.toml thd     | -48.4 dB    |
+|                                           | --corner tt -j 2                        |             |
++-------------------------------------------+-----------------------------------------+-------------+
+| headroom, ff_hot, 0 and 100 C             | signoff sim signoff/camdcc.toml         | 114.8 mV    |
+|                                           | headroom --corner ff_hot -j 2           |             |
++-------------------------------------------+-----------------------------------------+-------------+
 
 Every figure in this table comes from the schematic buffers with the extracted array and conveyor.
 Both ff_hot temperatures now find their operating point, which failed at 0 C before.
@@ -119,3 +138,7 @@ row needs about 0.4 mV a buffer, four times less in sigma and so sixteen times t
 loop can't carry at 12 uA. Reaching it needs either far more current in the first stage or a first
 stage whose mirror and pair sit out of the fast path (for example a folded cascode with the Miller
 cap at its cascode node), or a trim of each buffer.
+
+The slower buffers also cost the peaking row at ff_hot. They now cross over near 10 MHz instead of
+17 MHz, and their phase adds to the X loop's peak near 3 MHz (1.30 dB against 1.08 dB with the first
+cut, against 1 dB).
