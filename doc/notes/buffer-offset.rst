@@ -100,6 +100,12 @@ the table. The active current grows by 8 x 6 uA.
 |                                           | buf_loop --corner ff_hot --at           | 0 C, 55.4   |
 |                                           | temp=0,100 -j 2                         | deg at 100 C|
 +-------------------------------------------+-----------------------------------------+-------------+
+| buf_pm, tt, 0 and 100 C                   | the same, --corner tt                   | 57.2, 58.6  |
+|                                           |                                         | deg         |
++-------------------------------------------+-----------------------------------------+-------------+
+| buf_pm, ss_cold, 0 and 100 C              | the same, --corner ss_cold              | 60.0, 61.3  |
+|                                           |                                         | deg         |
++-------------------------------------------+-----------------------------------------+-------------+
 | in1..in4_offset, tt, 30 samples           | signoff sim signoff/camdcc.toml offset  | 15.1 to     |
 |                                           | --corner tt -j 2                        | 18.0 mV     |
 |                                           |                                         | (sigma 4.85 |
@@ -128,7 +134,7 @@ the table. The active current grows by 8 x 6 uA.
 +-------------------------------------------+-----------------------------------------+-------------+
 
 Every figure in this table comes from the schematic buffers with the extracted array and conveyor.
-Both ff_hot temperatures now find their operating point, which failed at 0 C before.
+Every corner and temperature of buf_pm now finds its operating point, and every one is met.
 
 What is left
 ------------
