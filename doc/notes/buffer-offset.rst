@@ -132,6 +132,14 @@ the table. The active current grows by 8 x 6 uA.
 | headroom, ff_hot, 0 and 100 C             | signoff sim signoff/camdcc.toml         | 114.8 mV    |
 |                                           | headroom --corner ff_hot -j 2           |             |
 +-------------------------------------------+-----------------------------------------+-------------+
+| mac (function), tt                        | signoff sim signoff/camdcc.toml mac     | 0.44 % FS   |
+|                                           | --corner tt -j 2                        | (0.33 %     |
+|                                           |                                         | before)     |
++-------------------------------------------+-----------------------------------------+-------------+
+| wake, wake_clamp, wake_ready, tt          | signoff sim signoff/camdcc.toml wake    | 1.29 us,    |
+|                                           | --corner tt -j 2                        | 3.7 mV,     |
+|                                           |                                         | 0.45 %      |
++-------------------------------------------+-----------------------------------------+-------------+
 
 Every figure in this table comes from the schematic buffers with the extracted array and conveyor.
 Every corner and temperature of buf_pm now finds its operating point, and every one is met.
