@@ -44,6 +44,9 @@ is M1 and M2, MIRROR is M3 and M4), for example:
     python3 benches/buf_trial.py --seeds 20 MT.w=12u MT.ng=6 PAIR.w=40u PAIR.l=2u PAIR.ng=4 \
         MIRROR.w=2u MIRROR.l=4u CC.w=14u CC.l=14u RZ.l=80u
 
+Only the last row was repeated with the script as committed (58.2 deg at tt); the other rows were
+made with an earlier version of the same one-channel deck, whose edits and measurements were alike.
+
 Phase margin is the worst of half and inv at x = -0.5 and +0.5 V (always half at -0.5 V).
 "spec" is \|mean\| + 3 sigma of inp - inn, the buffers' part of the row.
 
@@ -153,6 +156,8 @@ loop can't carry at 12 uA. Reaching it needs either far more current in the firs
 stage whose mirror and pair sit out of the fast path (for example a folded cascode with the Miller
 cap at its cascode node), or a trim of each buffer.
 
-The slower buffers also cost the peaking row at ff_hot. They now cross over near 10 MHz instead of
-17 MHz, and their phase adds to the X loop's peak near 3 MHz (1.30 dB against 1.08 dB with the first
-cut, against 1 dB).
+The slower buffers also cost some peaking at ff_hot. They now cross over near 10 MHz instead of
+17 MHz, and their phase adds to the peak near 3 MHz: 1.30 dB against 1.08 dB with the first cut's
+buffers. With the zero in each X loop (see the note on the X loop's zero) the two together give
+0.87 dB at ff_hot, 0.06 dB at tt and 0 dB at ss_cold, where the bandwidth is 2.47 MHz
+(``signoff sim signoff/camdcc.toml bw --corner C -j 1``, extracted array and conveyor).
