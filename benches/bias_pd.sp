@@ -11,6 +11,12 @@ rclamp clamp_src clamp 200
 xls_en vdd 0 vddl en en_h en_hb ls
 xls_clamp vdd 0 vddl clamp clamp_h clamp_hb ls
 
+* switch gates of the other blocks on the enable and clamp lines
+xcen en_h 0 cap_cmim w=26u l=26u m=1
+xcenb en_hb 0 cap_cmim w=26u l=26u m=1
+xccl clamp_h 0 cap_cmim w=26u l=26u m=1
+xcclb clamp_hb 0 cap_cmim w=26u l=26u m=1
+
 * reference: a PMOS mirror output from the bench's own rail, sensed into the pin
 vrefsup refsup 0 {vdd}
 iset refgate 0 10u

@@ -21,19 +21,20 @@ measurement ``benches/post_cmleak.py``. The row ``cm_leak`` (stretch, outside CI
 Results
 -------
 
+Run on the circuit with the bias block's resistor-fed cascode line, the resized input buffers and
+the zero in each X loop (2026-12-24):
+
 ============================== ==========================================
 figure                         value (30 samples, tt)
 ============================== ==========================================
-leak_pct, range                -0.186 to +0.155 % FS
-leak_pct, sigma                0.092 % FS
-leak_pct, abs(mean) + 3 sigma  0.278 % FS (met, limit 1 % FS)
-even_pct, range                -0.063 to +0.153 % FS
-full scale, range              0.795 to 0.837 V
+leak_pct, range                -0.146 to +0.120 % FS
+leak_pct, sigma                0.073 % FS
+leak_pct, abs(mean) + 3 sigma  0.223 % FS (met, limit 1 % FS)
+even_pct, range                -0.093 to +0.099 % FS
+full scale, range              0.803 to 0.826 V
 ============================== ==========================================
 
-The same command on the first cut (40 uA a side, schematic conveyor, an ideal reference current)
-gave 0.30 % FS at |mean| + 3 sigma (sigma 0.094 %). A run on the present circuit before the
-bench's reference was decoupled lost two of its 30 samples at the enable edge (see the note on the
-bench reference). With the
-balanced half-swing drive the X terminals carry little common-mode current, so the leak stays well
-inside the function bar without a Z-ratio trim.
+The same command gave 0.278 % FS on the circuit before those three changes and 0.30 % FS on the
+first cut (40 uA a side, schematic conveyor, an ideal reference current). With the balanced
+half-swing drive the X terminals carry little common-mode current, so the leak stays well inside
+the function bar without a Z-ratio trim.

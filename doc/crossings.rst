@@ -5,9 +5,8 @@ The three sign-off corners (tt, ss_cold, ff_hot) leave out crossings that the sp
 ranges allow. ``make crossings`` runs the short benches of every block (startup for the bias and
 level shifters, mac for the array, conveyor and TIA together, bw, wake for the clamp and sequencer,
 supply) once at each crossing, with the drawn array and conveyor extracted and the other blocks
-as schematics, and the bias block alone in power-down at ff_hot. The loop benches are left out
-because each takes minutes to tens of minutes while the macro's operating point still needs
-ngspice's transient fallback.
+as schematics, and the bias block alone in power-down at ff_hot. The loop benches are left out;
+they run at the three sign-off corners, cold and hot, in CI.
 
 Crossings and how they are run
 ------------------------------
@@ -27,20 +26,44 @@ Each line runs ``signoff sim records/camdcc_records.toml startup mac bw wake sup
 --at temp=T --samples 0``, and the bias block alone runs ``signoff sim records/camdcc_records.toml
 bias_pd --corner ff_hot``. The corners are defined in ``records/camdcc_records.toml``.
 
-Results so far
---------------
+Results
+-------
 
-The crossings have not been run to the end yet. One attempt was started at the lowest CPU
-priority beside a CI run that held all eight cores. Its benches were starved and hit their
-wall-clock time-outs (mac, bw, wake and supply at ss_hot), which says nothing about the circuit,
-and the attempt was stopped before the other crossings. The one bench that finished is below.
+Run with ``make crossings`` on 2026-12-24, on the circuit with the bias block's resistor-fed
+cascode line, the resized input buffers and the zero in each X loop. Every figure is from that
+run except the last column, which is the wake bench again after the fix below (``signoff sim
+records/camdcc_records.toml wake --corner NAME --at temp=T``).
 
-=================== ================ ======================= =========
-crossing            bench            figure                  limit
-=================== ================ ======================= =========
-ss_hot, 100 C       startup          t_us = 0.229 us         <= 1 us
-=================== ================ ======================= =========
+================= ======= ====== ====== ======= ====== ====== ====== ====== ===========
+crossing          startup mac    bw     peaking iact   ipd    wake   ready  ready, fix
+                  (us)    (% FS) (MHz)  (dB)    (mA)   (uA)   (us)   (%)    (%)
+================= ======= ====== ====== ======= ====== ====== ====== ====== ===========
+ss_hot, 100 C     0.182   0.44   2.53   0.15    0.876  0.082  1.63   2.06   0.64
+ff_cold, 0 C      0.204   0.48   4.11   0.18    0.932  0.090  1.32   0.16   0.06
+ff_hot_3v0, 100 C 0.182   0.69   3.96   0.88    1.105  0.108  1.37   0.20   0.21
+ls_cold, 0 C      0.246   0.48   failed failed  0.835  0.077  1.33   0.31   0.11
+ss_cold_rc_fast   0.202   0.50   4.04   0.44    0.928  0.082  1.30   0.25   0.09
+ff_hot_rc_slow    0.237   0.53   2.56   0.02    0.880  0.100  1.53   1.06   0.41
+================= ======= ====== ====== ======= ====== ====== ====== ====== ===========
 
-The bias block alone in power-down (``bias_pd``) was run once at ff_hot on the first cut, before
-the iref pin opened in power-down: 10.06 uA, the reference's 10 uA into the pin (the failure that
-the review of the first cut found). It has not been run on the present bias block.
+Limits: startup 1 us, mac 2 % FS, bw at least 2 MHz, peaking 1 dB, iact 1.2 mA (typical), ipd
+2 uA, wake 2 us, ready 1 %. The other rows of those benches (wake_clamp at most 9.97 mV, vb_pin at
+most 0.118 uA, x_common at most 0.52 mV) were met at every crossing.
+
+Two cases missed:
+
+* ready. At ss_hot and ff_hot_rc_slow the output was 2.06 % and 1.06 % from its final value when
+  ready rose, because the output takes about 0.55 us after clamp release to reach 1 % there and
+  the sequencer's SETTLE state lasted 0.5 us. SETTLE now lasts seven cycles (see the note on
+  ready after clamp release); the last column shows every crossing within 1 % with it, and the
+  sign-off corners keep the ``wake_ready`` row.
+* ls_cold (sf, 3.6 V, 0 C). The bw bench found no operating point: dynamic and true gmin
+  stepping, source stepping and the transient fallback all failed. The mac, wake, startup and
+  supply benches, which start from a power-on transient, worked. A copy of the bw deck with the
+  TIA replaced by an ideal amplifier converged by dynamic gmin stepping, so the TIA's operating
+  point at that crossing is the open case. It stays in ``signoff/pending``.
+
+The bias block alone in power-down (``bias_pd``, ff_hot) drew 0.0027 uA from vdd and the
+reference together. Its first attempt in this run stopped with "timestep too small" at the level
+shifter's latch in the power-on transient; the bench now loads the enable and clamp lines with
+the switch-gate capacitance that the macro gives them, as the startup bench does.
