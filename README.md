@@ -67,52 +67,49 @@ the swing on each device.
 
 Every figure below comes from ngspice 45 with the kit's corner models, on the drawn array and conveyor
 extracted (capacitance only) and every other block as a leaf schematic with junction areas and the estimated wire
-loads of spice/camdcc.spice. None comes from the model yet. "run C" is the sign-off run of a clean-clone `.ci/run`
-(`signoff run signoff/camdcc.toml`, 2026-12-24) on the circuit before the X loop's zero resistors went in; "run E"
-is `signoff sim signoff/camdcc.toml BENCH --corner CORNER` (the loop benches with `--at temp=0,100`) on the circuit as
-committed, for the rows that those resistors move (doc/notes/mdcc-loop-zero.rst); "run D" is `signoff run
-signoff/array.toml` and `signoff run signoff/mdcc.toml`; "record" is a make target outside CI (doc/cm_leak.rst).
-Mismatch figures are |mean| + 3 sigma of 30 fixed-seed samples. CI repeats every row at every corner and prints
-the table in its log.
+loads of spice/camdcc.spice. None comes from the model yet. "run E" is the sign-off run of a clean-clone `.ci/run`
+(`signoff run signoff/camdcc.toml`, 2026-12-24) on the circuit as committed; "run D" is `signoff run
+signoff/array.toml` and `signoff run signoff/mdcc.toml`; "record" is a make target outside CI (see the
+common-mode leak record). Mismatch figures are |mean| + 3 sigma of 30 fixed-seed samples. CI repeats every row at
+every corner and prints the table in its log.
 
 | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
-| function_tt: weighted-sum error, best fit | <= 1 % FS at tt | 0.33 % | | | run C |
-| function: weighted-sum error, best fit | <= 2 % FS | 0.33 % | 0.36 % | 0.29 % | run C |
-| gain G_fw (fitted), full scale fs_v | | 0.408 V/V, 0.816 V | 0.483 V/V, 0.965 V | 0.279 V/V, 0.558 V | run C (mac) |
-| thd: 1 Vpp 100 kHz, one channel full weight | <= -40 dB | -48.5 dB | -47.1 dB | -49.8 dB | run C |
-| thd_stretch | <= -50 dB at tt | -48.5 dB (missed) | | | run C |
-| bw: -3 dB into 2 pF | >= 2 MHz | 2.99 MHz | 2.32 MHz | 3.70 MHz | run E |
-| peaking (own): largest gain over the low-frequency gain | <= 1 dB | 0.02 dB | 0 dB | 0.71 dB | run E |
-| xoff: X1-X2 offset | <= 6 mV | 1.85 mV | 1.84 mV | 1.85 mV | run C |
-| xoff_stretch | <= 3 mV | met | met | met | run C |
-| out_offset (own): output at zero sum against vdd/2 | <= 45 mV | 32.4 mV | | 28.7 mV | run C |
-| in1..in4_offset (own): channel offsets referred to the input | <= 6 mV | 37.4 to 42.8 mV (pending) | | 38.1 to 43.1 mV (pending) | run C |
-| gain_mm: channel gain mismatch | <= 2 % | 0.68 % | | | run C |
-| wake: pd release to 1 % of the step | <= 2 us | 1.30 us | 1.44 us | 1.42 us | run C |
-| ipd: power-down current with the iref pin's | <= 2 uA | 0.019 uA | 0.018 uA | 0.037 uA | run C |
-| iact: active current | <= 1.2 mA at tt | 0.809 mA | (0.681 mA) | (1.066 mA) | run C |
-| tia_pm: TIA loop, running and clamped, 0 and 100 C | >= 45 deg | 68.8 deg | 71.1 deg | 65.7 deg | run C (ff_hot also run E) |
+| function_tt: weighted-sum error, best fit | <= 1 % FS at tt | 0.44 % | | | run E |
+| function: weighted-sum error, best fit | <= 2 % FS | 0.44 % | 0.46 % | 0.69 % | run E |
+| thd: 1 Vpp 100 kHz, one channel full weight | <= -40 dB | -48.3 dB | -47.0 dB | -49.6 dB | run E |
+| thd_stretch | <= -50 dB at tt | -48.3 dB (missed) | | | run E |
+| bw: -3 dB into 2 pF | >= 2 MHz | 3.20 MHz | 2.47 MHz | 3.96 MHz | run E |
+| peaking (own): largest gain over the low-frequency gain | <= 1 dB | 0.06 dB | 0 dB | 0.87 dB | run E |
+| xoff: X1-X2 offset | <= 6 mV | 2.10 mV | 2.10 mV | 2.08 mV | run E |
+| xoff_stretch | <= 3 mV | met | met | met | run E |
+| out_offset (own): output at zero sum against vdd/2 | <= 45 mV | 25.4 mV | | 22.2 mV | run E |
+| in1..in4_offset (own): channel offsets referred to the input | <= 6 mV | 15.1 to 17.7 mV (pending) | | 16.7 to 19.1 mV (pending) | run E |
+| gain_mm: channel gain mismatch | <= 2 % | 0.60 % | | | run E |
+| wake: pd release to 1 % of the step | <= 2 us | 1.39 us | 1.50 us | 1.39 us | run E |
+| ipd: power-down current with the iref pin's | <= 2 uA | 0.082 uA | 0.074 uA | 0.108 uA | run E |
+| iact: active current | <= 1.2 mA at tt | 0.858 mA | | | run E |
+| tia_pm: TIA loop, running and clamped, 0 and 100 C | >= 45 deg | 68.8 deg | 71.1 deg | 65.7 deg | run E |
 | x_pm: x1 loop at both ends of its current, 0 and 100 C | >= 45 deg | 72.0 deg | 76.1 deg | 67.4 deg | run E |
-| buf_pm: input buffers' loops, 0 and 100 C | >= 45 deg | 58.5 deg at 0 C; 100 C not solved | 57.4 deg at 100 C; 0 C not solved | 54.0 deg at 100 C; 0 C not solved | run C (pending) |
-| startup: bias enable to 2 %, 0 and 100 C | <= 1 us | 0.20 us | 0.23 us | 0.18 us | run C |
-| headroom (own): least V_DS - V_DSsat in tia, mdcc, lshift, 0 and 100 C | >= 50 mV | 134.6 mV | 127.5 mV | 115.2 mV | run C |
-| wake_clamp (own): out against vdd/2 while clamped | <= 20 mV | 4.4 mV | 5.9 mV | 6.9 mV | run C |
-| wake_ready (own): output error when ready rises | <= 1 % | 0.47 % | 0.63 % | 0.59 % | run C |
-| vb_pin (own): DC current of vb | <= 0.5 uA | 0.024 uA | 0.034 uA | 0.111 uA | run C |
-| x_common (own): common X against B | <= 1 mV | 0.11 mV | 0.14 mV | 0.49 mV | run C |
-| pair_h2 (stretch): one pair alone, 0/27/100 C | <= -46 dB | -29.1/-28.6/-28.3 dB | | | run C |
-| pair_bal_h3 (stretch): balanced channel at half swing, 0/27/100 C | <= -46 dB | -51.5/-53.4/-58.0 dB | | | run C |
+| buf_pm: input buffers' loops, 0 and 100 C | >= 45 deg | 57.2 deg | 60.0 deg | 53.9 deg | run E |
+| startup: bias enable to 2 %, 0 and 100 C | <= 1 us | 0.25 us | 0.30 us | 0.20 us | run E |
+| headroom (own): least V_DS - V_DSsat in tia, mdcc, lshift, 0 and 100 C | >= 50 mV | 134.9 mV | 128.0 mV | 114.8 mV | run E |
+| wake_clamp (own): out against vdd/2 while clamped | <= 20 mV | 5.4 mV | 7.0 mV | 6.3 mV | run E |
+| wake_ready (own): output error when ready rises | <= 1 % | 0.15 % | 0.25 % | 0.20 % | run E |
+| vb_pin (own): DC current of vb | <= 0.5 uA | 0.024 uA | 0.034 uA | 0.111 uA | run E |
+| x_common (own): common X against B | <= 1 mV | 0.11 mV | 0.14 mV | 0.49 mV | run E |
+| pair_h2 (stretch): one pair alone, worst of 0/27/100 C | <= -46 dB | -28.3 dB | | | run E |
+| pair_bal_h3 (stretch): balanced channel at half swing, worst of 0/27/100 C | <= -46 dB | -51.5 dB | | | run E |
 | array bal_h3 (own): balanced channel, worst of four, extracted array alone | <= -46 dB | -53.3 dB | -50.4 dB | -59.3 dB | run D |
 | x_track (own): X1 against B over the X current range, extracted mdcc alone | <= 1 mV | 0.10 mV | 0.11 mV | 0.40 mV | run D |
 | lub, metal_wide (own rule script) on both drawn blocks | 0 | 0, 0 | | | run D |
-| cm_leak (record): common-mode leak at zero weighted sum, sum x = +-2 V | <= 1 % FS | 0.28 % FS | | | record |
+| cm_leak (record): common-mode leak at zero weighted sum, sum x = +-2 V | <= 1 % FS | 0.22 % FS | | | record |
 | model: Verilog-A model against transistors | <= 2 % FS | pending | pending | pending | not built |
 | seq_bench, seq_reset, seq_setup, seq_hold, seq_route | | pending | | | not built |
 
-The iact row holds at tt alone; the figures in parentheses are printed for information. The headroom row reads
-the extracted conveyor's devices by their extracted names. The buffers' loops and the channels' input offsets are open,
-with their reasons, in signoff/pending.
+The iact row holds at tt alone. The headroom row reads the extracted conveyor's devices by their extracted names.
+The channels' input offsets are open, with their reasons, in signoff/pending. The run D figures are from the
+conveyor's run before its loop-zero resistors; run E's `signoff run signoff/mdcc.toml` passed on the present one.
 
 ## Sign-off
 
@@ -141,16 +138,12 @@ signoff/array.toml and signoff/mdcc.toml.
 
 Records made outside CI, failures included, with the commands in their documents:
 
-    make crossings    # doc/crossings.rst: the corners' crossings and the bias block in power-down
-    make cm-leak      # doc/cm_leak.rst: the common-mode leak, 30 mismatch samples at tt
+    make crossings    # the corners' crossings and the bias block in power-down
+    make cm-leak      # the common-mode leak, 30 mismatch samples at tt
 
-On 8 cores, `make test` in a clean clone with an empty HOME took 3070 s (51 minutes) on this circuit: 2794 s of
-sign-off benches for camdcc, 242 s for its planted fault, and under a minute each for the array and the conveyor
-with theirs. It ended SIGNOFF PASS for the array and the conveyor and SIGNOFF OPEN for camdcc, every planted fault
-caught. That is over the 30 minutes
-aimed at. The buffer loop bench sets the length, because the macro's operating point still comes from ngspice's
-transient fallback and its cases run up to their 30-minute time-out. `.ci/run` prints its own time in its last
-lines.
+On 8 cores, `make test` in a clean clone with an empty HOME took 1769 s (29.5 minutes) on this circuit (run E).
+It ended SIGNOFF PASS for the array and the conveyor and SIGNOFF OPEN for camdcc, every planted fault caught.
+`.ci/run` prints its own time in its last lines.
 
 ## Layout of the repository
 
