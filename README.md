@@ -108,8 +108,9 @@ every corner and prints the table in its log.
 | seq_bench, seq_reset, seq_setup, seq_hold, seq_route | | pending | | | not built |
 
 The iact row holds at tt alone. The headroom row reads the extracted conveyor's devices by their extracted names.
-The channels' input offsets are open, with their reasons, in signoff/pending. The run D figures are from the
-conveyor's run before its loop-zero resistors; run E's `signoff run signoff/mdcc.toml` passed on the present one.
+The channels' input offsets are open, with their reasons, in signoff/pending. The run D figures of the array
+are from its own sign-off run before this circuit's last changes, which left the array untouched; those of the
+conveyor (x_track, rules) are from run E's `signoff run signoff/mdcc.toml` on the present conveyor.
 
 ## Sign-off
 
