@@ -8,9 +8,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(CONFIGS))
 TT_BENCHES := pair startup mac thd bw wake supply xoff gainmm offset headroom tia_loop xloop buf_loop
 
-.PHONY: all cells rtl layout layout-png tt test pytest signoff crossings cm-leak clean
+.PHONY: all cells rtl model layout layout-png tt test pytest signoff crossings cm-leak clean
 
-all: cells rtl layout
+all: cells rtl model layout
 
 cells: $(NETLISTS)
 
@@ -22,6 +22,12 @@ build/cells/%.spice: cells/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
 
 rtl: build/rtl/camdcc_seq
+
+model: build/model/camdcc.osdi
+
+build/model/camdcc.osdi: model/camdcc.va
+	@mkdir -p build/model
+	openvaf $< -o $@ >build/model/camdcc.log 2>&1 || { cat build/model/camdcc.log; exit 1; }
 
 # drawn blocks: Magic writes the GDS from the block's script
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

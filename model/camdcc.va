@@ -1,0 +1,55 @@
+// camdcc behavioural model: weighted sum with a cubic term behind one pole
+`include "constants.vams"
+`include "disciplines.vams"
+
+module camdcc_va(vdd, vss, vddl, in1, in2, in3, in4, wp1, wp2, wp3, wp4, wn1, wn2, wn3, wn4, vb, iref,
+                 en, clamp, out);
+  inout vdd, vss, vddl, in1, in2, in3, in4, wp1, wp2, wp3, wp4, wn1, wn2, wn3, wn4, vb, iref, en, clamp, out;
+  electrical vdd, vss, vddl, in1, in2, in3, in4, wp1, wp2, wp3, wp4, wn1, wn2, wn3, wn4, vb, iref, en, clamp, out;
+  electrical settled;
+
+  // fitted per corner
+  parameter real g = 0.4 from (0:inf);          // V/V per unit weight
+  parameter real vos = 0.0;                     // V
+  parameter real a3 = 0.0;                      // V/V^3
+  parameter real fp = 3.0e6 from (0:inf);       // Hz
+
+  // fixed by the design
+  parameter real w_full = 0.5 from (0:inf);     // gate difference of a full weight, V
+  parameter real r_in = 200.0e3 from (0:inf);   // input to vb
+  parameter real r_out = 100.0 from (0:inf);
+  parameter real r_iref = 50.0e3 from (0:inf);  // iref pin while enabled, open in power-down
+  parameter real i_active = 0.86e-3 from [0:inf);
+  parameter real i_off = 0.1e-6 from [0:inf);
+  parameter real v_logic = 0.03 from (0:inf);   // width of the logic threshold
+
+  real sum, v_mid, on, clamped, v_run, v_target;
+
+  analog begin
+    // weighted sum, w = (wp - wn) / w_full and x = in - vb
+    sum = V(wp1, wn1) / w_full * V(in1, vb) + V(wp2, wn2) / w_full * V(in2, vb)
+        + V(wp3, wn3) / w_full * V(in3, vb) + V(wp4, wn4) / w_full * V(in4, vb);
+
+    // en and clamp about half the logic supply
+    on = 0.5 * (1.0 + tanh((V(en, vss) - 0.5 * V(vddl, vss)) / v_logic));
+    clamped = 0.5 * (1.0 + tanh((V(clamp, vss) - 0.5 * V(vddl, vss)) / v_logic));
+
+    // running, clamped at mid-rail, pulled to vss in power-down
+    v_mid = 0.5 * V(vdd, vss);
+    v_run = v_mid + vos + g * sum + a3 * sum * sum * sum;
+    v_target = on * (clamped * v_mid + (1.0 - clamped) * v_run);
+
+    // one pole, as a unit resistor and capacitor
+    I(settled, vss) <+ V(settled, vss) - v_target;
+    I(settled, vss) <+ ddt(V(settled, vss)) / (`M_TWO_PI * fp);
+    I(out, vss) <+ (V(out, vss) - V(settled, vss)) / r_out;
+
+    // pins
+    I(in1, vb) <+ V(in1, vb) / r_in;
+    I(in2, vb) <+ V(in2, vb) / r_in;
+    I(in3, vb) <+ V(in3, vb) / r_in;
+    I(in4, vb) <+ V(in4, vb) / r_in;
+    I(iref, vss) <+ on * V(iref, vss) / r_iref;
+    I(vdd, vss) <+ on * i_active + (1.0 - on) * i_off;
+  end
+endmodule
