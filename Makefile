@@ -92,3 +92,17 @@ test: pytest signoff
 
 clean:
 	rm -rf build
+
+# the sequencer: its bench around the model, the reset test and the stock flow (into build/flow)
+TT_BENCHES += seq_bench seq_reset seq_flow
+
+.PHONY: seq-bench seq-reset seq-flow
+
+seq-bench:
+	python3 benches/seq_bench.py
+
+seq-reset:
+	python3 benches/seq_reset.py
+
+seq-flow:
+	python3 flow/seq_flow.py
