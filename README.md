@@ -67,11 +67,11 @@ the swing on each device.
 
 Every figure below comes from ngspice 45 with the kit's corner models, on the drawn array and conveyor
 extracted (capacitance only) and every other block as a leaf schematic with junction areas and the estimated wire
-loads of spice/camdcc.spice. None comes from the model yet. "run E" is the sign-off run of a clean-clone `.ci/run`
-(`signoff run signoff/camdcc.toml`, 2026-12-24) on the circuit as committed; "run D" is `signoff run
-signoff/array.toml` and `signoff run signoff/mdcc.toml`; "record" is a make target outside CI (see the
-common-mode leak record). Mismatch figures are |mean| + 3 sigma of 30 fixed-seed samples. CI repeats every row at
-every corner and prints the table in its log.
+loads of spice/camdcc.spice, apart from the sequencer's rows (run S, below the table). None of the others comes
+from the model. "run E" is the sign-off run of a clean-clone `.ci/run` (`signoff run signoff/camdcc.toml`,
+2026-12-24) on the circuit as committed; "run D" is `signoff run signoff/array.toml` and `signoff run
+signoff/mdcc.toml`; "record" is a make target outside CI (see the common-mode leak record). Mismatch figures are
+|mean| + 3 sigma of 30 fixed-seed samples. CI repeats every row at every corner and prints the table in its log.
 
 | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
@@ -105,12 +105,20 @@ every corner and prints the table in its log.
 | lub, metal_wide (own rule script) on both drawn blocks | 0 | 0, 0 | | | run D |
 | cm_leak (record): common-mode leak at zero weighted sum, sum x = +-2 V | <= 1 % FS | 0.22 % FS | | | record |
 | model: Verilog-A model against transistors | <= 2 % FS | pending | pending | pending | not built |
-| seq_bench, seq_reset, seq_setup, seq_hold, seq_route | | pending | | | not built |
+| seq_bench: failed checks of the sequencer around the model | 0 | 0 of 13 | | | run S |
+| seq_reset: unknown outputs after reset, Icarus | 0 | 0 | | | run S |
+| seq_setup: worst setup slack at slow and fast, 5 % derate, routed | >= 0 ns | 78.67 ns | | | run S |
+| seq_hold: worst hold slack at slow and fast, 5 % derate, routed | >= 0 ns | 0.10 ns | | | run S |
+| seq_route: detailed-route and antenna violations | 0 | 0 | | | run S |
 
 The iact row holds at tt alone. The headroom row reads the extracted conveyor's devices by their extracted names.
 The channels' input offsets are open, with their reasons, in signoff/pending. The run D figures of the array
 are from its own sign-off run before this circuit's last changes, which left the array untouched; those of the
 conveyor (x_track, rules) are from run E's `signoff run signoff/mdcc.toml` on the present conveyor.
+The sequencer's rows (run S) come from `signoff sim signoff/camdcc.toml BENCH --corner tt` for the benches
+seq_bench, seq_reset and seq_flow. These run once, with no corner of their own: seq_bench drives the Verilog-A
+model from the RTL, and seq_flow times the routed sequencer at the slow and fast Liberty corners itself
+(doc/sequencer.rst).
 
 ## Sign-off
 
@@ -125,6 +133,9 @@ The main job, which netlists the cells, compiles the sequencer and runs every be
 typical corner without mismatch, printing the table of figures:
 
     make tt
+
+The sequencer's bench, reset test and flow also run alone, as `make seq-bench`, `make seq-reset` and
+`make seq-flow` (the flow writes into build/flow).
 
 The tests, which CI runs (`.ci/run` installs the Python packages first): the measurement tests, then
 `signoff run` on every configuration in `signoff/`:
@@ -153,6 +164,7 @@ It ended SIGNOFF PASS for the array and the conveyor and SIGNOFF OPEN for camdcc
 | cells/ | leaf schematics and symbols (xschem) |
 | spice/ | the macro's top level |
 | rtl/ | the wake-up sequencer |
+| flow/ | the sequencer's OpenROAD configuration and SDC, and the script that runs the flow and reads its reports |
 | layout/ | Magic scripts of the drawn blocks, their shared procedures and the own layout-rule script (LU.b, space beside wide metal) |
 | benches/ | ngspice decks, their measurements (Python) and shared stimulus in benches/lib/ |
 | signoff/ | the sign-off configuration, the locked limits and corners, and the pending list |
