@@ -16,7 +16,7 @@ module camdcc_va(vdd, vss, vddl, in1, in2, in3, in4, wp1, wp2, wp3, wp4, wn1, wn
 
   // fixed by the design
   parameter real w_full = 0.5 from (0:inf);     // gate difference of a full weight, V
-  parameter real r_in = 200.0e3 from (0:inf);   // input to vb
+  parameter real r_in = 200.0e3 from (0:inf);   // input to the buffer's summing node, held at vb
   parameter real r_out = 100.0 from (0:inf);
   parameter real r_iref = 50.0e3 from (0:inf);  // iref pin while enabled, open in power-down
   parameter real i_active = 0.86e-3 from [0:inf);
@@ -45,10 +45,12 @@ module camdcc_va(vdd, vss, vddl, in1, in2, in3, in4, wp1, wp2, wp3, wp4, wn1, wn
     I(out, vss) <+ (V(out, vss) - V(settled, vss)) / r_out;
 
     // pins
-    I(in1, vb) <+ V(in1, vb) / r_in;
-    I(in2, vb) <+ V(in2, vb) / r_in;
-    I(in3, vb) <+ V(in3, vb) / r_in;
-    I(in4, vb) <+ V(in4, vb) / r_in;
+    // The input current returns through the buffer's output to the supplies, not through the vb pin,
+    // which carries no DC current.
+    I(in1, vss) <+ V(in1, vb) / r_in;
+    I(in2, vss) <+ V(in2, vb) / r_in;
+    I(in3, vss) <+ V(in3, vb) / r_in;
+    I(in4, vss) <+ V(in4, vb) / r_in;
     I(iref, vss) <+ on * V(iref, vss) / r_iref;
     I(vdd, vss) <+ on * i_active + (1.0 - on) * i_off;
   end
