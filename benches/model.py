@@ -20,6 +20,10 @@ GATE_CENTRE = 2.75
 FULL_WEIGHT = 0.5
 LEAST_ACTIVE_CURRENT = 300e-6
 
+# the output range, from each rail, and the largest weighted sum (four full weights, inputs at 0.5 V)
+RAIL_MARGIN = 0.3
+FULL_SUM = 2.0
+
 # The fit path moves all four channels together: the inputs from -0.5 to +0.5 V at full weight, the weights from
 # +1 to -1 at +0.5 V, then the inputs back to -0.5 V at weight -1. It holds both signs of weight and input with
 # no jump, and the sum covers -2 to 2 V three times.
@@ -230,6 +234,17 @@ def agreement(model, transistors, scale):
     return float(error[worst] / scale * 100), worst
 
 
+def model_output(parameters, supply, total):
+    """The model's DC output at a weighted sum, from its equation."""
+    return (supply / 2 + parameters["vos"] + parameters["g"] * total + parameters["a3"] * total ** 3)
+
+
+def swing_margin(parameters, supply):
+    """Least distance of the model's output at sums of +-2 V inside 0.3 V to vdd - 0.3 V; negative outside."""
+    ends = [model_output(parameters, supply, total) for total in (FULL_SUM, -FULL_SUM)]
+    return min(min(supply - RAIL_MARGIN - end, end - RAIL_MARGIN) for end in ends)
+
+
 def pole(folder, gain):
     """-3 dB frequency of out against in1 at full weight, checked against the fitted gain."""
     f, data = measure.read_columns(os.path.join(folder, "ac.txt"), 1)
@@ -277,6 +292,7 @@ def main():
     print(f"a3_v = {a3:.6g}")
     print(f"pole_mhz = {bandwidth / 1e6:.4f}")
     print(f"fs_v = {scale:.5f}")
+    print(f"swing_mv = {swing_margin(parameters, supply) * 1e3:.2f}")
     return 0
 
 
