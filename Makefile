@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(CONFIGS))
 TT_BENCHES := pair startup mac thd bw wake supply xoff gainmm offset headroom tia_loop xloop buf_loop
 
-.PHONY: all cells rtl model layout layout-png tt test pytest signoff crossings cm-leak clean
+.PHONY: all cells rtl model layout layout-png tt test pytest signoff crossings cm-leak linearity spectrum clean
 
 all: cells rtl model layout
 
@@ -81,6 +81,22 @@ cm-leak: all
 	@echo "== signoff sim $(RECORDS) cmleak --corner tt --samples 30"
 	@signoff sim $(RECORDS) cmleak --corner tt --samples 30 -j 3 --out build/records/cm_leak \
 	  >build/records/cm_leak.log 2>&1; cat build/records/cm_leak/spec/table.md
+
+# records over the model: each corner's fit from the model bench, then the model alone
+MODEL_CORNERS := tt ss_cold ff_hot
+
+model-fit-%: all
+	@mkdir -p build/records
+	@echo "== signoff sim signoff/camdcc.toml model --corner $* --out build/records/model_$*"
+	@signoff sim signoff/camdcc.toml model --corner $* --out build/records/model_$* \
+	  >build/records/model_$*.log 2>&1 || { cat build/records/model_$*.log; exit 1; }
+	@head -n 1 build/records/model_$*.log
+
+linearity: $(addprefix model-fit-,$(MODEL_CORNERS))
+	python3 benches/model_records.py linearity $(MODEL_CORNERS)
+
+spectrum: $(addprefix model-fit-,$(MODEL_CORNERS))
+	python3 benches/model_records.py spectrum $(MODEL_CORNERS)
 
 pytest:
 	python3 -m pytest -q tests
