@@ -29,7 +29,7 @@ PATTERNS = (
     ("one channel", (1, 0, 0, 0), (1, 0, 0, 0)),
     ("four alike", (1, 1, 1, 1), (1, 1, 1, 1)),
     ("two against two", (1, 1, 1, 1), (1, 1, -1, -1)),
-    ("mixed inputs", (1, -1, 0.5, -0.5), (1, 1, 1, 1)),
+    ("mixed inputs", (1, -0.5, 0.5, 1), (1, 1, 1, 1)),
     ("mixed inputs and weights", (1, 0.5, -0.5, -1), (1, -0.5, 0.5, -1)),
 )
 GRID = 41
@@ -40,6 +40,7 @@ LEVELS_VPP = (1.0, 0.5, 0.25, 0.1)
 SETTLE_PERIODS = 8
 PERIODS = 64
 TIME_STEP = 5e-9
+REPORTED_DB = -150.0
 
 
 def read_figures(text, source):
@@ -244,6 +245,10 @@ def spectrum(corners):
     return rows
 
 
+def decibels(value):
+    return f"<{REPORTED_DB:g}" if value < REPORTED_DB else f"{value:.1f}"
+
+
 def write_spectrum(rows, corners):
     path = os.path.join(OUTPUT, "spectrum.csv")
     with open(path, "w") as handle:
@@ -252,11 +257,13 @@ def write_spectrum(rows, corners):
                      f"python3 benches/model_records.py spectrum {' '.join(corners)}\n")
         handle.write(f"# Verilog-A model with each corner's fitted parameters; in1 a {FREQUENCY / 1e3:g} kHz sine "
                      f"through 1 kOhm at full weight, the other channels at zero weight; {PERIODS} periods after "
-                     f"{SETTLE_PERIODS}, {TIME_STEP * 1e9:g} ns steps. The model has no even-order term.\n")
+                     f"{SETTLE_PERIODS}, {TIME_STEP * 1e9:g} ns steps. The model has no even-order term, so its THD is the "
+                     "fitted cubic term's HD3 alone; the transistors' THD is the thd bench's. Levels below "
+                     f"{REPORTED_DB:g} dB are not resolved.\n")
         handle.write("corner,model,level_vpp,fundamental_v,thd_db,h2_db,h3_db,h4_db,h5_db\n")
         for corner, kind, level, fundamental, thd_db, harmonics in rows:
-            handle.write(f"{corner},{kind},{level:g},{fundamental:.5f},{thd_db:.1f},"
-                         + ",".join(f"{value:.1f}" for value in harmonics) + "\n")
+            handle.write(f"{corner},{kind},{level:g},{fundamental:.5f},{decibels(thd_db)},"
+                         + ",".join(decibels(value) for value in harmonics) + "\n")
     return path
 
 

@@ -8,11 +8,11 @@ module camdcc_va(vdd, vss, vddl, in1, in2, in3, in4, wp1, wp2, wp3, wp4, wn1, wn
   electrical vdd, vss, vddl, in1, in2, in3, in4, wp1, wp2, wp3, wp4, wn1, wn2, wn3, wn4, vb, iref, en, clamp, out;
   electrical settled;
 
-  // fitted per corner
-  parameter real g = 0.4 from (0:inf);          // V/V per unit weight
-  parameter real vos = 0.0;                     // V
-  parameter real a3 = 0.0;                      // V/V^3
-  parameter real fp = 3.0e6 from (0:inf);       // Hz
+  // fitted per corner by the model bench; the defaults are its tt fit
+  parameter real g = 0.41323 from (0:inf);      // V/V per unit weight
+  parameter real vos = -0.0556e-3;              // V
+  parameter real a3 = -0.81129e-3;              // V/V^3
+  parameter real fp = 3.1972e6 from (0:inf);    // Hz
 
   // fixed by the design
   parameter real w_full = 0.5 from (0:inf);     // gate difference of a full weight, V
