@@ -67,7 +67,7 @@ the swing on each device.
 
 Every figure below comes from ngspice 45 with the kit's corner models, on the drawn array and conveyor
 extracted (capacitance only) and every other block as a leaf schematic with junction areas and the estimated wire
-loads of spice/camdcc.spice. None comes from the model yet. "run E" is the sign-off run of a clean-clone `.ci/run`
+loads of spice/camdcc.spice. "run E" is the sign-off run of a clean-clone `.ci/run`
 (`signoff run signoff/camdcc.toml`, 2026-12-24) on the circuit as committed; "run D" is `signoff run
 signoff/array.toml` and `signoff run signoff/mdcc.toml`; "record" is a make target outside CI (see the
 common-mode leak record). Mismatch figures are |mean| + 3 sigma of 30 fixed-seed samples. CI repeats every row at
@@ -104,7 +104,9 @@ every corner and prints the table in its log.
 | x_track (own): X1 against B over the X current range, extracted mdcc alone | <= 1 mV | 0.10 mV | 0.11 mV | 0.40 mV | run D |
 | lub, metal_wide (own rule script) on both drawn blocks | 0 | 0, 0 | | | run D |
 | cm_leak (record): common-mode leak at zero weighted sum, sum x = +-2 V | <= 1 % FS | 0.22 % FS | | | record |
-| model: Verilog-A model against transistors | <= 2 % FS | pending | pending | pending | not built |
+| model: Verilog-A model against transistors, DC weighted sum | <= 2 % FS | 0.29 % | 0.30 % | 0.77 % | model bench |
+| model_pole (own): fitted pole, -3 dB from in1 at full weight | >= 2 MHz | 3.20 MHz | 2.47 MHz | 3.96 MHz | model bench |
+| model_swing (own): fitted output at a sum of +-2 V inside 0.3 V to vdd - 0.3 V | >= 0 mV | 530 mV | 229 mV | 940 mV | model bench |
 | seq_bench, seq_reset, seq_setup, seq_hold, seq_route | | pending | | | not built |
 
 The iact row holds at tt alone. The headroom row reads the extracted conveyor's devices by their extracted names.
@@ -141,6 +143,8 @@ Records made outside CI, failures included, with the commands in their documents
 
     make crossings    # the corners' crossings and the bias block in power-down
     make cm-leak      # the common-mode leak, 30 mismatch samples at tt
+    make linearity    # the model's weighted-sum error over dense grids, each corner's fit (records/linearity.csv)
+    make spectrum     # the model's harmonics of one channel at 100 kHz, four levels (records/spectrum.csv)
 
 On 8 cores, `make test` in a clean clone with an empty HOME took 1769 s (29.5 minutes) on this circuit (run E).
 It ended SIGNOFF PASS for the array and the conveyor and SIGNOFF OPEN for camdcc, every planted fault caught.
@@ -156,5 +160,7 @@ It ended SIGNOFF PASS for the array and the conveyor and SIGNOFF OPEN for camdcc
 | layout/ | Magic scripts of the drawn blocks, their shared procedures and the own layout-rule script (LU.b, space beside wide metal) |
 | benches/ | ngspice decks, their measurements (Python) and shared stimulus in benches/lib/ |
 | signoff/ | the sign-off configuration, the locked limits and corners, and the pending list |
+| model/ | the Verilog-A model of the macro (OpenVAF) |
+| records/ | the records' configuration and result tables made outside CI |
 | tests/ | tests of the measurements, their inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | design review and notes on design failures (doc/notes/) |
