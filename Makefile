@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(CONFIGS))
-TT_BENCHES := pair startup mac thd bw wake supply xoff gainmm offset headroom tia_loop xloop buf_loop
+TT_BENCHES := pair startup mac thd bw wake supply xoff gainmm offset headroom tia_loop xloop buf_loop model
 
 .PHONY: all cells rtl model layout layout-png tt test pytest signoff crossings cm-leak linearity spectrum clean
 
