@@ -109,10 +109,11 @@ def drive(entries):
     return "\n".join(lines) + "\n"
 
 
-def control(last, sweep, small_signal):
-    lines = [".control", "set num_threads=1", f"dc vindex 0 {last - 1} {STEP}", f"wrdata {sweep} " + " ".join(PROBES)]
+def control(swept, output, small_signal):
+    """Sweep the first `swept` entries of the table; the small-signal point is the entry after them."""
+    lines = [".control", "set num_threads=1", f"dc vindex 0 {swept - 1} {STEP}", f"wrdata {output} " + " ".join(PROBES)]
     if small_signal:
-        lines += [f"alter vindex dc = {last}", "ac dec 40 1k 1g", "let gain = mag(v(out))", "wrdata ac.txt gain"]
+        lines += [f"alter vindex dc = {swept}", "ac dec 40 1k 1g", "let gain = mag(v(out))", "wrdata ac.txt gain"]
     return lines + [".endc", ".end"]
 
 
