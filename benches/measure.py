@@ -3,6 +3,7 @@
 import math
 import sys
 import os
+import re
 
 import numpy as np
 
@@ -238,6 +239,17 @@ def read_value(path):
     if not math.isfinite(value):
         raise MeasureError(f"{path}: not finite")
     return value
+
+
+SPICE_SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    """A number as SPICE writes it (100k, 1.5meg, 2e-6); any other text fails."""
+    match = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(t|g|meg|k|m|u|n|p|f)?\s*", text.lower())
+    if not match:
+        raise MeasureError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * SPICE_SCALES.get(match.group(2), 1.0)
 
 
 def report(name, compute):

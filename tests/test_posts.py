@@ -9,6 +9,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import measure  # noqa: E402
 import post_bw  # noqa: E402
 import post_mac  # noqa: E402
+import post_thd  # noqa: E402
 import post_supply  # noqa: E402
 import post_wake  # noqa: E402
 
@@ -155,3 +156,42 @@ def test_bw_refuses_an_unbiased_macro_or_a_garbled_record(tmp_path):
     shutil.copy(os.path.join(CASES, "garbled_wrdata.txt"), os.path.join(str(tmp_path), "bw.txt"))
     with pytest.raises(measure.MeasureError):
         post_bw.figures(str(tmp_path))
+
+
+def thd_record(path, f0, second):
+    t = np.arange(0, 25e-6, 10e-9)
+    y = 1.65 + 0.2 * np.sin(2 * np.pi * f0 * t) + second * 0.2 * np.sin(4 * np.pi * f0 * t)
+    write(path, t, [y])
+
+
+def test_spice_numbers():
+    assert measure.spice_number("100k") == pytest.approx(1e5)
+    assert measure.spice_number("1.5meg") == pytest.approx(1.5e6)
+    assert measure.spice_number("300K") == pytest.approx(3e5)
+    assert measure.spice_number("2e-6") == pytest.approx(2e-6)
+    assert measure.spice_number("10m") == pytest.approx(1e-2)
+    for text in ("", "k", "1.2.3", "100x", "fast"):
+        with pytest.raises(measure.MeasureError):
+            measure.spice_number(text)
+
+
+def test_thd_follows_the_drive_frequency(tmp_path, monkeypatch):
+    path = str(tmp_path / "thd.txt")
+    thd_record(path, 300e3, 0.01)
+    monkeypatch.setenv("SIGNOFF_F1", "300k")
+    figures = post_thd.figures(path)
+    assert figures["thd_db"] == pytest.approx(-40.0, abs=0.3)
+    assert figures["h2_db"] == pytest.approx(-40.0, abs=0.3)
+
+    # the deck's own 100 kHz when no run sets f1
+    thd_record(path, 100e3, 0.003)
+    monkeypatch.delenv("SIGNOFF_F1")
+    assert post_thd.figures(path)["thd_db"] == pytest.approx(-50.5, abs=0.3)
+
+
+def test_thd_refuses_a_garbled_frequency(tmp_path, monkeypatch):
+    path = str(tmp_path / "thd.txt")
+    thd_record(path, 100e3, 0.01)
+    monkeypatch.setenv("SIGNOFF_F1", "fast")
+    with pytest.raises(measure.MeasureError):
+        post_thd.figures(path)
