@@ -63,6 +63,22 @@ Two cases missed:
   TIA replaced by an ideal amplifier converged by dynamic gmin stepping, so the TIA's operating
   point at that crossing is the open case. It stays in ``signoff/pending``.
 
+Three further attempts at the ls_cold operating point were made on copies of the bw deck as
+signoff wrote it (``signoff sim records/camdcc_records.toml bw --corner ls_cold --at temp=0``,
+run folder spec/bw/ls_cold_temp_0.0), each run alone with ngspice:
+
+#. A power-on transient of the same deck (``tran 10n 20u uic``) settles normally: at 19.9 us the
+   TIA's summing node is within 20 uV of vmid and every TIA node sits at a sensible bias. Those
+   node voltages given as ``.nodeset`` on all sixteen TIA nodes did not help; dynamic and true
+   gmin stepping, source stepping and the transient operating point failed as before.
+#. ``.option itl1=1000 gminsteps=100 srcsteps=100`` with the same nodesets: spice3 gmin stepping
+   and source stepping failed, and the transient operating point did not end within 20 minutes.
+#. ``.optran 0 0 0 10n 20u 5u`` (a 5 us supply ramp over a 20 us transient operating point) with
+   the nodesets: no result within 15 minutes.
+
+The macro works at this crossing in every bench that starts from a power-on transient, so what
+stays open is ngspice's DC solution of the TIA there, not the circuit.
+
 The bias block alone in power-down (``bias_pd``, ff_hot) drew 0.0027 uA from vdd and the
 reference together. Its first attempt in this run stopped with "timestep too small" at the level
 shifter's latch in the power-on transient; the bench now loads the enable and clamp lines with
