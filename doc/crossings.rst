@@ -72,7 +72,8 @@ run folder spec/bw/ls_cold_temp_0.0), each run alone with ngspice:
    node voltages given as ``.nodeset`` on all sixteen TIA nodes did not help; dynamic and true
    gmin stepping, source stepping and the transient operating point failed as before.
 #. ``.option itl1=1000 gminsteps=100 srcsteps=100`` with the same nodesets: spice3 gmin stepping
-   and source stepping failed, and the transient operating point did not end within 20 minutes.
+   and source stepping failed, and the transient operating point stopped with "timestep too
+   small".
 #. ``.optran 0 0 0 10n 20u 5u`` (a 5 us supply ramp over a 20 us transient operating point) with
    the nodesets: no result within 15 minutes.
 
