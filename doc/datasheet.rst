@@ -1,0 +1,201 @@
+camdcc: four-input analog weighted sum
+======================================
+
+camdcc is an analog hard macro for the multiply-accumulate column of an inference accelerator, on
+IHP SG13G2 with the thick-oxide (sg13_hv) devices. It forms the weighted sum of four input
+voltages, each weight being the gate-voltage difference of a pair of NMOS transistors held in
+the ohmic region:
+
+    V_out = V_mid + V_os + G sum_i w_i x_i + a3 (sum_i w_i x_i)^3
+
+with x_i = V(in_i) - V(vb) between -0.5 and +0.5 V, w_i = (V(wp_i) - V(wn_i)) / 0.5 V between -1
+and +1, and V_mid = vdd / 2. Full scale (FS) is the output's move from zero to four full weights
+with every input at +0.5 V, 0.82 V at the typical corner. A modified differential current
+conveyor holds both drains of every pair at terminal B, so each pair's difference current is
+proportional to w_i x_i, and a transimpedance amplifier turns the sum into the output voltage.
+Each input drives two pairs in antiphase at half swing, which cancels the pairs' even-order
+terms. A wake-up sequencer (camdcc_seq, SystemVerilog on sg13g2_stdcell) brings the macro out of
+power-down and asserts ready once the output is valid.
+
+Block diagram
+-------------
+
+::
+
+    in_i --1k--> half_i --- inn_i --+----------------------------+
+                   +--> inv_i -- inp_i                           |
+                                 |   |                           |
+    wp_i, wn_i ------------> array: 4 channels x 2 pairs --x1,x2--> mdcc --z--> tia --+--> out
+                                                          vb --> (X, B, Z)     |       |
+    iref --> bias (beta multiplier, start-up, power-down) ---------------------+ clamp-+
+    en, clamp --> level shifters (1.2 V to vdd)
+    clk, rst_n, pd --> camdcc_seq --> en, clamp, ready
+
+.. figure:: figures/mdcc-schematic.png
+
+   The conveyor (cells/mdcc.sch): replica, cascoded NMOS X followers in flipped-voltage-follower
+   loops, degenerated sinks and the Z mirror.
+
+.. figure:: figures/tia-schematic.png
+
+   The transimpedance amplifier (cells/tia.sch): folded-cascode input, floating class-AB
+   control, rail-to-rail output, R_F = 200 kOhm.
+
+Pins
+----
+
+The power-down column is the largest current into the pin over the three sign-off corners with
+en = 0 and clamp = 1, every input at 0.3 or 1.3 V and every weight gate at 2.5 or 3.0 V (20
+states, ``make pin-currents``, records/pin_currents.txt; schematic with the array and conveyor
+extracted). Positive current flows into the pin.
+
+======== ========== =========================== ===================================== ==============
+pin      direction  level                       function                              power-down
+======== ========== =========================== ===================================== ==============
+vdd      supply     3.0 to 3.6 V                analog supply                         16.8 nA
+vss      supply     0 V                         ground                                -17.3 nA
+vddl     supply     1.08 to 1.32 V              logic side of the level shifters      0.09 nA
+in1..4   analog in  0.3 to 1.3 V                inputs, 0.8 V +- 0.5 V about vb       +-1.43 uA
+wp1..4   analog in  2.5 to 3.0 V                weight gates, direct pair             -0.04 nA
+wn1..4   analog in  2.5 to 3.0 V                weight gates, swapped pair            -0.04 nA
+vb       analog in  0.8 V                       terminal B, the input reference       0.10 nA
+iref     current in 10 uA into the pin          reference current                     0.08 nA
+en       logic in   0 or vddl                   1 biases the macro                    < 0.01 nA
+clamp    logic in   0 or vddl                   1 holds out at mid-rail               < 0.01 nA
+out      analog out vmid +- FS, into 2 pF       output; at vss in power-down          -55 pA
+======== ========== =========================== ===================================== ==============
+
+The inputs are resistive in power-down as well as in operation. Each input sees the 200 kOhm
+input resistor of its half-gain buffer, and with weight gates above threshold the pairs connect
+the buffers' outputs to the shared X nodes, so current flows from inputs at 1.3 V to inputs at
+0.3 V (1.27 to 1.43 uA). The system's drivers supply it, and it is not part of the supply
+current. The iref pin is open in power-down and draws no reference current.
+
+Operating conditions
+--------------------
+
+=========================== ====================== ==============================================
+condition                   range                  note
+=========================== ====================== ==============================================
+vdd                         3.0 to 3.6 V
+vddl                        1.2 V +- 10 %          sequencer and level shifters' inputs
+temperature                 0 to 100 C             junction
+input source                1 kOhm, real edges     every input, vb and weight gate in the benches
+reference                   10 uA into iref        from a PMOS mirror on vdd
+clock                       10 MHz                 camdcc_seq
+load                        2 pF                   on out
+=========================== ====================== ==============================================
+
+Electrical characteristics
+--------------------------
+
+Corners: tt (3.3 V, 27 C), ss_cold (slow, 3.0 V, 0 C, passives worst case) and ff_hot (fast,
+3.6 V, 100 C, passives best case); min and max are over these three, and rows with "0/100 C"
+also run each corner at both ends of the temperature range. "Extracted" means the array and the
+conveyor as drawn and extracted (capacitance only) with every other block as its leaf schematic
+with junction areas and estimated wire loads, which is how the macro is simulated in sign-off.
+Run E is the sign-off run ``signoff run signoff/camdcc.toml`` of a clean-clone CI; "model bench"
+is ``signoff sim signoff/camdcc.toml model --corner C``; "record" is a make target outside CI.
+
+========================================== ============ ========= ========= ========= =========== ================
+characteristic                             limit        min       typ (tt)  max       view        run
+========================================== ============ ========= ========= ========= =========== ================
+gain G per unit weight                     (none)       0.281 V/V 0.413 V/V 0.490 V/V extracted   model bench
+full scale FS                              (none)       0.559 V   0.817 V   0.967 V   extracted   model bench
+weighted-sum error, best-fit line          <= 2 % FS              0.44 %    0.69 %    extracted   run E
+weighted-sum error at tt                   <= 1 % FS              0.44 %              extracted   run E
+THD, 1 Vpp at 100 kHz, full weight         <= -40 dB    -49.6 dB  -48.3 dB  -47.0 dB  extracted   run E
+-3 dB bandwidth into 2 pF                  >= 2 MHz     2.47 MHz  3.20 MHz  3.96 MHz  extracted   run E
+peaking over the low-frequency gain        <= 1 dB      0 dB      0.06 dB   0.87 dB   extracted   run E
+X1-X2 offset, mean + 3 sigma               <= 6 mV      2.08 mV   2.10 mV   2.10 mV   extracted   run E
+output offset, mean + 3 sigma              <= 45 mV               25.4 mV   22.2 mV   extracted   run E
+input offset per channel, mean + 3 sigma   <= 6 mV      15.1 mV             19.1 mV   extracted   run E, unmet
+channel gain mismatch, 3 sigma             <= 2 %                 0.60 %              extracted   run E
+common-mode leak at zero sum               <= 1 % FS              0.22 %              extracted   record
+wake-up, pd release to 1 % of the step     <= 2 us      1.39 us   1.39 us   1.50 us   extracted   run E
+output error when ready rises              <= 1 %       0.15 %    0.15 %    0.25 %    extracted   run E
+active supply current                      <= 1.2 mA              0.858 mA            extracted   run E
+power-down supply current, iref's included <= 2 uA      0.074 uA  0.082 uA  0.108 uA  extracted   run E
+vb pin DC current                          <= 0.5 uA    0.024 uA  0.024 uA  0.111 uA  extracted   run E
+TIA loop phase margin, 0/100 C             >= 45 deg    65.7 deg  68.8 deg  71.1 deg  extracted   run E
+X loop phase margin, 0/100 C               >= 45 deg    67.4 deg  72.0 deg  76.1 deg  extracted   run E
+input buffers' phase margin, 0/100 C       >= 45 deg    53.9 deg  57.2 deg  60.0 deg  extracted   run E
+bias start-up to 2 %, 0/100 C              <= 1 us      0.20 us   0.25 us   0.30 us   schematic   run E
+model against transistors, DC sum          <= 2 % FS    0.29 %    0.29 %    0.77 %    model       model bench
+model pole                                 >= 2 MHz     2.47 MHz  3.20 MHz  3.96 MHz  model       model bench
+========================================== ============ ========= ========= ========= =========== ================
+
+Mismatch rows are |mean| + 3 sigma of 30 fixed-seed samples, at tt and ff_hot for the output and
+input offsets, at tt alone for the gain mismatch and the common-mode leak, at every corner for
+the X offset. The wake-up rows run the transistors with the sequencer co-simulated.
+
+The input offset misses its limit. The two input buffers of each channel add their offsets as
+x - 3 V_os,half + 2 V_os,inv, and at about 1.2 and 1.6 mV sigma each they give 15 to 19 mV at
+the input. The output offset, which the row on the X offset bounds, is met. The note on the
+input buffers' offset gives the sizes tried.
+
+Sequencer
+---------
+
+============================================================ ======= ========== =========
+characteristic                                               limit   result     run
+============================================================ ======= ========== =========
+failed checks of the self-checking bench around the model    0       0 of 13    run S
+outputs unknown after reset (Icarus)                         0       0          run S
+setup slack, slow and fast corners, 5 % derate, routed       >= 0    78.67 ns   run S
+hold slack, slow and fast corners, 5 % derate, routed        >= 0    0.10 ns    run S
+detailed-route and antenna violations                        0       0          run S
+============================================================ ======= ========== =========
+
+Run S is ``signoff sim signoff/camdcc.toml seq_bench seq_reset seq_flow --corner tt``. The
+sequencer holds the macro in power-down (en 0, clamp 1) until pd falls, then enables it for eight
+cycles with the output clamped at mid-rail, releases the clamp for seven more cycles and asserts
+ready. pd high returns it to power-down from any state. The sequencer's document gives its
+ports and timing.
+
+Typical curves
+--------------
+
+.. figure:: figures/transfer.png
+
+   DC weighted sum over the sixteen vectors of the mac bench, against the ideal sum.
+
+.. figure:: figures/bandwidth.png
+
+   Small-signal response from in1 to out at full weight, into 2 pF, at the three corners.
+
+.. figure:: figures/wake.png
+
+   Wake-up with ready: pd falls, the bias starts with the output clamped, the clamp is
+   released and ready rises.
+
+.. figure:: figures/offset.png
+
+   Output offset and channel input offsets over 30 mismatch samples at tt and ff_hot.
+
+Each figure names its run in its caption strip. ``make figures`` reruns the simulations into
+build/records/figures/ and writes the PNGs with doc/figures.py.
+
+Layout
+------
+
+.. figure:: figures/array-layout.png
+
+   The weight array: 192 units of W = 3 um, L = 8 um, each device split about the centre.
+
+.. figure:: figures/mdcc-layout.png
+
+   The conveyor: followers and replica interdigitated, mirrors and resistors common-centroid.
+
+The array and the conveyor are drawn and pass the kit's DRC deck and LVS in their own sign-off
+configurations. The buffers, the TIA, the bias, the clamp and the level shifters are leaf
+schematics that have not been drawn yet, so the macro has no outline or area figure.
+
+Behavioural model
+-----------------
+
+model/camdcc.va is a Verilog-A model for OpenVAF with the macro's pins. Its gain, offset,
+cubic term and pole are fitted to the transistors at each corner, and it agrees with them on the
+DC weighted sum within 0.77 % of FS at every sign-off corner. It has no even-order term and no
+per-channel offset, so it reads optimistic on THD and offset. The model's document gives the
+fitted values and the records made with it (``make linearity``, ``make spectrum``).
