@@ -82,6 +82,19 @@ cm-leak: all
 	@signoff sim $(RECORDS) cmleak --corner tt --samples 30 -j 3 --out build/records/cm_leak \
 	  >build/records/cm_leak.log 2>&1; cat build/records/cm_leak/spec/table.md
 
+# ---- pin currents in power-down (record) ----
+.PHONY: pin-currents
+PIN_CORNERS := tt ss_cold ff_hot
+
+pin-currents: all
+	@mkdir -p build/records/pins
+	@for corner in $(PIN_CORNERS); do \
+	  echo "== signoff sim $(RECORDS) pins --corner $$corner --samples 0"; \
+	  signoff sim $(RECORDS) pins --corner $$corner --samples 0 --out build/records/pins/$$corner \
+	    >build/records/pins/$$corner.log 2>&1 || { tail -n 5 build/records/pins/$$corner.log; exit 1; }; \
+	done
+	python3 benches/pin_table.py build/records/pins records/pin_currents.txt
+
 pytest:
 	python3 -m pytest -q tests
 
