@@ -40,9 +40,9 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/layout/$*.log 2>&1 </dev/null
 	@test -s $@ || { echo "magic wrote no $@ (build/layout/$*.log)"; exit 1; }
 
-# the committed picture of the drawn array
-layout-png: build/layout/array.gds
-	python3 layout/picture.py $< doc/array-layout.png 900 520
+# the committed pictures of the drawn blocks, with their captions
+layout-png: build/layout/array.gds build/layout/mdcc.gds
+	python3 doc/figures.py build/records/figures doc/figures array-layout mdcc-layout
 
 build/rtl/camdcc_seq: rtl/camdcc_seq.sv
 	@mkdir -p build/rtl
@@ -94,6 +94,26 @@ pin-currents: all
 	    >build/records/pins/$$corner.log 2>&1 || { tail -n 5 build/records/pins/$$corner.log; exit 1; }; \
 	done
 	python3 benches/pin_table.py build/records/pins records/pin_currents.txt
+
+# ---- datasheet figures ----
+# Each run is one signoff sim into build/records/figures, and doc/figures.py makes doc/figures/*.png from
+# them. A run's exit status is its rows' verdict (the channel offsets are still missed), so it does not stop
+# the target; figures.py fails on any record that a run left missing or garbled.
+.PHONY: figures
+FIGURE_RUNS := build/records/figures
+
+figures: all
+	@mkdir -p $(FIGURE_RUNS)
+	@run() { name=$$1; shift; rm -rf $(FIGURE_RUNS)/$$name; start=$$(date +%s); \
+	  echo "== signoff sim $(RECORDS) $$* --out $(FIGURE_RUNS)/$$name"; \
+	  signoff sim $(RECORDS) "$$@" --out $(FIGURE_RUNS)/$$name >$(FIGURE_RUNS)/$$name.log 2>&1; \
+	  grep '^row ' $(FIGURE_RUNS)/$$name.log; echo "   took $$(( $$(date +%s) - start )) s"; }; \
+	run tt bw wake mac --corner tt --samples 0; \
+	run ss_cold bw --corner ss_cold --samples 0; \
+	run ff_hot bw --corner ff_hot --samples 0; \
+	run offset_tt offset --corner tt --samples 30 -j 2; \
+	run offset_ff_hot offset --corner ff_hot --samples 30 -j 2
+	python3 doc/figures.py $(FIGURE_RUNS) doc/figures
 
 pytest:
 	python3 -m pytest -q tests

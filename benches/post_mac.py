@@ -22,7 +22,8 @@ def window_mean(t, y, end):
     return float(np.mean(np.interp(grid, t, y)))
 
 
-def figures(path):
+def samples(path):
+    """Ideal weighted sum, output, common X voltage against B and vb pin current of each vector."""
     t, data = measure.read_columns(path, 16)
     out, x1, x2 = data[:, 0], data[:, 1], data[:, 2]
     inputs, gates_p, gates_n, vb_current = data[:, 3:7], data[:, 7:11], data[:, 11:15], data[:, 15]
@@ -36,8 +37,11 @@ def figures(path):
         outputs.append(window_mean(t, out, end))
         common.append(0.5 * (window_mean(t, x1, end) + window_mean(t, x2, end)) - B)
         pin.append(window_mean(t, vb_current, end))
-    sums = np.array(sums)
-    outputs = np.array(outputs)
+    return np.array(sums), np.array(outputs), np.array(common), np.array(pin)
+
+
+def figures(path):
+    sums, outputs, common, pin = samples(path)
     zero = np.nonzero(np.all(np.abs(sums[:, None]) < 1e-9, axis=1))[0]
     top = np.nonzero(np.abs(sums - 4 * FULL_WEIGHT * 1.0) < 1e-6)[0]
     if zero.size == 0 or top.size == 0:

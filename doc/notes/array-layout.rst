@@ -10,7 +10,7 @@ below, and a P+ tie runs between every pair of rows and around the array. The fi
 as below. Each failure was mended in the script, and ``signoff run signoff/array.toml`` now ends
 SIGNOFF PASS (KLayout DRC clean, LVS match of 192 devices, 96 shorted dummies dropped).
 
-.. image:: ../array-layout.png
+.. image:: ../figures/array-layout.png
 
 The picture is made by ``make layout-png`` from the GDS that ``make layout`` writes. The x1 and x2
 tracks with their shields run on the left, the input tracks on the right, the weight gates on both

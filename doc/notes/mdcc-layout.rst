@@ -10,7 +10,7 @@ their tracks through via stacks. The ports are labelled on metal4 at the top of 
 ``signoff run signoff/mdcc.toml`` now ends SIGNOFF PASS with DRC clean, an LVS match and x_track on
 the extracted netlist.
 
-.. image:: ../mdcc-layout.png
+.. image:: ../figures/mdcc-layout.png
 
 The first routed versions failed as below. Each failure was mended in the script.
 

@@ -1,0 +1,139 @@
+import os
+import shutil
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "doc"))
+import figures  # noqa: E402
+import measure  # noqa: E402
+import post_offset  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def write(path, t, columns):
+    with open(path, "w") as handle:
+        for k, time in enumerate(t):
+            handle.write(" ".join(f"{time:.9e} {column[k]:.9e}" for column in columns) + "\n")
+
+
+def offset_record(path, out_mv, in_mv, gain=0.4, vdd=3.3):
+    """An offset bench record: output offset out_mv at zero sum, then each channel at w = +1, x = 0.25 V
+    and w = -1, with its input-referred offset in_mv[channel]."""
+    levels = [vdd / 2 + out_mv * 1e-3]
+    for channel in range(4):
+        offset = in_mv[channel] * 1e-3
+        levels += [vdd / 2 + gain * offset, vdd / 2 + gain * (offset + 0.25), vdd / 2 - gain * offset]
+    t = np.arange(0, post_offset.FIRST_STEP + len(levels) * post_offset.STEP + 1e-12, 0.01e-6)
+    index = np.clip(((t - post_offset.FIRST_STEP) // post_offset.STEP).astype(int), 0, len(levels) - 1)
+    write(path, t, [np.array(levels)[index], np.full(t.size, vdd)])
+
+
+def offset_run(runs, corner, count, out_of=lambda k: 0.0):
+    parent = os.path.join(runs, f"offset_{corner}", "spec", "offset")
+    for k in range(1, count + 1):
+        folder = os.path.join(parent, f"{corner}_sample_{k}")
+        os.makedirs(folder)
+        offset_record(os.path.join(folder, "offset.txt"), out_of(k), [k, -2 * k, 0.5, 3.0])
+
+
+def test_deck_parameters_of_a_run(tmp_path):
+    shutil.copy(os.path.join(CASES, "figures_run.sp"), tmp_path / "run.sp")
+    assert figures.deck_parameters(str(tmp_path)) == {"vdd": 3.6, "vddl": 1.32, "temp": 100.0}
+
+
+def test_deck_parameters_refuse_a_missing_or_garbled_deck(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        figures.deck_parameters(str(tmp_path))
+    text = open(os.path.join(CASES, "figures_run.sp")).read()
+    (tmp_path / "run.sp").write_text(text.replace(".param vddl=1.32\n", ""))
+    with pytest.raises(measure.MeasureError, match="no vdd, vddl"):
+        figures.deck_parameters(str(tmp_path))
+    (tmp_path / "run.sp").write_text(text.replace("vdd=3.6", "vdd=three"))
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        figures.deck_parameters(str(tmp_path))
+
+
+def test_samples_come_in_numeric_order_and_all_present(tmp_path):
+    parent = tmp_path / "offset_tt" / "spec" / "offset"
+    for k in (10, 2, 9, 1, 3, 4, 5, 6, 7, 8):
+        (parent / f"tt_sample_{k}").mkdir(parents=True)
+    (parent / "ff_hot_sample_1").mkdir()
+    folders = figures.sample_folders(str(tmp_path), "offset_tt", "offset", "tt", 10)
+    assert [os.path.basename(folder) for folder in folders] == [f"tt_sample_{k}" for k in range(1, 11)]
+    with pytest.raises(measure.MeasureError):
+        figures.sample_folders(str(tmp_path), "offset_tt", "offset", "tt", 11)
+    (parent / "tt_sample_4").rmdir()
+    with pytest.raises(measure.MeasureError):
+        figures.sample_folders(str(tmp_path), "offset_tt", "offset", "tt", 10)
+    with pytest.raises(measure.MeasureError):
+        figures.sample_folders(str(tmp_path), "offset_ff_hot", "offset", "ff_hot", 1)
+    with pytest.raises(measure.MeasureError):
+        figures.run_folder(str(tmp_path), "tt", "bw", "tt")
+
+
+def test_offset_samples_read_every_channel(tmp_path, monkeypatch):
+    monkeypatch.setattr(figures, "OFFSET_SAMPLES", 3)
+    offset_run(str(tmp_path), "tt", 3, out_of=lambda k: 10.0 * k)
+    out, inputs = figures.offset_samples(str(tmp_path), "tt")
+    assert out == pytest.approx([10.0, 20.0, 30.0], abs=1e-6)
+    assert inputs[:, 0] == pytest.approx([1, 2, 3], abs=1e-6)
+    assert inputs[:, 1] == pytest.approx([-2, -4, -6], abs=1e-6)
+    assert inputs[:, 3] == pytest.approx([3, 3, 3], abs=1e-6)
+
+
+def test_offset_samples_refuse_a_garbled_sample(tmp_path, monkeypatch):
+    monkeypatch.setattr(figures, "OFFSET_SAMPLES", 2)
+    offset_run(str(tmp_path), "tt", 2)
+    shutil.copy(os.path.join(CASES, "garbled_wrdata.txt"),
+                tmp_path / "offset_tt" / "spec" / "offset" / "tt_sample_2" / "offset.txt")
+    with pytest.raises(measure.MeasureError):
+        figures.offset_samples(str(tmp_path), "tt")
+
+
+def test_spread_is_mean_magnitude_plus_three_sigma():
+    assert figures.spread([1.0, 2.0, 3.0]) == pytest.approx(5.0)
+    assert figures.spread([-1.0, -2.0, -3.0]) == pytest.approx(5.0)
+    assert figures.spread([2.0, 2.0, 2.0, 2.0]) == pytest.approx(2.0)
+
+
+def test_schematic_box(tmp_path):
+    box = figures.schematic_box(os.path.join(CASES, "figures_box.sch"))
+    assert box == pytest.approx((-420, -240, 500 + figures.RIGHT_MARGIN, 440))
+    empty = tmp_path / "empty.sch"
+    empty.write_text("v {xschem version=3.4.8RC file_version=1.3}\nG {}\n")
+    with pytest.raises(measure.MeasureError):
+        figures.schematic_box(str(empty))
+
+
+def test_main_fails_on_a_missing_or_garbled_run(tmp_path, capsys):
+    out = tmp_path / "figures"
+    assert figures.main(["figures.py", str(tmp_path), str(out), "bandwidth"]) == 1
+    assert not (out / "bandwidth.png").exists()
+    for corner in figures.BW_CORNERS:
+        folder = tmp_path / corner / "spec" / "bw" / corner
+        folder.mkdir(parents=True)
+        shutil.copy(os.path.join(CASES, "garbled_wrdata.txt"), folder / "bw.txt")
+    assert figures.main(["figures.py", str(tmp_path), str(out), "bandwidth"]) == 1
+    assert figures.main(["figures.py", str(tmp_path), str(out), "nosuch"]) == 2
+    assert "no figure named nosuch" in capsys.readouterr().err
+
+
+def test_bandwidth_figure_from_three_corners(tmp_path):
+    f = np.logspace(3, 9, 241)
+    for corner, pole in zip(figures.BW_CORNERS, (3e6, 2.5e6, 4e6)):
+        folder = tmp_path / corner / "spec" / "bw" / corner
+        folder.mkdir(parents=True)
+        write(str(folder / "bw.txt"), f, [np.abs(0.4 / (1 + 1j * f / pole))])
+    assert figures.main(["figures.py", str(tmp_path), str(tmp_path / "out"), "bandwidth"]) == 0
+    assert (tmp_path / "out" / "bandwidth.png").stat().st_size > 10000
+
+
+def test_captions_name_the_runs():
+    one = figures.sim_caption("signoff sim records/camdcc_records.toml mac --samples 0", ("tt",), "note")
+    assert one.split("\n") == ["signoff sim records/camdcc_records.toml mac --samples 0 --corner tt",
+                               figures.SIMULATED, "note"]
+    three = figures.sim_caption("signoff sim X bw", ("tt", "ss_cold", "ff_hot"))
+    assert three.split("\n")[0] == "signoff sim X bw --corner C, for C = tt, ss_cold, ff_hot"

@@ -112,6 +112,34 @@ The channels' input offsets are open, with their reasons, in signoff/pending. Th
 are from its own sign-off run before this circuit's last changes, which left the array untouched; those of the
 conveyor (x_track, rules) are from run E's `signoff run signoff/mdcc.toml` on the present conveyor.
 
+## Figures and power-down pin currents
+
+`make figures` runs the simulations below into build/records/figures/ and then doc/figures.py, which writes
+the PNGs in doc/figures/. Each PNG names in its caption the command and corner of its runs and what was
+simulated: leaf schematics with wire loads and the drawn array and conveyor extracted (capacitance only).
+None comes from the model. The times are those of the committed figures on this 8-core machine, with
+at most two ngspice runs at once.
+
+| figure | what it shows | runs | time |
+|---|---|---|---|
+| bandwidth.png | response from in1 to out at full weight into 2 pF | bw at tt, ss_cold and ff_hot | 181 s with wake and mac at tt, 79 s, 18 s |
+| wake.png | wake-up from pd falling, with vmid, en, clamp and ready | wake at tt, sequencer in Icarus | in the tt run |
+| transfer.png | DC output against the ideal weighted sum over the 16 mac vectors, and the error from the best-fit line | mac at tt, sequencer in Icarus | in the tt run |
+| offset.png | output and channel offsets of 30 mismatch samples | offset at tt and at ff_hot, `--samples 30 -j 2` | 1117 s and 1113 s |
+| mdcc-schematic.png, tia-schematic.png | the leaf schematics as drawn | xschem prints cells/*.sch | a few seconds |
+| array-layout.png, mdcc-layout.png | the drawn blocks with the kit's layer colours (also `make layout-png`) | build/layout/*.gds from `make layout` | a few seconds |
+
+The gain against temperature at each process corner and the THD against level and frequency will come
+from the model's bench and records. They are not made yet, and will join the table of figures in
+doc/figures.py.
+
+`make pin-currents` runs the pins bench (benches/pins.sp) at tt, ss_cold and ff_hot, about two minutes a
+corner, and writes records/pin_currents.txt. It holds the macro in power-down (en = 0, clamp = 1), steps the
+inputs between 0.3 and 1.3 V and the weight gates between 2.5 and 3.0 V, equal and crossed, and gives each
+pin's largest current. The inputs carry the most, 1.3 to 1.4 uA, when they sit at different levels: the
+current flows through the input buffers' resistors and the array from one input to another. vdd draws
+0.3 nA at tt and 17 nA at ff_hot, the iref pin is open (under 0.1 nA) and out sits at vss.
+
 ## Sign-off
 
 The project needs the `signoff` command of this machine, which judges every row of the specification over
@@ -131,16 +159,19 @@ The tests, which CI runs (`.ci/run` installs the Python packages first): the mea
 
     make test
 
-Python packages: numpy, scipy, pytest and klayout, all served by the registry (`requirements.txt`). The tools
-(ngspice 45 with d_cosim, Icarus Verilog, xschem, Magic, signoff) and the IHP kit under `$PDK_ROOT` are on the
-machine. `make layout` writes the drawn blocks' GDS into build/layout/ from their Magic scripts
-(doc/array-layout.png, doc/mdcc-layout.png); both pass the kit's DRC deck and LVS in their own configurations,
-signoff/array.toml and signoff/mdcc.toml.
+Python packages: numpy, scipy, pytest and klayout, and matplotlib, cairosvg and pillow for the figures, all
+served by the registry (`requirements.txt`). The tools (ngspice 45 with d_cosim, Icarus Verilog, xschem, Magic,
+signoff) and the IHP kit under `$PDK_ROOT` are on the machine. `make layout` writes the drawn blocks' GDS into
+build/layout/ from their Magic scripts (doc/figures/array-layout.png, doc/figures/mdcc-layout.png, made by
+`make layout-png`); both pass the kit's DRC deck and LVS in their own configurations, signoff/array.toml and
+signoff/mdcc.toml.
 
 Records made outside CI, failures included, with the commands in their documents:
 
     make crossings    # the corners' crossings and the bias block in power-down
     make cm-leak      # the common-mode leak, 30 mismatch samples at tt
+    make pin-currents # every pin's current in power-down at tt, ss_cold and ff_hot (records/pin_currents.txt)
+    make figures      # the datasheet's figures in doc/figures/, each from its own runs (see Figures)
 
 On 8 cores, `make test` in a clean clone with an empty HOME took 1769 s (29.5 minutes) on this circuit (run E).
 It ended SIGNOFF PASS for the array and the conveyor and SIGNOFF OPEN for camdcc, every planted fault caught.
@@ -157,4 +188,5 @@ It ended SIGNOFF PASS for the array and the conveyor and SIGNOFF OPEN for camdcc
 | benches/ | ngspice decks, their measurements (Python) and shared stimulus in benches/lib/ |
 | signoff/ | the sign-off configuration, the locked limits and corners, and the pending list |
 | tests/ | tests of the measurements, their inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design review and notes on design failures (doc/notes/) |
+| records/ | the configuration of the records outside CI and the tables they leave |
+| doc/ | design review, notes on design failures (doc/notes/), the datasheet's figures (doc/figures/) and their script |
