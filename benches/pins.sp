@@ -32,9 +32,10 @@ vp_clamp clamp_r clamp 0
 vp_out out out_load 0
 cload out_load 0 2p
 
-* Twenty states of 30 us, since the array's floating X side settles with a 2.5 us time constant (tt). Inputs step every state: all at 0.3 V, all at 1.3 V, in1 and in3 at 0.3 V
-* with in2 and in4 at 1.3 V, then the reverse. Weight gates step every four states: wp 3.0 and wn 2.5 V,
-* wp 2.5 and wn 3.0 V, both 3.0 V, both 2.5 V, then channels 1 and 3 at +1 with channels 2 and 4 at -1.
+* Twenty states of 30 us: in power-down the array's X side floats and settles with a time constant of
+* about 2.5 us (tt). Inputs step every state: all at 0.3 V, all at 1.3 V, in1 and in3 at 0.3 V with in2
+* and in4 at 1.3 V, then the reverse. Weight gates step every four states: wp 3.0 and wn 2.5 V, wp 2.5
+* and wn 3.0 V, both 3.0 V, both 2.5 V, then channels 1 and 3 at +1 with channels 2 and 4 at -1.
 vin13 in13_src 0 pulse(0.3 1.3 30u 10n 10n 29.99u 60u)
 vin24 in24_src 0 pulse(0.3 1.3 30u 10n 10n 59.99u 120u)
 vwp13 wp13_src 0 pwl(0 3 120u 3 120.01u 2.5 240u 2.5 240.01u 3 360u 3 360.01u 2.5 480u 2.5 480.01u 3)

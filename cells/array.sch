@@ -5,13 +5,13 @@ V {}
 S {}
 E {}
 T {array} -420 -320 0 0 0.5 0.5 {}
-T {channel i: direct pair on in_i (wp to x1, wn to x2), swapped pair on inb_i (wn to x1, wp to x2)} -420 -240 0 0 0.25 0.25 {}
-T {12 units of W 3u, L 8u in series a device: K about 4 uA/V2 at tt keeps the X current
-range small, WL 288 um2 for matching, L under the model's 10 um} 0 -160 0 0 0.2 0.2 {}
-T {end units drawn apart so that the input
-and X ends are wired; units 10 to 1 between} 640 -160 0 0 0.2 0.2 {}
-T {bulk at vss: the pairs share the
-substrate with the X followers} 760 60 0 0 0.2 0.2 {}
+T {channel i: direct pair on in_i (wp to x1, wn to x2) and swapped pair on inb_i (wn to x1, wp to x2)} -420 -240 0 0 0.25 0.25 {}
+T {each device 12 units of W 3u, L 8u in series. K about 4 uA/V2 at tt keeps
+the X current range small, WL 288 um2 for matching, L under the model's 10 um} 0 -160 0 0 0.2 0.2 {}
+T {end units drawn apart so that the input and
+X ends are wired, units 10 to 1 between them} 640 -160 0 0 0.2 0.2 {}
+T {bulks at vss, the substrate
+of the X followers} 760 60 0 0 0.2 0.2 {}
 C {iopin.sym} 740 3190 1 0 {name=p1 lab=vss}
 C {ipin.sym} -420 20 0 0 {name=p2 lab=in1}
 C {ipin.sym} -420 820 0 0 {name=p3 lab=in2}
