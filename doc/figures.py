@@ -12,6 +12,7 @@ import re
 import subprocess
 import sys
 import tempfile
+import tomllib
 
 import matplotlib
 
@@ -32,8 +33,7 @@ SIMULATED = "leaf schematics with wire loads, array and conveyor extracted (capa
 BW_CORNERS = ("tt", "ss_cold", "ff_hot")
 OFFSET_CORNERS = ("tt", "ff_hot")
 OFFSET_SAMPLES = 30
-IN_OFFSET_LIMIT_MV = 6.0
-OUT_OFFSET_LIMIT_MV = 45.0
+CONFIGURATIONS = ("signoff/camdcc.limits.toml", "signoff/camdcc.toml")
 DPI = 100
 RIGHT_MARGIN = 1100
 
@@ -77,6 +77,18 @@ def deck_parameters(folder):
     if set(values) != {"vdd", "vddl", "temp"}:
         raise measure.MeasureError(f"{path}: no vdd, vddl or .temp line")
     return values
+
+
+def row_bound(name, bound):
+    """A row's min or max, from the macro's configuration and its locked limits."""
+    for configuration in CONFIGURATIONS:
+        with open(os.path.join(ROOT, configuration), "rb") as handle:
+            for row in tomllib.load(handle).get("spec", []):
+                if row.get("name") == name:
+                    if bound not in row:
+                        raise measure.MeasureError(f"{configuration}: row {name} has no {bound}")
+                    return float(row[bound])
+    raise measure.MeasureError(f"no row named {name} in {', '.join(CONFIGURATIONS)}")
 
 
 def offset_samples(runs, corner):
@@ -139,7 +151,8 @@ def bandwidth(runs, path):
         gain = data[:, 0]
         mhz = measure.bandwidth(f, gain) / 1e6
         axis.semilogx(f, 20 * np.log10(gain), label=f"{corner}: -3 dB at {mhz:.2f} MHz")
-    axis.axvline(2e6, color="grey", linestyle=":", label="2 MHz (specification's least)")
+    least = row_bound("bw", "min")
+    axis.axvline(least * 1e6, color="grey", linestyle=":", label=f"{least:g} MHz, the specification's least")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("out / in1 (dB)")
     axis.set_title("Small-signal response, in1 to out at full weight, 2 pF load")
@@ -213,7 +226,7 @@ def offset(runs, path):
         left.hist(out, bins=out_bins, alpha=0.6, label=f"{corner}: |mean| + 3 sigma {spread(out):.1f} mV")
         right.hist(inputs.ravel(), bins=in_bins, alpha=0.6,
                    label=f"{corner}: worst channel {max(spread(inputs[:, k]) for k in range(4)):.1f} mV")
-    for axis, limit in ((left, OUT_OFFSET_LIMIT_MV), (right, IN_OFFSET_LIMIT_MV)):
+    for axis, limit in ((left, row_bound("out_offset", "max")), (right, row_bound("in1_offset", "max"))):
         axis.axvline(-limit, color="grey", linestyle=":")
         axis.axvline(limit, color="grey", linestyle=":")
         axis.set_ylabel("samples")

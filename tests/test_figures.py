@@ -137,3 +137,18 @@ def test_captions_name_the_runs():
                                figures.SIMULATED, "note"]
     three = figures.sim_caption("signoff sim X bw", ("tt", "ss_cold", "ff_hot"))
     assert three.split("\n")[0] == "signoff sim X bw --corner C, for C = tt, ss_cold, ff_hot"
+
+
+def test_row_bounds_come_from_the_configuration(monkeypatch, tmp_path):
+    assert figures.row_bound("bw", "min") == 2.0
+    assert figures.row_bound("in1_offset", "max") == 6.0
+    assert figures.row_bound("out_offset", "min") == -45.0
+    with pytest.raises(measure.MeasureError):
+        figures.row_bound("bw", "max")
+    with pytest.raises(measure.MeasureError):
+        figures.row_bound("no_such_row", "max")
+    (tmp_path / "broken.toml").write_text("[[spec]\nname = ")
+    monkeypatch.setattr(figures, "ROOT", str(tmp_path))
+    monkeypatch.setattr(figures, "CONFIGURATIONS", ("broken.toml",))
+    with pytest.raises(ValueError):
+        figures.row_bound("bw", "min")
