@@ -117,15 +117,15 @@ conveyor (x_track, rules) are from run E's `signoff run signoff/mdcc.toml` on th
 `make figures` runs the simulations below into build/records/figures/ and then doc/figures.py, which writes
 the PNGs in doc/figures/. Each PNG names in its caption the command and corner of its runs and what was
 simulated: leaf schematics with wire loads and the drawn array and conveyor extracted (capacitance only).
-None comes from the model. The times are those of the committed figures on this 8-core machine, with
-at most two ngspice runs at once.
+None comes from the model. The times are those of the `make figures` run that made the committed figures
+on this 8-core machine, 39 minutes in all, with at most two ngspice runs at once.
 
 | figure | what it shows | runs | time |
 |---|---|---|---|
-| bandwidth.png | response from in1 to out at full weight into 2 pF | bw at tt, ss_cold and ff_hot | 181 s with wake and mac at tt, 79 s, 18 s |
+| bandwidth.png | response from in1 to out at full weight into 2 pF | bw at tt, ss_cold and ff_hot | 203 s with wake and mac at tt, 75 s, 20 s |
 | wake.png | wake-up from pd falling, with vmid, en, clamp and ready | wake at tt, sequencer in Icarus | in the tt run |
 | transfer.png | DC output against the ideal weighted sum over the 16 mac vectors, and the error from the best-fit line | mac at tt, sequencer in Icarus | in the tt run |
-| offset.png | output and channel offsets of 30 mismatch samples | offset at tt and at ff_hot, `--samples 30 -j 2` | 1117 s and 1113 s |
+| offset.png | output and channel offsets of 30 mismatch samples | offset at tt and at ff_hot, `--samples 30 -j 2` | 1035 s and 999 s |
 | mdcc-schematic.png, tia-schematic.png | the leaf schematics as drawn | xschem prints cells/*.sch | a few seconds |
 | array-layout.png, mdcc-layout.png | the drawn blocks with the kit's layer colours (also `make layout-png`) | build/layout/*.gds from `make layout` | a few seconds |
 
