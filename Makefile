@@ -128,7 +128,10 @@ figures: all
 	run ss_cold bw --corner ss_cold --samples 0; \
 	run ff_hot bw --corner ff_hot --samples 0; \
 	run offset_tt offset --corner tt --samples 30 -j 2; \
-	run offset_ff_hot offset --corner ff_hot --samples 30 -j 2
+	run offset_ff_hot offset --corner ff_hot --samples 30 -j 2; \
+	run thd_level thd --corner tt --samples 0 --at amp1=0.0625,0.125,0.25,0.5 -j 2; \
+	run thd_frequency thd --corner tt --samples 0 --at f1=100k,300k,1meg -j 2; \
+	for corner in tt ss_cold ff_hot; do run model_$$corner model --corner $$corner --samples 0 --at temp=0,27,100 -j 2; done
 	python3 doc/figures.py $(FIGURE_RUNS) doc/figures
 
 pytest:

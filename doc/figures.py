@@ -33,6 +33,9 @@ SIMULATED = "leaf schematics with wire loads, array and conveyor extracted (capa
 BW_CORNERS = ("tt", "ss_cold", "ff_hot")
 OFFSET_CORNERS = ("tt", "ff_hot")
 OFFSET_SAMPLES = 30
+MODEL_TEMPS = (0, 27, 100)
+THD_AMPLITUDES = ("0.0625", "0.125", "0.25", "0.5")
+THD_FREQUENCIES = (("100k", 100e3), ("300k", 300e3), ("1meg", 1e6))
 CONFIGURATIONS = ("signoff/camdcc.limits.toml", "signoff/camdcc.toml")
 DPI = 100
 RIGHT_MARGIN = 1100
@@ -89,6 +92,27 @@ def row_bound(name, bound):
                         raise measure.MeasureError(f"{configuration}: row {name} has no {bound}")
                     return float(row[bound])
     raise measure.MeasureError(f"no row named {name} in {', '.join(CONFIGURATIONS)}")
+
+
+def printed(path, names):
+    """The figures NAMES that a bench printed as "name = value" lines in PATH, each exactly once."""
+    if not os.path.exists(path):
+        raise measure.MeasureError(f"{path}: missing")
+    found = {}
+    with open(path) as handle:
+        for line in handle:
+            m = re.match(r"(\w+) = (\S+)\s*$", line)
+            if m and m.group(1) in names:
+                if m.group(1) in found:
+                    raise measure.MeasureError(f"{path}: {m.group(1)} printed twice")
+                try:
+                    found[m.group(1)] = float(m.group(2))
+                except ValueError:
+                    raise measure.MeasureError(f"{path}: {line.strip()}: not a number") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise measure.MeasureError(f"{path}: no {', '.join(missing)}")
+    return found
 
 
 def offset_samples(runs, corner):
@@ -217,6 +241,69 @@ def transfer(runs, path):
                                      "sequencer co-simulated in Icarus"))
 
 
+def gain_temperature(runs, path):
+    fig, axis = plt.subplots(figsize=(7, 4.3))
+    for corner in BW_CORNERS:
+        gains = []
+        for temp in MODEL_TEMPS:
+            folder = run_folder(runs, f"model_{corner}", "model", f"{corner}_temp_{float(temp):.1f}")
+            gains.append(printed(os.path.join(folder, "command.log"), ("g_v",))["g_v"])
+        supplies = deck_parameters_of_model(folder)
+        axis.plot(MODEL_TEMPS, gains, "o-", label=f"{corner.split('_')[0]} process, {supplies:g} V")
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel("G (V/V per unit weight)")
+    axis.set_title("Gain against temperature, fitted to the transistors at each process corner")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8)
+    fig.subplots_adjust(bottom=0.22)
+    save_plot(fig, path, sim_caption(f"signoff sim {RECORDS} model --samples 0 --at temp=0,27,100",
+                                     BW_CORNERS, "G is the model bench's least-squares fit of the DC weighted sum"))
+
+
+def deck_parameters_of_model(folder):
+    """The supply of a model bench run, from the header that signoff wrote for it."""
+    path = os.path.join(folder, "header.spice")
+    if not os.path.exists(path):
+        raise measure.MeasureError(f"{path}: missing")
+    with open(path) as handle:
+        values = re.findall(r"^\.param\s+vdd\s*=\s*(\S+)\s*$", handle.read(), re.M)
+    if not values:
+        raise measure.MeasureError(f"{path}: no vdd")
+    try:
+        return float(values[-1])
+    except ValueError:
+        raise measure.MeasureError(f"{path}: vdd {values[-1]} is not a number") from None
+
+
+def distortion(runs, path):
+    names = ("thd_db", "h2_db", "h3_db")
+    by_level = [printed(os.path.join(run_folder(runs, "thd_level", "thd", f"tt_amp1_{amplitude}"), "post.log"),
+                        names) for amplitude in THD_AMPLITUDES]
+    by_frequency = [printed(os.path.join(run_folder(runs, "thd_frequency", "thd", f"tt_f1_{label}"), "post.log"),
+                            names) for label, _ in THD_FREQUENCIES]
+    levels = [2 * float(amplitude) for amplitude in THD_AMPLITUDES]
+    frequencies = [frequency for _, frequency in THD_FREQUENCIES]
+    most = row_bound("thd", "max")
+
+    fig, (left, right) = plt.subplots(1, 2, figsize=(8, 4.4), sharey=True)
+    for axis, x, values in ((left, levels, by_level), (right, frequencies, by_frequency)):
+        for name, label in zip(names, ("THD", "HD2", "HD3")):
+            axis.semilogx(x, [value[name] for value in values], "o-", label=label)
+        axis.axhline(most, color="grey", linestyle=":", label=f"{most:g} dB, the specification's most")
+        axis.grid(True, which="both", alpha=0.3)
+    left.set_xticks(levels, [f"{level:g}" for level in levels])
+    left.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
+    left.set_xlabel("input level (Vpp), 100 kHz")
+    left.set_ylabel("dB")
+    left.legend(fontsize=8)
+    right.set_xlabel("frequency (Hz), 1 Vpp")
+    fig.suptitle("Distortion, one channel at full weight through 1 kOhm (tt)")
+    fig.subplots_adjust(bottom=0.24)
+    save_plot(fig, path, "\n".join([
+        f"signoff sim {RECORDS} thd --corner tt --samples 0 --at amp1=0.0625,0.125,0.25,0.5 (left), "
+        "--at f1=100k,300k,1meg (right)", SIMULATED]))
+
+
 def offset(runs, path):
     samples = {corner: offset_samples(runs, corner) for corner in OFFSET_CORNERS}
     out_bins = np.histogram_bin_edges(np.concatenate([out for out, _ in samples.values()]), bins=12)
@@ -315,13 +402,14 @@ def layout(cell, path, size):
                                   f"build/layout/{cell}.gds in KLayout with the kit's layer colours"), path)
 
 
-# Each figure is a maker of one PNG from RUNS. Figures of the model's runs (gain over temperature at each
-# process corner, THD over level and frequency) join this table in the same form.
+# each figure is a maker of one PNG from RUNS
 FIGURES = {
     "bandwidth": lambda runs, path: bandwidth(runs, path),
     "wake": lambda runs, path: wake(runs, path),
     "transfer": lambda runs, path: transfer(runs, path),
     "offset": lambda runs, path: offset(runs, path),
+    "gain-temperature": lambda runs, path: gain_temperature(runs, path),
+    "distortion": lambda runs, path: distortion(runs, path),
     "mdcc-schematic": lambda runs, path: schematic("mdcc", path, 2000),
     "tia-schematic": lambda runs, path: schematic("tia", path, 3000),
     "array-layout": lambda runs, path: layout("array", path, (900, 520)),

@@ -152,3 +152,40 @@ def test_row_bounds_come_from_the_configuration(monkeypatch, tmp_path):
     monkeypatch.setattr(figures, "CONFIGURATIONS", ("broken.toml",))
     with pytest.raises(ValueError):
         figures.row_bound("bw", "min")
+
+
+def test_printed_figures_are_read_once_each(tmp_path):
+    path = str(tmp_path / "command.log")
+    with open(path, "w") as handle:
+        handle.write("worst agreement at vector 9\nagree_pct = 0.2963\ng_v = 0.481811\nvos_mv = -0.62\n")
+    assert figures.printed(path, ("g_v", "vos_mv")) == {"g_v": 0.481811, "vos_mv": -0.62}
+    with pytest.raises(measure.MeasureError):
+        figures.printed(path, ("g_v", "pole_mhz"))
+    with pytest.raises(measure.MeasureError):
+        figures.printed(str(tmp_path / "none.log"), ("g_v",))
+    with open(path, "a") as handle:
+        handle.write("g_v = 0.5\n")
+    with pytest.raises(measure.MeasureError):
+        figures.printed(path, ("g_v",))
+    with open(path, "w") as handle:
+        handle.write("g_v = fast\n")
+    with pytest.raises(measure.MeasureError):
+        figures.printed(path, ("g_v",))
+
+
+def test_gain_figure_reads_each_corner_and_temperature(tmp_path):
+    runs = str(tmp_path)
+    for corner, vdd in (("tt", 3.3), ("ss_cold", 3.0), ("ff_hot", 3.6)):
+        for temp in figures.MODEL_TEMPS:
+            folder = os.path.join(runs, f"model_{corner}", "spec", "model", f"{corner}_temp_{float(temp):.1f}")
+            os.makedirs(folder)
+            with open(os.path.join(folder, "command.log"), "w") as handle:
+                handle.write(f"g_v = {0.5 - temp / 500}\n")
+            with open(os.path.join(folder, "header.spice"), "w") as handle:
+                handle.write(f".param vdd={vdd}\n")
+    figures.gain_temperature(runs, str(tmp_path / "gain.png"))
+    assert os.path.getsize(tmp_path / "gain.png") > 1000
+    assert figures.deck_parameters_of_model(folder) == 3.6
+    os.remove(os.path.join(runs, "model_tt", "spec", "model", "tt_temp_100.0", "command.log"))
+    with pytest.raises(measure.MeasureError):
+        figures.gain_temperature(runs, str(tmp_path / "gain.png"))
