@@ -125,6 +125,11 @@ model against transistors, DC sum          <= 2 % FS    0.29 %    0.29 %    0.77
 model pole                                 >= 2 MHz     2.47 MHz  3.20 MHz  3.96 MHz  model       model bench
 ========================================== ============ ========= ========= ========= =========== ================
 
+The power-down row takes the worse of two short windows of the supply bench, 1.5 to 1.95 us after
+power-on and 5 to 6 us after a return to power-down, so it holds the tail of the transition as
+well as the leakage. Held for 30 us a state, the pins bench reads 0.3 nA from vdd at tt and
+17 nA at ff_hot.
+
 Mismatch rows are |mean| + 3 sigma of 30 fixed-seed samples, at tt and ff_hot for the output and
 input offsets, at tt alone for the gain mismatch and the common-mode leak, at every corner for
 the X offset. The wake-up rows run the transistors with the sequencer co-simulated.
@@ -159,6 +164,28 @@ Typical curves
 .. figure:: figures/transfer.png
 
    DC weighted sum over the sixteen vectors of the mac bench, against the ideal sum.
+
+.. figure:: figures/gain-temperature.png
+
+   Gain per unit weight against temperature at each process corner, fitted to the transistors by
+   the model bench.
+
+The gain follows the pairs' mobility. It falls from about 0.48 V/V at 0 C to 0.28 V/V at 100 C,
+nearly alike at the three process corners, and full scale with it from about 0.95 to 0.56 V. A
+system that needs a fixed scale calibrates G with a known vector at its temperature, or
+references its weights to a replica pair.
+
+.. figure:: figures/distortion.png
+
+   THD and its harmonics for one channel at full weight through 1 kOhm, against the input level
+   at 100 kHz and against frequency at 1 Vpp.
+
+The distortion is second order and falls by 6 dB a halving of the level, so below full swing the
+balanced drive does what it is built for. It rises with frequency, to -40.4 dB at 300 kHz and
+-32.2 dB at 1 MHz (thd bench at tt with ``--at f1=300k,1meg``): the swapped pair's drive passes
+one buffer more than the direct pair's, and the delay between them spoils the cancellation of
+the pairs' second-order term. The specification's THD row is at 100 kHz, where it is met at every
+corner.
 
 .. figure:: figures/bandwidth.png
 
