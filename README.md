@@ -18,6 +18,9 @@ half-gain inverting buffer gives V_B - x/2 to a pair with swapped gates, and a u
 V_B + x/2 for the direct pair. The even terms cancel, the signals add, and the odd terms fall with the square of
 the swing on each device.
 
+The datasheet (doc/datasheet.rst) gives the pins, the operating conditions, every characteristic over the corners
+and the main curves.
+
 ## Block diagram
 
     in_i --1k--> half_i ---- inn_i (vb - x/2) ----+-------------------------------+
@@ -127,7 +130,7 @@ model from the RTL, and seq_flow times the routed sequencer at the slow and fast
 `make figures` runs the simulations below into build/records/figures/ and then doc/figures.py, which writes
 the PNGs in doc/figures/. Each PNG names in its caption the command and corner of its runs and what was
 simulated: leaf schematics with wire loads and the drawn array and conveyor extracted (capacitance only).
-None comes from the model. The times are those of the `make figures` run that made the committed figures
+None comes from the model; the gain figure plots the gain that the model bench fits to the transistors. The times are those of the `make figures` run that made the committed figures
 on this 8-core machine, 39 minutes in all, with at most two ngspice runs at once.
 
 | figure | what it shows | runs | time |
@@ -139,9 +142,8 @@ on this 8-core machine, 39 minutes in all, with at most two ngspice runs at once
 | mdcc-schematic.png, tia-schematic.png | the leaf schematics as drawn | xschem prints cells/*.sch | a few seconds |
 | array-layout.png, mdcc-layout.png | the drawn blocks with the kit's layer colours (also `make layout-png`) | build/layout/*.gds from `make layout` | a few seconds |
 
-The gain against temperature at each process corner and the THD against level and frequency will come
-from the model's bench and records. They are not made yet, and will join the table of figures in
-doc/figures.py.
+| gain-temperature.png | G fitted to the transistors at 0, 27 and 100 C at each process corner | model at tt, ss_cold and ff_hot, `--at temp=0,27,100 -j 2` | about 30 to 100 s a run |
+| distortion.png | THD, HD2 and HD3 of one channel at full weight against level (100 kHz) and frequency (1 Vpp) | thd at tt, `--at amp1=0.0625,0.125,0.25,0.5` and `--at f1=100k,300k,1meg`, `-j 2` | about 50 s a run |
 
 `make pin-currents` runs the pins bench (benches/pins.sp) at tt, ss_cold and ff_hot, about two minutes a
 corner, and writes records/pin_currents.txt. It holds the macro in power-down (en = 0, clamp = 1), steps the
@@ -208,4 +210,4 @@ It ended SIGNOFF PASS for the array and the conveyor and SIGNOFF OPEN for camdcc
 | records/ | the records' configuration and result tables made outside CI |
 | tests/ | tests of the measurements, their inputs in tests/cases/, planted faults in tests/faults/ |
 | records/ | the configuration of the records outside CI and the tables they leave |
-| doc/ | design review, notes on design failures (doc/notes/), the datasheet's figures (doc/figures/) and their script |
+| doc/ | the datasheet (doc/datasheet.rst), the model's and the sequencer's documents, the design review, notes on design failures (doc/notes/), the datasheet's figures (doc/figures/) and their script |
