@@ -1,9 +1,11 @@
 """Sizing trials for the input buffers: one channel's half and inv with the array, X held at vb.
 
-python3 benches/buf_trial.py [--seeds N] [--corners tt:27:3.3,ff:100:3.6] [DEVICE.key=value ...]
-reads build/cells/{half,inv,array}.spice, applies the edits to both buffers (M1.w=40u edits M1 and M2 alike when
-given as PAIR.w=40u; MIRROR stands for M3 and M4) and prints each buffer's loop phase margin at x = -0.5 and
-+0.5 V, then the buffers' offsets over fixed seeds at tt. Not a sign-off bench: the macro's own rows judge."""
+python3 benches/buf_trial.py [--seeds N] [--corners tt:27:3.3,ff:100:3.6] [--cells DIR] [DEVICE.key=value ...]
+reads {half,inv,array}.spice from DIR (build/cells unless given), applies the edits to both buffers (M1.w=40u edits
+M1 and M2 alike when given as PAIR.w=40u; MIRROR stands for M3 and M4) and prints each buffer's loop phase margin
+at x = -0.5 and +0.5 V, then the buffers' offsets over fixed seeds at tt. An inv with a port named inn is the
+follower of the tap between in and inn; any other inv inverts inn. Not a sign-off bench: the macro's own rows
+judge."""
 
 import argparse
 import os
@@ -39,8 +41,11 @@ def header(corner, mismatch, seed, temp, vdd):
     ]) + "\n"
 
 
+CELLS = os.path.join(ROOT, "build", "cells")
+
+
 def cell(name, edits):
-    text = open(os.path.join(ROOT, "build", "cells", f"{name}.spice")).read()
+    text = open(os.path.join(CELLS, f"{name}.spice")).read()
     lines = []
     for line in text.splitlines():
         words = line.split()
@@ -51,25 +56,42 @@ def cell(name, edits):
     return "\n".join(lines) + "\n"
 
 
+def ports(text, name):
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", name]:
+            return words[2:]
+    raise measure.MeasureError(f"buf_trial: no subcircuit {name}")
+
+
+def follower(text):
+    return "inn" in ports(text, "inv")
+
+
 def broken(text, name):
-    """The cell as NAME_b, its loop broken at M1's gate with a probe (vloop, iloop)."""
+    """The cell as NAME_b, its loop broken at M1's gate with a probe (vloop, iloop), and the gate's old node."""
     text = text.replace(f".subckt {name} ", f".subckt {name}_b ")
     lines = text.splitlines()
+    gate = None
     for number, line in enumerate(lines):
         if line.startswith("XM1 "):
             words = line.split()
+            gate = words[2]
             words[2] = "lb"
-            lines[number] = " ".join(words) + "\nvloop lb neg dc 0 ac 0\niloop 0 neg dc 0 ac 0"
-    return "\n".join(lines) + "\n"
+            lines[number] = " ".join(words) + f"\nvloop lb {gate} dc 0 ac 0\niloop 0 {gate} dc 0 ac 0"
+    if gate is None:
+        raise measure.MeasureError(f"buf_trial: {name} has no XM1")
+    return "\n".join(lines) + "\n", gate
 
 
 def circuit(edits, probe=None):
     half, inv = cell("half", edits), cell("inv", edits)
     text = half + inv + cell("array", [])
     if probe:
-        text += broken(half if probe == "half" else inv, probe)
+        text += broken(half if probe == "half" else inv, probe)[0]
     first = "half_b" if probe == "half" else "half"
     second = "inv_b" if probe == "inv" else "inv"
+    second_in = "in inn" if follower(inv) else "inn vb"
     return text + f"""
 vdd vdd 0 {{vdd}}
 vb vb 0 0.8
@@ -80,7 +102,7 @@ ibi ibi 0 10u
 ven en_h 0 {{vdd}}
 venb en_hb 0 0
 xh vdd 0 in vb inn ibh en_h en_hb {first}
-xi vdd 0 inn vb inp ibi en_h en_hb {second}
+xi vdd 0 {second_in} inp ibi en_h en_hb {second}
 xa 0 inp vb vb vb inn vb vb vb wp wp wp wp wn wn wn wn x1 x2 array
 cinn inn 0 40f
 cinp inp 0 30f
@@ -102,6 +124,9 @@ def ngspice(folder, name, text):
 def margin(folder, edits, probe, corner, temp, vdd, x):
     sweeps = {}
     prefix = f"x{probe[0]}"
+    gate = broken(cell(probe, edits), probe)[1]
+    outside = {"out": "inn" if probe == "half" else "inp", "in": "in", "inn": "inn", "vb": "vb"}
+    node = outside[gate] if gate in ports(cell(probe, edits), probe) else f"{prefix}.{gate}"
     for mode in ("v", "i"):
         control = [
             ".control",
@@ -109,7 +134,7 @@ def margin(folder, edits, probe, corner, temp, vdd, x):
             f"alter @v.{prefix}.vloop[acmag] = {1 if mode == 'v' else 0}",
             f"alter @i.{prefix}.iloop[acmag] = {1 if mode == 'i' else 0}",
             "ac dec 20 1k 1g",
-            f"wrdata {mode}.txt real(v({prefix}.neg)) imag(v({prefix}.neg)) real(v({prefix}.lb)) "
+            f"wrdata {mode}.txt real(v({node})) imag(v({node})) real(v({prefix}.lb)) "
             f"imag(v({prefix}.lb)) real(i(v.{prefix}.vloop)) imag(i(v.{prefix}.vloop))",
             ".endc", ".end"]
         ngspice(folder, f"loop_{mode}", header(corner, False, 1, temp, vdd) + circuit(edits, probe)
@@ -132,16 +157,23 @@ def offsets(folder, edits, seeds):
             raise measure.MeasureError(f"buf_trial: seed {seed} has no operating point")
         rows.append([float(value) for value in values])
     inn, inp = np.array(rows).T
-    # half: inn - vb = 1.5 Vos,half; inv: inp - vb = -(inn - vb) + 2 Vos,inv
+    # half: inn - vb = 1.5 Vos,half
+    # inverting inv: inp - vb = -(inn - vb) + 2 Vos,inv
+    # follower: inp - vb = (inn - vb) / 3 + Vos,inv
+    if follower(cell("inv", edits)):
+        return inn / 1.5, inp - inn / 3, inp - inn
     return inn / 1.5, (inp + inn) / 2, inp - inn
 
 
 def main():
+    global CELLS
     parser = argparse.ArgumentParser()
     parser.add_argument("--seeds", type=int, default=30)
     parser.add_argument("--corners", default="tt:27:3.3,ff:100:3.6,ff:0:3.6,ss:0:3.0,ss:100:3.0")
+    parser.add_argument("--cells", default=CELLS)
     parser.add_argument("edits", nargs="*")
     args = parser.parse_args()
+    CELLS = args.cells
     edits = []
     for edit in args.edits:
         target, value = edit.split("=", 1)
