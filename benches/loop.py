@@ -39,7 +39,7 @@ LOOPS = {
         "rest_first": True,
         # Channel 1's buffers, each broken at its input pair's gate, with the array and the other buffer as they
         # are in the macro. The break edits the cell, so every channel carries a probe and only channel 1's is
-        # driven.
+        # driven. inv's feedback is a wire from out, so its probe is read on the top-level net inp1.
         "breaks": [("half", "XM1", 1, "load"), ("inv", "XM1", 1, "load")],
         "cases": [
             ("low", {"w": 1, "x": -0.5}),
@@ -115,16 +115,33 @@ def ports(text, subckt):
     raise measure.MeasureError(f"loop: no subcircuit {subckt}")
 
 
-def node_path(subckt, node, port_names):
+def node_path(subckt, node, port_names, nets=None):
     """Name of a subcircuit's node as seen from the bench. camdcc is xdut, with its ports on nets of the same
-    name (vss on 0); the cells in INSTANCES are probed on inner nodes only."""
+    name (vss on 0). A cell in INSTANCES is probed on an inner node, or on a port through `nets`, its instance's
+    connections as the bench names them."""
     if subckt == "camdcc":
         if node in port_names:
             return "0" if node == "vss" else node
         return "xdut." + node
     if subckt in INSTANCES and node not in port_names:
         return f"{INSTANCES[subckt]}.{node}"
+    if subckt in INSTANCES and nets and node in nets:
+        return nets[node]
     raise measure.MeasureError(f"loop: cannot name node {node} of {subckt} from the bench")
+
+
+def connections(top, subckt, port_names):
+    """The bench's names for the nets on the ports of the probed instance of `subckt` in camdcc."""
+    instance = INSTANCES[subckt].split(".")[-1]
+    top_ports = ports(top, "camdcc")
+    for line in logical_lines(top):
+        words = line.split()
+        if words and words[0].lower() == instance:
+            nets = words[1:-1]
+            if words[-1].lower() != subckt.lower() or len(nets) != len(port_names):
+                raise measure.MeasureError(f"loop: {instance} is not an instance of {subckt} with its ports")
+            return {port: node_path("camdcc", net, top_ports) for port, net in zip(port_names, nets)}
+    raise measure.MeasureError(f"loop: no instance {instance} in camdcc")
 
 
 def nodesets(text):
@@ -176,8 +193,10 @@ def deck(loop, folder):
         else:
             cells, drive, load = break_terminal(cells, subckt, device, terminal, tag, moved)
             port_names = ports(cells, subckt)
+        nets = connections(top, subckt, port_names) if subckt in INSTANCES else None
         source = "v." + node_path(subckt, f"vloop_{tag}", port_names)
-        probes.append((tag, node_path(subckt, drive, port_names), node_path(subckt, load, port_names), source))
+        probes.append((tag, node_path(subckt, drive, port_names, nets), node_path(subckt, load, port_names, nets),
+                       source))
     with open(os.path.join(folder, "loop_cells.spice"), "w") as handle:
         handle.write(cells)
     with open(os.path.join(folder, "loop_top.spice"), "w") as handle:

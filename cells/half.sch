@@ -9,31 +9,33 @@ T {ib diode, 10 uA,
 2 um units} -40 -270 0 0 0.18 0.18 {}
 T {power-down:
 ib to vdd} -240 -270 0 0 0.18 0.18 {}
-T {tail 12 uA: gm of the pair
-grows faster than the
-mirror's, so its offset
-share falls} 340 -400 0 0 0.18 0.18 {}
-T {80 um2 a side, 0.7 mV sigma
-(4.5 mV um a device); a larger
-pair's gate capacitance costs
-the loop its phase} 440 -250 0 0 0.18 0.18 {}
-T {W/L 1/2 at 6 uA: low gm
-against the pair; small area
-keeps the mirror pole
-clear of the crossover} 400 220 0 0 0.18 0.18 {}
+T {tail 24 uA (2.4 ib): pair
+and mirror scale with it at
+the same current density,
+so offset falls as 1/sqrt(I)} 340 -400 0 0 0.18 0.18 {}
+T {320 um2 a side, 0.36 mV sigma
+(4.5 mV um a device); CI and CF
+are large enough that its gate
+capacitance barely moves beta} 440 -250 0 0 0.18 0.18 {}
+T {6/6 um at 12 uA: V_ov near
+0.5 V keeps gm at 0.28 of the
+pair's, 1.6 mV sigma a pair;
+its pole sits near 100 MHz} 400 220 0 0 0.18 0.18 {}
 T {power-down:
 o1m, o1 to vss} -160 160 0 0 0.18 0.18 {}
 T {wide, near weak
 inversion for gm} 740 200 0 0 0.18 0.18 {}
 T {class A, 20 uA covers
 Rf and the pair} 740 -400 0 0 0.18 0.18 {}
-T {CC for a crossover near 10 MHz with the
-12 uA pair; RZ 2/80 um for the phase} 420 -70 0 0 0.18 0.18 {}
+T {CC for a crossover near 13 MHz with the
+24 uA pair; RZ 2/80 um for the phase} 420 -70 0 0 0.18 0.18 {}
 T {Rin = 200 kOhm in eight 25 kOhm
 units, Rf = 100 kOhm in four:
-gain -1/2, the unit of inv} -460 -200 0 0 0.18 0.18 {}
+gain -1/2} -460 -200 0 0 0.18 0.18 {}
 T {Rin CI = Rf CF cancels the
-resistors' own substrate lag} -400 0 0 0 0.18 0.18 {}
+resistors' own substrate lag;
+0.9 pF of CF outweighs the
+pair's gate on neg} -400 0 0 0 0.18 0.18 {}
 T {Rf: four 25 kOhm units; CF across it} 100 580 0 0 0.18 0.18 {}
 C {iopin.sym} -260 -440 0 0 {name=p1 lab=vdd}
 C {iopin.sym} 140 320 0 0 {name=p2 lab=vss}
@@ -47,15 +49,15 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 0 -360 0 0 {name=MB l=2u w=10u ng=5 m=1 model=sg1
 C {lab_pin.sym} 20 -360 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} -160 -360 0 0 {name=MP1 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -140 -360 0 1 {name=l2 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -360 0 0 {name=MT l=2u w=12u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -360 0 0 {name=MT l=2u w=24u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -360 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_wire.sym} 320 -240 0 0 {name=w1 sig_type=std_logic lab=tail}
-C {sg13g2_pr/sg13_hv_pmos.sym} 240 -180 0 0 {name=M1 l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -180 0 1 {name=M2 l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 -180 0 0 {name=M1 l=2u w=160u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -180 0 1 {name=M2 l=2u w=160u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 260 -180 0 0 {name=l4 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 380 -180 0 1 {name=l5 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 280 180 0 1 {name=M3 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 360 180 0 0 {name=M4 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 280 180 0 1 {name=M3 l=6u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 180 0 0 {name=M4 l=6u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_wire.sym} 260 40 0 0 {name=w2 sig_type=std_logic lab=o1m}
 C {lab_pin.sym} 260 180 0 0 {name=l6 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 380 180 0 1 {name=l7 sig_type=std_logic lab=vss}
@@ -73,12 +75,12 @@ C {lab_pin.sym} 680 -360 0 0 {name=l13 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 720 -360 0 1 {name=l14 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/rppd.sym} 460 0 3 0 {name=RZ w=2u l=80u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 530 0 0 0 {name=w4 sig_type=std_logic lab=cz}
-C {sg13g2_pr/cap_cmim.sym} 580 0 3 0 {name=CC model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 580 0 3 0 {name=CC model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} -300 -120 3 0 {name=RI[7:0] w=2u l=192u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -330 -120 0 0 {name=l15 sig_type=std_logic lab=in,ri[1:7]}
 C {lab_pin.sym} -270 -120 0 1 {name=l16 sig_type=std_logic lab=ri[1:7],neg}
 C {lab_pin.sym} -160 -120 0 0 {name=l17 sig_type=std_logic lab=neg}
-C {sg13g2_pr/cap_cmim.sym} -300 -40 3 0 {name=CI model=cap_cmim w=8.5u l=8.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -300 -40 3 0 {name=CI model=cap_cmim w=17u l=17u m=1 spiceprefix=X}
 C {lab_wire.sym} 120 -120 0 0 {name=w5 sig_type=std_logic lab=neg}
 C {sg13g2_pr/rppd.sym} 140 440 3 0 {name=RF0 w=2u l=192u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 190 440 0 0 {name=w6 sig_type=std_logic lab=rf1}
@@ -87,7 +89,7 @@ C {lab_wire.sym} 350 440 0 0 {name=w7 sig_type=std_logic lab=rf2}
 C {sg13g2_pr/rppd.sym} 460 440 3 0 {name=RF2 w=2u l=192u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 510 440 0 0 {name=w8 sig_type=std_logic lab=rf3}
 C {sg13g2_pr/rppd.sym} 620 440 3 0 {name=RF3 w=2u l=192u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 440 540 3 0 {name=CF model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 440 540 3 0 {name=CF model=cap_cmim w=24u l=24u m=1 spiceprefix=X}
 N -260 -440 -140 -440 {lab=vdd}
 N -140 -440 20 -440 {lab=vdd}
 N 20 -440 320 -440 {lab=vdd}

@@ -18,8 +18,8 @@ L 4 -100 40 -80 40 {}
 B 5 -102.5 37.5 -97.5 42.5 {name=in dir=inout}
 T {in} -75 34 0 0 0.15 0.15 {}
 L 4 -100 60 -80 60 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=vb dir=in}
-T {vb} -75 54 0 0 0.15 0.15 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=inn dir=in}
+T {inn} -75 54 0 0 0.15 0.15 {}
 L 4 100 0 80 0 {}
 B 5 97.5 -2.5 102.5 2.5 {name=out dir=out}
 T {out} 75 -6 0 1 0.15 0.15 {}

@@ -15,15 +15,16 @@ xls_clamp vdd vss vddl clamp clamp_h clamp_hb ls
 xbias vdd vss iref en_h en_hb ib_mdcc ib_tia ib_inv1 ib_inv2 ib_inv3 ib_inv4 ib_half1 ib_half2 ib_half3 ib_half4
 + bias
 
-* balanced drive at half swing: inn = vb - x/2 feeds the swapped pair, inp = vb + x/2 the direct one
+* balanced drive at half swing: inn = vb - x/2 feeds the swapped pair, inp = vb + x/2 the direct one. inv follows
+* the tap (2 in + inn) / 3, so the channel sees x + V_os,inv - V_os,half.
 xhalf1 vdd vss in1 vb inn1 ib_half1 en_h en_hb half
 xhalf2 vdd vss in2 vb inn2 ib_half2 en_h en_hb half
 xhalf3 vdd vss in3 vb inn3 ib_half3 en_h en_hb half
 xhalf4 vdd vss in4 vb inn4 ib_half4 en_h en_hb half
-xinv1 vdd vss inn1 vb inp1 ib_inv1 en_h en_hb inv
-xinv2 vdd vss inn2 vb inp2 ib_inv2 en_h en_hb inv
-xinv3 vdd vss inn3 vb inp3 ib_inv3 en_h en_hb inv
-xinv4 vdd vss inn4 vb inp4 ib_inv4 en_h en_hb inv
+xinv1 vdd vss in1 inn1 inp1 ib_inv1 en_h en_hb inv
+xinv2 vdd vss in2 inn2 inp2 ib_inv2 en_h en_hb inv
+xinv3 vdd vss in3 inn3 inp3 ib_inv3 en_h en_hb inv
+xinv4 vdd vss in4 inn4 inp4 ib_inv4 en_h en_hb inv
 
 * weight pairs and conveyor
 xarray vss inp1 inp2 inp3 inp4 inn1 inn2 inn3 inn4 wp1 wp2 wp3 wp4 wn1 wn2 wn3 wn4 x1 x2 array
@@ -37,10 +38,10 @@ xtia vdd vss sum vmid out out ib_tia en_h en_hb tia
 xclamp vdd vss out sum vmid clamp_h clamp_hb en_h en_hb clamp
 
 * wire loads: routed length at 0.1 fF/um plus 10 fF a pin reached
-cw_in1 in1 vss 40f $ 300 um, 1 pin
-cw_in2 in2 vss 40f $ 300 um, 1 pin
-cw_in3 in3 vss 40f $ 300 um, 1 pin
-cw_in4 in4 vss 40f $ 300 um, 1 pin
+cw_in1 in1 vss 50f $ 300 um, 2 pins
+cw_in2 in2 vss 50f $ 300 um, 2 pins
+cw_in3 in3 vss 50f $ 300 um, 2 pins
+cw_in4 in4 vss 50f $ 300 um, 2 pins
 cw_inn1 inn1 vss 40f $ 200 um, 3 pins, 1 in a drawn block
 cw_inn2 inn2 vss 40f $ 200 um, 3 pins, 1 in a drawn block
 cw_inn3 inn3 vss 40f $ 200 um, 3 pins, 1 in a drawn block

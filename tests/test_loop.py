@@ -66,6 +66,32 @@ def test_node_names_from_the_bench():
         loop.node_path("mdcc", "x1", ["x1", "x2"])
 
 
+TOP = """.subckt camdcc vdd vss in1 out
+xinv1 vdd vss in1 inn1
++ inp1 inv
+xhalf1 vdd vss in1 inn1 half
+.ends camdcc
+"""
+
+
+def test_a_port_of_a_probed_cell_is_named_by_its_net_in_the_macro():
+    nets = loop.connections(TOP, "inv", ["vdd", "vss", "in", "inn", "out"])
+    assert nets == {"vdd": "vdd", "vss": "0", "in": "in1", "inn": "xdut.inn1", "out": "xdut.inp1"}
+    assert loop.node_path("inv", "out", ["in", "inn", "out"], nets) == "xdut.inp1"
+    assert loop.node_path("inv", "in", ["in", "inn", "out"], nets) == "in1"
+    # an inner node keeps the instance's own path
+    assert loop.node_path("inv", "tap", ["in", "inn", "out"], nets) == "xdut.xinv1.tap"
+
+
+def test_connections_refuse_a_missing_or_mismatched_instance():
+    with pytest.raises(measure.MeasureError):
+        loop.connections(TOP, "inv", ["vdd", "vss", "in", "out"])
+    with pytest.raises(measure.MeasureError):
+        loop.connections(TOP.replace("xinv1", "xinv2"), "inv", ["vdd", "vss", "in", "inn", "out"])
+    with pytest.raises(measure.MeasureError):
+        loop.connections(TOP.replace("inp1 inv", "inp1 half"), "inv", ["vdd", "vss", "in", "inn", "out"])
+
+
 def test_nodesets_keep_the_macro_nets_only():
     text = "\n".join([
         "xdut.sum = 1.6500000000e+00",
