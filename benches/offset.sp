@@ -31,6 +31,9 @@ rwn3 wn3_src wn3 1k
 rwn4 wn4_src wn4 1k
 
 * Transients start from a power-on with every node at 0 V, as in the other mismatch benches.
+* In power-down the array floats between the buffers' outputs and X, and its inner nodes have only gmin to
+* ground: one tt sample stopped at 51 ns with "timestep too small". 1 TOhm on every node holds them.
+.option rshunt=1e12
 .control
 save v(out) v(vdd)
 tran 5n 21.5u uic
