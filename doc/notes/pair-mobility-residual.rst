@@ -43,3 +43,7 @@ add to x while the cubic on each device falls by 12 dB. R_F is 200 kOhm to keep 
 The pair bench's balanced channel at half swing has HD3 of -51.5 dB at 0 C, and function_tt is
 0.34 % of FS at tt on the schematic. The pairs no longer sit on the input pin, which sees only the
 200 kOhm of cell half.
+
+Since attempt 3 on the channel offsets, inv follows the tap (2 in + inn) / 3 instead of inverting
+inn (see the note on the input buffers' offset). The pairs are driven at the same half swing as
+before.

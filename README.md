@@ -14,16 +14,19 @@ G_fw is about 0.4 V/V per channel at the typical corner, so full scale (four ful
 The conveyor's X followers are NMOS in the shared substrate. Their body effect is the same on both sides and
 cancels, which leaves the X1-X2 offset to mismatch alone. The hv device's mobility falls with gate voltage, so a
 single pair leaves an x^2 term (HD2 near -28 dB). Every input therefore drives two pairs at half swing: a
-half-gain inverting buffer gives V_B - x/2 to a pair with swapped gates, and a unity inverter turns that into
-V_B + x/2 for the direct pair. The even terms cancel, the signals add, and the odd terms fall with the square of
-the swing on each device.
+half-gain inverting buffer (half) gives V_B - x/2 to a pair with swapped gates, and a follower (inv) of the tap
+(2 V_i + V_inn) / 3 gives V_B + x/2 to the direct pair. The even terms cancel, the signals add, and the odd terms
+fall with the square of the swing on each device. The two buffers' offsets reach the channel as
+V_os,inv - V_os,half (see the note on the input buffers' offset).
 
 ## Block diagram
 
-    in_i --1k--> half_i ---- inn_i (vb - x/2) ----+-------------------------------+
-                   |                              |                               |
-                   +--> inv_i -- inp_i (vb + x/2) |        vmid -------------+    |
-                                       |          |                          |    |
+    in_i --1k--+-> half_i --- inn_i (vb - x/2) ---+-------------------------------+
+               |                 |                |                               |
+               +------------> inv_i               |        vmid -------------+    |
+                                 |                |                          |    |
+                                 +-----+ inp_i    |                          |    |
+                                       | (vb+x/2) |                          |    |
                                  +-----v----------v--+  x1,x2  +--------+  +-v----+---------+
     wp_i, wn_i ----------------->| array: 4 channels |========>|  mdcc  |->|  tia (R_F,C_F) |--+--> out (2 pF)
                                  | x 2 pairs x 12    |   vb -->| X, B, Z| z| folded cascode, |  |
@@ -40,7 +43,7 @@ the swing on each device.
 | block | source | what it does |
 |---|---|---|
 | array | cells/array.sch, layout/array.tcl | four channels, each a direct and a swapped pair; every device 12 units of W = 3 um, L = 8 um in series; drawn common-centroid, each device split in two halves about the centre |
-| half, inv | cells/half.sch, cells/inv.sch | gain -1/2 and gain -1 buffers about vb for the half-swing balanced drive |
+| half, inv | cells/half.sch, cells/inv.sch | half: gain -1/2 about vb; inv: follower of the tap (2 in + inn) / 3; alike two-stage amplifiers (24 uA tail, 160/2 um pair, 6/6 um mirror) for the half-swing balanced drive |
 | mdcc | cells/mdcc.sch, layout/mdcc.tcl | replica, cascoded NMOS X followers in flipped-voltage-follower loops (0.5 pF with a 30 kOhm zero resistor on each follower drain), 10 uA a side through degenerated sinks, copies and Z mirror, on-chip return of the replica current; drawn with followers and replica interdigitated, mirrors and resistors common-centroid |
 | lshift | cells/lshift.sch | the X loop's level shift from follower drain to sink gate, one per side, placed beside mdcc in the top level |
 | tia | cells/tia.sch | folded-cascode input, floating class-AB control, rail-to-rail output, R_F = 200 kOhm rppd, C_F and Miller cap_cmim |
@@ -56,7 +59,7 @@ the swing on each device.
 |---|---|---|
 | vdd, vss | 3.0 to 3.6 V, 0 V | |
 | vddl | 1.2 V +- 10 % | logic side of the level shifters |
-| in1..in4 | 0.8 V +- 0.5 V | through 1 kOhm from the system; each input sees 200 kOhm to vb |
+| in1..in4 | 0.8 V +- 0.5 V | through 1 kOhm from the system; each input sees about 66 kOhm to vb (200 kOhm into half, 148 kOhm through inv's tap to inn, which moves by -x/2) |
 | wp1..wp4, wn1..wn4 | 2.5 to 3.0 V | weight gates; zero weight when equal |
 | vb | 0.8 V | terminal B, the input reference; carries under 0.5 uA |
 | iref | 10 uA into the pin | sets the conveyor's currents; open in power-down |
@@ -75,29 +78,29 @@ signoff/mdcc.toml`; "record" is a make target outside CI (see the common-mode le
 
 | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
-| function_tt: weighted-sum error, best fit | <= 1 % FS at tt | 0.44 % | | | run E |
-| function: weighted-sum error, best fit | <= 2 % FS | 0.44 % | 0.46 % | 0.69 % | run E |
-| thd: 1 Vpp 100 kHz, one channel full weight | <= -40 dB | -48.3 dB | -47.0 dB | -49.6 dB | run E |
-| thd_stretch | <= -50 dB at tt | -48.3 dB (missed) | | | run E |
-| bw: -3 dB into 2 pF | >= 2 MHz | 3.20 MHz | 2.47 MHz | 3.96 MHz | run E |
-| peaking (own): largest gain over the low-frequency gain | <= 1 dB | 0.06 dB | 0 dB | 0.87 dB | run E |
+| function_tt: weighted-sum error, best fit | <= 1 % FS at tt | 0.23 % | | | run O |
+| function: weighted-sum error, best fit | <= 2 % FS | 0.23 % (run O) | 0.46 % | 0.69 % | run E |
+| thd: 1 Vpp 100 kHz, one channel full weight | <= -40 dB | -48.8 dB | -47.4 dB | -50.1 dB | run O |
+| thd_stretch | <= -50 dB at tt | -48.8 dB (missed) | | | run O |
+| bw: -3 dB into 2 pF | >= 2 MHz | 3.20 MHz (run E) | 2.28 MHz | 3.62 MHz | run O |
+| peaking (own): largest gain over the low-frequency gain | <= 1 dB | 0.06 dB (run E) | 0 dB | 0.61 dB | run O |
 | xoff: X1-X2 offset | <= 6 mV | 2.10 mV | 2.10 mV | 2.08 mV | run E |
 | xoff_stretch | <= 3 mV | met | met | met | run E |
-| out_offset (own): output at zero sum against vdd/2 | <= 45 mV | 25.4 mV | | 22.2 mV | run E |
-| in1..in4_offset (own): channel offsets referred to the input | <= 6 mV | 15.1 to 17.7 mV (pending) | | 16.7 to 19.1 mV (pending) | run E |
+| out_offset (own): output at zero sum against vdd/2 | <= 45 mV | 28.3 mV | | 25.2 mV | run O |
+| in1..in4_offset (own): channel offsets referred to the input | <= 6 mV | 2.17 to 3.55 mV | | 2.18 to 3.53 mV | run O |
 | gain_mm: channel gain mismatch | <= 2 % | 0.60 % | | | run E |
-| wake: pd release to 1 % of the step | <= 2 us | 1.39 us | 1.50 us | 1.39 us | run E |
-| ipd: power-down current with the iref pin's | <= 2 uA | 0.082 uA | 0.074 uA | 0.108 uA | run E |
-| iact: active current | <= 1.2 mA at tt | 0.858 mA | | | run E |
+| wake: pd release to 1 % of the step | <= 2 us | 1.39 us | 1.50 us | 1.38 us | run O |
+| ipd: power-down current with the iref pin's | <= 2 uA | 0.22 uA | 0.074 uA (run E) | 0.30 uA | run O |
+| iact: active current | <= 1.2 mA at tt | 0.954 mA | | | run O |
 | tia_pm: TIA loop, running and clamped, 0 and 100 C | >= 45 deg | 68.8 deg | 71.1 deg | 65.7 deg | run E |
 | x_pm: x1 loop at both ends of its current, 0 and 100 C | >= 45 deg | 72.0 deg | 76.1 deg | 67.4 deg | run E |
-| buf_pm: input buffers' loops, 0 and 100 C | >= 45 deg | 57.2 deg | 60.0 deg | 53.9 deg | run E |
+| buf_pm: input buffers' loops, 0 and 100 C | >= 45 deg | 58.4 deg | 60.0 deg | 56.3 deg | run O |
 | startup: bias enable to 2 %, 0 and 100 C | <= 1 us | 0.25 us | 0.30 us | 0.20 us | run E |
 | headroom (own): least V_DS - V_DSsat in tia, mdcc, lshift, 0 and 100 C | >= 50 mV | 134.9 mV | 128.0 mV | 114.8 mV | run E |
-| wake_clamp (own): out against vdd/2 while clamped | <= 20 mV | 5.4 mV | 7.0 mV | 6.3 mV | run E |
-| wake_ready (own): output error when ready rises | <= 1 % | 0.15 % | 0.25 % | 0.20 % | run E |
-| vb_pin (own): DC current of vb | <= 0.5 uA | 0.024 uA | 0.034 uA | 0.111 uA | run E |
-| x_common (own): common X against B | <= 1 mV | 0.11 mV | 0.14 mV | 0.49 mV | run E |
+| wake_clamp (own): out against vdd/2 while clamped | <= 20 mV | 5.1 mV | 7.0 mV | 6.0 mV | run O |
+| wake_ready (own): output error when ready rises | <= 1 % | 0.15 % | 0.25 % | 0.20 % | run O |
+| vb_pin (own): DC current of vb | <= 0.5 uA | 0.024 uA (run O) | 0.034 uA | 0.111 uA | run E |
+| x_common (own): common X against B | <= 1 mV | 0.10 mV (run O) | 0.14 mV | 0.49 mV | run E |
 | pair_h2 (stretch): one pair alone, worst of 0/27/100 C | <= -46 dB | -28.3 dB | | | run E |
 | pair_bal_h3 (stretch): balanced channel at half swing, worst of 0/27/100 C | <= -46 dB | -51.5 dB | | | run E |
 | array bal_h3 (own): balanced channel, worst of four, extracted array alone | <= -46 dB | -53.3 dB | -50.4 dB | -59.3 dB | run D |
@@ -111,8 +114,13 @@ signoff/mdcc.toml`; "record" is a make target outside CI (see the common-mode le
 | seq_hold: worst hold slack at slow and fast, 5 % derate, routed | >= 0 ns | 0.10 ns | | | run S |
 | seq_route: detailed-route and antenna violations | 0 | 0 | | | run S |
 
-The iact row holds at tt alone. The headroom row reads the extracted conveyor's devices by their extracted names.
-The channels' input offsets are open, with their reasons, in signoff/pending. The run D figures of the array
+"run O" is `signoff sim signoff/camdcc.toml BENCH --corner C` on the input buffers of attempt 3 (inv as the
+follower of the in/inn tap, see the note on the input buffers' offset), with the same extracted array and
+conveyor. Rows and cells still marked run E were not rerun after that change: xoff, gain_mm, tia_pm, x_pm,
+startup, headroom, the pair rows, bw and peaking at tt, function at ss_cold and ff_hot, and vb_pin, x_common
+and ipd outside the corners named run O. The iact row holds at tt alone. The headroom row reads the extracted conveyor's devices by their extracted names.
+The channels' input offsets are met since attempt 3. The design review of that change is open in
+signoff/pending. The run D figures of the array
 are from its own sign-off run before this circuit's last changes, which left the array untouched; those of the
 conveyor (x_track, rules) are from run E's `signoff run signoff/mdcc.toml` on the present conveyor.
 The sequencer's rows (run S) come from `signoff sim signoff/camdcc.toml BENCH --corner tt` for the benches
