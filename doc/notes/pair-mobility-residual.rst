@@ -46,4 +46,4 @@ The pair bench's balanced channel at half swing has HD3 of -51.5 dB at 0 C, and 
 
 Since attempt 3 on the channel offsets, inv follows the tap (2 in + inn) / 3 instead of inverting
 inn (see the note on the input buffers' offset). The pairs are driven at the same half swing as
-before.
+before, and the input pin now sees about 66 kOhm to vb through half and the tap.
