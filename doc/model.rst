@@ -9,17 +9,18 @@ computes
 
 behind one pole at f_p, with w_i = (V(wp_i) - V(wn_i)) / 0.5 V and x_i = V(in_i) - V(vb) read at
 the pins. Enable and clamp act through tanh steps about vddl / 2 (OpenVAF takes no discrete
-events): clamped, the target is V_mid, and in power-down it is vss. Each input sees 200 kOhm to B
-and returns that current to vss, as the input buffer does, so the vb pin carries no DC current.
+events): clamped, the target is V_mid, and in power-down it is vss. Each input sees 66.7 kOhm to B
+(the half buffer's 200 kOhm in parallel with the inv tap's 150 kOhm to inn, which sits at B - x/2)
+and returns that current to vss, as the buffers do, so the vb pin carries no DC current.
 The iref pin is 50 kOhm to vss while enabled and open in power-down.
 
 ============= ====================================== ========= ================
 parameter     meaning                                unit      default (tt fit)
 ============= ====================================== ========= ================
-g             gain per unit weight                   V/V       0.41323
+g             gain per unit weight                   V/V       0.41317
 vos           output offset against vdd / 2         V         -0.0556e-3
-a3            cubic term of the weighted sum         V/V^3     -0.81129e-3
-fp            pole                                   Hz        3.1972e6
+a3            cubic term of the weighted sum         V/V^3     -0.77515e-3
+fp            pole                                   Hz        2.9268e6
 ============= ====================================== ========= ================
 
 The others (w_full, r_in, r_out, r_iref, i_active, i_off, v_logic) are fixed by the design.

@@ -9,17 +9,17 @@ module camdcc_va(vdd, vss, vddl, in1, in2, in3, in4, wp1, wp2, wp3, wp4, wn1, wn
   electrical settled;
 
   // fitted per corner by the model bench; the defaults are its tt fit
-  parameter real g = 0.41323 from (0:inf);      // V/V per unit weight
+  parameter real g = 0.41317 from (0:inf);      // V/V per unit weight
   parameter real vos = -0.0556e-3;              // V
-  parameter real a3 = -0.81129e-3;              // V/V^3
-  parameter real fp = 3.1972e6 from (0:inf);    // Hz
+  parameter real a3 = -0.77515e-3;              // V/V^3
+  parameter real fp = 2.9268e6 from (0:inf);    // Hz
 
   // fixed by the design
   parameter real w_full = 0.5 from (0:inf);     // gate difference of a full weight, V
-  parameter real r_in = 200.0e3 from (0:inf);   // input to the buffer's summing node, held at vb
+  parameter real r_in = 66.7e3 from (0:inf);    // 200k into half, 150k tap to inn at vb - x/2
   parameter real r_out = 100.0 from (0:inf);
   parameter real r_iref = 50.0e3 from (0:inf);  // iref pin while enabled, open in power-down
-  parameter real i_active = 0.86e-3 from [0:inf);
+  parameter real i_active = 0.95e-3 from [0:inf);
   parameter real i_off = 0.1e-6 from [0:inf);
   parameter real v_logic = 0.03 from (0:inf);   // width of the logic threshold
 
