@@ -34,6 +34,10 @@ rwn4 wn4_src wn4 1k
 * In power-down the array floats between the buffers' outputs and X, and its inner nodes have only gmin to
 * ground: one tt sample stopped at 51 ns with "timestep too small". 1 TOhm on every node holds them.
 .option rshunt=1e12
+* The level shifters start latched in power-down (en low, clamp high), as they would sit before the
+* enable: from 0 V, the en latch of one tt sample stopped at 51 ns with "timestep too small".
+.ic v(xdut.xls_en.x)={vdd} v(xdut.xls_en.y)=0 v(xdut.en_h)=0 v(xdut.en_hb)={vdd} v(xdut.xls_en.inb)={vddl}
+.ic v(xdut.xls_clamp.x)=0 v(xdut.xls_clamp.y)={vdd} v(xdut.clamp_h)={vdd} v(xdut.clamp_hb)=0
 .control
 save v(out) v(vdd)
 tran 5n 21.5u uic

@@ -28,3 +28,12 @@ that is under 1 pA a node, far below anything the bench measures. Sample 12 then
 in the same time as the others (69 s with 10 GOhm and 74 s with 1 TOhm, against 115 s with a
 2.5 ns maximum step).
 Both corners of the offset bench were run again with the option in place.
+
+The rshunt option did not end it. In the clean-clone CI run after this change, sample 1 at tt
+stopped the same way at 51 ns ("timestep too small", trouble at en_h), while the sample that the
+option had fixed ran through. Both times the Newton iteration failed at the en level shifter's
+output, which at that moment is still resolving its latch from 0 V. The deck now also starts both
+level shifters latched in their power-down state with ``.ic`` (en_h low, clamp_h high, and the
+latches' inner nodes to match), as they sit before any enable. With that, sample 1 of the CI run,
+rerun alone from its own deck, ran to the end (out 7.46 mV, in1 2.08 mV). The benches that judge
+the level shifters' power-on (startup, wake, mac) still start them from 0 V.
