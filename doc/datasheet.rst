@@ -14,7 +14,8 @@ with every input at +0.5 V, 0.82 V at the typical corner. A modified differentia
 conveyor holds both drains of every pair at terminal B, so each pair's difference current is
 proportional to w_i x_i, and a transimpedance amplifier turns the sum into the output voltage.
 Each input drives two pairs in antiphase at half swing, which cancels the pairs' even-order
-terms. A wake-up sequencer (camdcc_seq, SystemVerilog on sg13g2_stdcell) brings the macro out of
+terms: a half-gain inverting buffer gives B - x/2 to the pair with swapped gates, and a follower
+of the tap (2 in + inn) / 3 gives B + x/2 to the direct pair. A wake-up sequencer (camdcc_seq, SystemVerilog on sg13g2_stdcell) brings the macro out of
 power-down and asserts ready once the output is valid.
 
 Block diagram
@@ -23,7 +24,9 @@ Block diagram
 ::
 
     in_i --1k--> half_i --- inn_i --+----------------------------+
-                   +--> inv_i -- inp_i                           |
+       |                            |                            |
+       +--50k-- tap --100k----------+                            |
+                 +--> inv_i (follower) -- inp_i                  |
                                  |   |                           |
     wp_i, wn_i ------------> array: 4 channels x 2 pairs --x1,x2--> mdcc --z--> tia --+--> out
                                                           vb --> (X, B, Z)     |       |
@@ -94,36 +97,41 @@ Corners: tt (3.3 V, 27 C), ss_cold (slow, 3.0 V, 0 C, passives worst case) and f
 also run each corner at both ends of the temperature range. "Extracted" means the array and the
 conveyor as drawn and extracted (capacitance only) with every other block as its leaf schematic
 with junction areas and estimated wire loads, which is how the macro is simulated in sign-off.
-Run E is the sign-off run ``signoff run signoff/camdcc.toml`` of a clean-clone CI; "model bench"
-is ``signoff sim signoff/camdcc.toml model --corner C``; "record" is a make target outside CI.
+Run H is the sign-off run ``signoff run signoff/camdcc.toml`` of a clean-clone CI on the circuit
+as committed; "model" rows are its model bench; "record" is a make target outside CI.
 
 ========================================== ============ ========= ========= ========= =========== ================
 characteristic                             limit        min       typ (tt)  max       view        run
 ========================================== ============ ========= ========= ========= =========== ================
-gain G per unit weight                     (none)       0.281 V/V 0.413 V/V 0.490 V/V extracted   model bench
-full scale FS                              (none)       0.559 V   0.817 V   0.967 V   extracted   model bench
-weighted-sum error, best-fit line          <= 2 % FS              0.44 %    0.69 %    extracted   run E
-weighted-sum error at tt                   <= 1 % FS              0.44 %              extracted   run E
-THD, 1 Vpp at 100 kHz, full weight         <= -40 dB    -49.6 dB  -48.3 dB  -47.0 dB  extracted   run E
--3 dB bandwidth into 2 pF                  >= 2 MHz     2.47 MHz  3.20 MHz  3.96 MHz  extracted   run E
-peaking over the low-frequency gain        <= 1 dB      0 dB      0.06 dB   0.87 dB   extracted   run E
-X1-X2 offset, mean + 3 sigma               <= 6 mV      2.08 mV   2.10 mV   2.10 mV   extracted   run E
-output offset, mean + 3 sigma              <= 45 mV               25.4 mV   22.2 mV   extracted   run E
-input offset per channel, mean + 3 sigma   <= 6 mV      15.1 mV             19.1 mV   extracted   run E, unmet
-channel gain mismatch, 3 sigma             <= 2 %                 0.60 %              extracted   run E
+gain G per unit weight                     (none)       0.281 V/V 0.413 V/V 0.490 V/V extracted   run H, model
+full scale FS                              (none)       0.551 V   0.808 V   0.957 V   extracted   run H, model
+weighted-sum error, best-fit line          <= 2 % FS    0.13 %    0.23 %    0.31 %    extracted   run H
+weighted-sum error at tt                   <= 1 % FS              0.23 %              extracted   run H
+THD, 1 Vpp at 100 kHz, full weight         <= -40 dB    -50.1 dB  -48.8 dB  -47.4 dB  extracted   run H
+-3 dB bandwidth into 2 pF                  >= 2 MHz     2.28 MHz  2.93 MHz  3.62 MHz  extracted   run H
+peaking over the low-frequency gain        <= 1 dB      0 dB      0.00 dB   0.61 dB   extracted   run H
+X1-X2 offset, mean + 3 sigma               <= 6 mV      2.00 mV   2.01 mV   2.01 mV   extracted   run H
+output offset, mean + 3 sigma              <= 45 mV               OUTTT     OUTFF     extracted   run H
+input offset per channel, mean + 3 sigma   <= 6 mV                INTT      INFF      extracted   run H
+channel gain mismatch, 3 sigma             <= 2 %                 0.61 %              extracted   run H
 common-mode leak at zero sum               <= 1 % FS              0.22 %              extracted   record
-wake-up, pd release to 1 % of the step     <= 2 us      1.39 us   1.39 us   1.50 us   extracted   run E
-output error when ready rises              <= 1 %       0.15 %    0.15 %    0.25 %    extracted   run E
-active supply current                      <= 1.2 mA              0.858 mA            extracted   run E
-power-down supply current, iref's included <= 2 uA      0.074 uA  0.082 uA  0.108 uA  extracted   run E
-vb pin DC current                          <= 0.5 uA    0.024 uA  0.024 uA  0.111 uA  extracted   run E
-TIA loop phase margin, 0/100 C             >= 45 deg    65.7 deg  68.8 deg  71.1 deg  extracted   run E
-X loop phase margin, 0/100 C               >= 45 deg    67.4 deg  72.0 deg  76.1 deg  extracted   run E
-input buffers' phase margin, 0/100 C       >= 45 deg    53.9 deg  57.2 deg  60.0 deg  extracted   run E
-bias start-up to 2 %, 0/100 C              <= 1 us      0.20 us   0.25 us   0.30 us   schematic   run E
-model against transistors, DC sum          <= 2 % FS    0.29 %    0.29 %    0.77 %    model       model bench
-model pole                                 >= 2 MHz     2.47 MHz  3.20 MHz  3.96 MHz  model       model bench
+wake-up, pd release to 1 % of the step     <= 2 us      1.38 us   1.39 us   1.50 us   extracted   run H
+output error when ready rises              <= 1 %       0.15 %    0.15 %    0.25 %    extracted   run H
+active supply current                      <= 1.2 mA              0.954 mA            extracted   run H
+power-down supply current, iref's included <= 2 uA      0.180 uA  0.224 uA  0.299 uA  extracted   run H
+vb pin DC current                          <= 0.5 uA    0.024 uA  0.024 uA  0.111 uA  extracted   run H
+TIA loop phase margin, 0/100 C             >= 45 deg    65.7 deg  68.8 deg  71.1 deg  extracted   run H
+X loop phase margin, 0/100 C               >= 45 deg    67.4 deg  72.0 deg  76.1 deg  extracted   run H
+input buffers' phase margin, 0/100 C       >= 45 deg    56.3 deg  58.4 deg  60.0 deg  extracted   run H
+bias start-up to 2 %, 0/100 C              <= 1 us      0.20 us   0.25 us   0.30 us   schematic   run H
+model against transistors, DC sum          <= 2 % FS    0.18 %    0.18 %    0.23 %    model       run H
+model pole                                 >= 2 MHz     2.28 MHz  2.93 MHz  3.62 MHz  model       run H
 ========================================== ============ ========= ========= ========= =========== ================
+
+Min and max are the lowest and the highest of the three corners' figures, whichever way the limit
+points. G and FS are the model bench's fit to the transistors at each corner's own temperature.
+The common-mode leak is a record (``make cm-leak``) made before the input buffers' last change,
+which leaves the conveyor's side match, the source of the leak, as it was.
 
 The power-down row takes the worse of two short windows of the supply bench, 1.5 to 1.95 us after
 power-on and 5 to 6 us after a return to power-down, so it holds the tail of the transition as
@@ -134,10 +142,9 @@ Mismatch rows are |mean| + 3 sigma of 30 fixed-seed samples, at tt and ff_hot fo
 input offsets, at tt alone for the gain mismatch and the common-mode leak, at every corner for
 the X offset. The wake-up rows run the transistors with the sequencer co-simulated.
 
-The input offset misses its limit. The two input buffers of each channel add their offsets as
-x - 3 V_os,half + 2 V_os,inv, and at about 1.2 and 1.6 mV sigma each they give 15 to 19 mV at
-the input. The output offset, which the row on the X offset bounds, is met. The note on the
-input buffers' offset gives the sizes tried.
+The two input buffers of each channel add their offsets as x + V_os,inv - V_os,half, and both are
+the same amplifier at the same operating point, so their systematic parts cancel. The note on the
+input buffers' offset gives the three designs tried and their figures.
 
 Sequencer
 ---------
@@ -181,11 +188,12 @@ references its weights to a replica pair.
    at 100 kHz and against frequency at 1 Vpp.
 
 The distortion is second order and falls by 6 dB a halving of the level, so below full swing the
-balanced drive does what it is built for. It rises with frequency, to -40.4 dB at 300 kHz and
--32.2 dB at 1 MHz (thd bench at tt with ``--at f1=300k,1meg``): the swapped pair's drive passes
-one buffer more than the direct pair's, and the delay between them spoils the cancellation of
-the pairs' second-order term. The specification's THD row is at 100 kHz, where it is met at every
-corner.
+balanced drive does what it is built for. It rises with frequency, to -41.0 dB at 300 kHz and
+-33.0 dB at 1 MHz (thd bench at tt with ``--at f1=300k,1meg``), and the rise is in HD2. Its cause
+has not been isolated. Each pair's drive now passes one buffer, so the delay between the two
+drives is not the whole of it: the drive before the last change, with one buffer more on the
+direct pair's path, gave -40.4 and -32.2 dB. The specification's THD row is at 100 kHz, where it
+is met at every corner, and the macro should be used below 300 kHz where distortion matters.
 
 .. figure:: figures/bandwidth.png
 
@@ -223,6 +231,6 @@ Behavioural model
 
 model/camdcc.va is a Verilog-A model for OpenVAF with the macro's pins. Its gain, offset,
 cubic term and pole are fitted to the transistors at each corner, and it agrees with them on the
-DC weighted sum within 0.77 % of FS at every sign-off corner. It has no even-order term and no
+DC weighted sum within 0.23 % of FS at every sign-off corner (run H). It has no even-order term and no
 per-channel offset, so it reads optimistic on THD and offset. The model's document gives the
 fitted values and the records made with it (``make linearity``, ``make spectrum``).
