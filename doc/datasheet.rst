@@ -55,13 +55,13 @@ extracted). Positive current flows into the pin.
 ======== ========== =========================== ===================================== ==============
 pin      direction  level                       function                              power-down
 ======== ========== =========================== ===================================== ==============
-vdd      supply     3.0 to 3.6 V                analog supply                         16.8 nA
-vss      supply     0 V                         ground                                -17.3 nA
+vdd      supply     3.0 to 3.6 V                analog supply                         20.7 nA
+vss      supply     0 V                         ground                                -20.9 nA
 vddl     supply     1.08 to 1.32 V              logic side of the level shifters      0.09 nA
-in1..4   analog in  0.3 to 1.3 V                inputs, 0.8 V +- 0.5 V about vb       +-1.43 uA
-wp1..4   analog in  2.5 to 3.0 V                weight gates, direct pair             -0.04 nA
-wn1..4   analog in  2.5 to 3.0 V                weight gates, swapped pair            -0.04 nA
-vb       analog in  0.8 V                       terminal B, the input reference       0.10 nA
+in1..4   analog in  0.3 to 1.3 V                inputs, 0.8 V +- 0.5 V about vb       +-2.67 uA
+wp1..4   analog in  2.5 to 3.0 V                weight gates, direct pair             -0.48 nA
+wn1..4   analog in  2.5 to 3.0 V                weight gates, swapped pair            -0.48 nA
+vb       analog in  0.8 V                       terminal B, the input reference       -0.15 nA
 iref     current in 10 uA into the pin          reference current                     0.08 nA
 en       logic in   0 or vddl                   1 biases the macro                    < 0.01 nA
 clamp    logic in   0 or vddl                   1 holds out at mid-rail               < 0.01 nA
@@ -69,10 +69,11 @@ out      analog out vmid +- FS, into 2 pF       output; at vss in power-down    
 ======== ========== =========================== ===================================== ==============
 
 The inputs are resistive in power-down as well as in operation. Each input sees the 200 kOhm
-input resistor of its half-gain buffer, and with weight gates above threshold the pairs connect
-the buffers' outputs to the shared X nodes, so current flows from inputs at 1.3 V to inputs at
-0.3 V (1.27 to 1.43 uA). The system's drivers supply it, and it is not part of the supply
-current. The iref pin is open in power-down and draws no reference current.
+input resistor of its half-gain buffer and the 150 kOhm tap of its follower, and with weight gates
+above threshold the pairs connect the buffers' outputs to the shared X nodes, so current flows
+from inputs at 1.3 V to inputs at 0.3 V (2.55 to 2.67 uA). The system's drivers supply it, and it
+is not part of the supply current. The iref pin is open in power-down and draws no reference
+current.
 
 Operating conditions
 --------------------
@@ -135,8 +136,8 @@ which leaves the conveyor's side match, the source of the leak, as it was.
 
 The power-down row takes the worse of two short windows of the supply bench, 1.5 to 1.95 us after
 power-on and 5 to 6 us after a return to power-down, so it holds the tail of the transition as
-well as the leakage. Held for 30 us a state, the pins bench reads 0.3 nA from vdd at tt and
-17 nA at ff_hot.
+well as the leakage. Held for 30 us a state, the pins bench reads 0.4 nA from vdd at tt and
+21 nA at ff_hot.
 
 Mismatch rows are |mean| + 3 sigma of 30 fixed-seed samples, at tt and ff_hot for the output and
 input offsets, at tt alone for the gain mismatch and the common-mode leak, at every corner for

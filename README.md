@@ -156,9 +156,9 @@ on this 8-core machine, 39 minutes in all, with at most two ngspice runs at once
 `make pin-currents` runs the pins bench (benches/pins.sp) at tt, ss_cold and ff_hot, about two minutes a
 corner, and writes records/pin_currents.txt. It holds the macro in power-down (en = 0, clamp = 1), steps the
 inputs between 0.3 and 1.3 V and the weight gates between 2.5 and 3.0 V, equal and crossed, and gives each
-pin's largest current. The inputs carry the most, 1.3 to 1.4 uA, when they sit at different levels: the
-current flows through the input buffers' resistors and the array from one input to another. vdd draws
-0.3 nA at tt and 17 nA at ff_hot, the iref pin is open (under 0.1 nA) and out sits at vss.
+pin's largest current. The inputs carry the most, 2.6 to 2.7 uA, when they sit at different levels: the
+current flows through the input buffers' resistors and taps and the array from one input to another. vdd
+draws 0.4 nA at tt and 21 nA at ff_hot, the iref pin is open (under 0.1 nA) and out sits at vss.
 
 ## Sign-off
 
