@@ -193,8 +193,8 @@ def write_linearity(rows, corners):
                      f"python3 benches/model_records.py linearity {' '.join(corners)}\n")
         handle.write("# Verilog-A model with each corner's fitted parameters, inputs and weights through 1 kOhm; "
                      f"x and w each on a {GRID}-point grid; errors in % of the corner's transistor full scale. "
-                     "The sum is taken at the sources, and g at the pins, so err_ideal_pct holds the 0.5 % "
-                     "that the 1 kOhm sources lose into the inputs' 200 kOhm\n")
+                     "The sum is taken at the sources, and g at the pins, so err_ideal_pct holds the 1.5 % "
+                     "that the 1 kOhm sources lose into the inputs' 66.7 kOhm\n")
         handle.write("corner,pattern,points,g_v,vos_mv,a3_v,fs_v,err_ideal_pct,err_line_pct\n")
         for corner, name, points, figures, ideal, line in rows:
             handle.write(f"{corner},{name},{points},{figures['g_v']:.5g},{figures['vos_mv']:.4g},"

@@ -53,28 +53,29 @@ fails the bench.
 Results
 -------
 
-``signoff sim signoff/camdcc.toml model --corner C``, one ngspice thread, on the circuit as
-committed. The figures are fitted to the transistors, and agree_pct compares the model with them.
+The model bench in the clean-clone CI run H (``signoff run signoff/camdcc.toml``), one ngspice
+thread, on the circuit as committed. The figures are fitted to the transistors, and agree_pct
+compares the model with them.
 
 =========================== ========= ========= =========
 figure                      tt        ss_cold   ff_hot
 =========================== ========= ========= =========
-agree_pct (% FS, max 2)     0.287     0.303     0.775
-g_v (V/V)                   0.41323   0.49034   0.28111
-vos_mv (mV)                 -0.056    -0.620    0.189
-a3_v (V/V^3)                -0.000811 -0.001291 -0.000338
-pole_mhz (MHz, min 2)       3.197     2.472     3.958
-fs_v (V)                    0.8174    0.9672    0.5590
+agree_pct (% FS, max 2)     0.185     0.225     0.198
+g_v (V/V)                   0.41317   0.49031   0.28125
+vos_mv (mV)                 -0.056    -0.619    0.189
+a3_v (V/V^3)                -0.000775 -0.001261 -0.000272
+pole_mhz (MHz, min 2)       2.927     2.282     3.621
+fs_v (V)                    0.8081    0.9575    0.5514
 swing_mv (mV, min 0)        530       229       940
-time of the bench           27 s      100 s     29 s
 =========================== ========= ========= =========
 
 The model's form leaves out what depends on how the sum is made up: the channels' own input
-offsets, the pairs' even-order residual and the common-mode leak. At ff_hot, for example, the
-transistors give 2.359 V for four full weights at +0.5 V and 2.353 V for four weights of -1 at
--0.5 V, the same sum, and the model gives 2.357 V for both. That term, odd in the weight and
-even in the input, sets the worst agreement at every corner. The THD bench on the transistors,
-not the model, gives the distortion figure, because the model has no even-order term.
+offsets, the pairs' even-order residual and the common-mode leak. That term, odd in the weight and
+even in the input, sets the worst agreement at every corner (vectors of the same sum with opposite
+weight signs). Before the model's input resistance followed the tap drive (66.7 kOhm in place of
+200 kOhm), the same bench gave 1.00 % at tt: the model loaded its 1 kOhm sources less than the
+transistors do. The THD bench on the transistors, not the model, gives the distortion figure,
+because the model has no even-order term.
 
 Rows and the planted fault
 --------------------------
@@ -97,11 +98,11 @@ through 1 kOhm, 10 uA into iref and 2 pF on out.
 
 records/linearity.csv sweeps x and w of each of five channel patterns over a 41 by 41 grid.
 err_ideal_pct is the worst error against V_mid + G s with s at the sources, so it holds the
-offset, the cubic term and the 0.5 % of gain that the 1 kOhm sources lose into 200 kOhm.
+offset, the cubic term and the 1.5 % of gain that the 1 kOhm sources lose into 66.7 kOhm.
 err_line_pct is the worst error against the best-fit line, the model's nonlinearity alone. With
-four channels alike at tt these are 1.29 % and 0.47 % of FS.
+four channels alike at tt these are 2.25 % and 0.44 % of FS.
 
 records/spectrum.csv drives in1 with a 100 kHz sine at full weight, the others at zero weight,
-and takes 64 periods after 8. At 1 Vpp the model gives -78.3 dB THD at tt (-75.8 dB at ss_cold,
--82.6 dB at ff_hot), all of it the cubic term's HD3, which falls by 12 dB for each halving of
+and takes 64 periods after 8. At 1 Vpp the model gives -78.9 dB THD at tt (-76.2 dB at ss_cold,
+-84.6 dB at ff_hot), all of it the cubic term's HD3, which falls by 12 dB for each halving of
 the level. A run with a3 = 0 shows the simulation's floor below -150 dB.

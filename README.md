@@ -73,65 +73,58 @@ and the main curves.
 
 Every figure below comes from ngspice 45 with the kit's corner models, on the drawn array and conveyor
 extracted (capacitance only) and every other block as a leaf schematic with junction areas and the estimated wire
-loads of spice/camdcc.spice, apart from the sequencer's rows (run S, below the table) and the model's
-fitted figures. "run E" is the sign-off run of a clean-clone `.ci/run` (`signoff run signoff/camdcc.toml`,
-2026-12-24) on the circuit as committed; "run D" is `signoff run signoff/array.toml` and `signoff run
-signoff/mdcc.toml`; "record" is a make target outside CI (see the common-mode leak record). Mismatch figures are
-|mean| + 3 sigma of 30 fixed-seed samples. CI repeats every row at every corner and prints the table in its log.
+loads of spice/camdcc.spice. "run H" is the sign-off run of a clean-clone `.ci/run` (`signoff run
+signoff/camdcc.toml`, 2026-12-24) on the circuit as committed; its model rows compare the Verilog-A model, fitted
+at each corner, with the transistors. "run D" is `signoff run signoff/array.toml` and `signoff run
+signoff/mdcc.toml` in the same CI; "record" is a make target outside CI. Mismatch figures are |mean| + 3 sigma of
+30 fixed-seed samples. CI repeats every row at every corner and prints the verdicts in its log.
 
 | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
-| function_tt: weighted-sum error, best fit | <= 1 % FS at tt | 0.23 % | | | run O |
-| function: weighted-sum error, best fit | <= 2 % FS | 0.23 % (run O) | 0.46 % | 0.69 % | run E |
-| thd: 1 Vpp 100 kHz, one channel full weight | <= -40 dB | -48.8 dB | -47.4 dB | -50.1 dB | run O |
-| thd_stretch | <= -50 dB at tt | -48.8 dB (missed) | | | run O |
-| bw: -3 dB into 2 pF | >= 2 MHz | 3.20 MHz (run E) | 2.28 MHz | 3.62 MHz | run O |
-| peaking (own): largest gain over the low-frequency gain | <= 1 dB | 0.06 dB (run E) | 0 dB | 0.61 dB | run O |
-| xoff: X1-X2 offset | <= 6 mV | 2.10 mV | 2.10 mV | 2.08 mV | run E |
-| xoff_stretch | <= 3 mV | met | met | met | run E |
-| out_offset (own): output at zero sum against vdd/2 | <= 45 mV | 28.3 mV | | 25.2 mV | run O |
-| in1..in4_offset (own): channel offsets referred to the input | <= 6 mV | 2.17 to 3.55 mV | | 2.18 to 3.53 mV | run O |
-| gain_mm: channel gain mismatch | <= 2 % | 0.60 % | | | run E |
-| wake: pd release to 1 % of the step | <= 2 us | 1.39 us | 1.50 us | 1.38 us | run O |
-| ipd: power-down current with the iref pin's | <= 2 uA | 0.22 uA | 0.074 uA (run E) | 0.30 uA | run O |
-| iact: active current | <= 1.2 mA at tt | 0.954 mA | | | run O |
-| tia_pm: TIA loop, running and clamped, 0 and 100 C | >= 45 deg | 68.8 deg | 71.1 deg | 65.7 deg | run E |
-| x_pm: x1 loop at both ends of its current, 0 and 100 C | >= 45 deg | 72.0 deg | 76.1 deg | 67.4 deg | run E |
-| buf_pm: input buffers' loops, 0 and 100 C | >= 45 deg | 58.4 deg | 60.0 deg | 56.3 deg | run O |
-| startup: bias enable to 2 %, 0 and 100 C | <= 1 us | 0.25 us | 0.30 us | 0.20 us | run E |
-| headroom (own): least V_DS - V_DSsat in tia, mdcc, lshift, 0 and 100 C | >= 50 mV | 134.9 mV | 128.0 mV | 114.8 mV | run E |
-| wake_clamp (own): out against vdd/2 while clamped | <= 20 mV | 5.1 mV | 7.0 mV | 6.0 mV | run O |
-| wake_ready (own): output error when ready rises | <= 1 % | 0.15 % | 0.25 % | 0.20 % | run O |
-| vb_pin (own): DC current of vb | <= 0.5 uA | 0.024 uA (run O) | 0.034 uA | 0.111 uA | run E |
-| x_common (own): common X against B | <= 1 mV | 0.10 mV (run O) | 0.14 mV | 0.49 mV | run E |
-| pair_h2 (stretch): one pair alone, worst of 0/27/100 C | <= -46 dB | -28.3 dB | | | run E |
-| pair_bal_h3 (stretch): balanced channel at half swing, worst of 0/27/100 C | <= -46 dB | -51.5 dB | | | run E |
+| function_tt: weighted-sum error, best fit | <= 1 % FS at tt | 0.23 % | | | run H |
+| function: weighted-sum error, best fit | <= 2 % FS | 0.23 % | 0.31 % | 0.13 % | run H |
+| thd: 1 Vpp 100 kHz, one channel full weight | <= -40 dB | -48.8 dB | -47.4 dB | -50.1 dB | run H |
+| thd_stretch | <= -50 dB at tt | -48.8 dB (missed) | | | run H |
+| bw: -3 dB into 2 pF | >= 2 MHz | 2.93 MHz | 2.28 MHz | 3.62 MHz | run H |
+| peaking (own): largest gain over the low-frequency gain | <= 1 dB | 0.00 dB | 0 dB | 0.61 dB | run H |
+| xoff: X1-X2 offset | <= 6 mV | 2.01 mV | 2.00 mV | 2.01 mV | run H |
+| xoff_stretch | <= 3 mV | met | met | met | run H |
+| out_offset (own): output at zero sum against vdd/2 | <= 45 mV | OUTTT | | OUTFF | run H |
+| in1..in4_offset (own): channel offsets referred to the input | <= 6 mV | INTT | | INFF | run H |
+| gain_mm: channel gain mismatch | <= 2 % | 0.61 % | | | run H |
+| wake: pd release to 1 % of the step | <= 2 us | 1.39 us | 1.50 us | 1.38 us | run H |
+| ipd: power-down current with the iref pin's | <= 2 uA | 0.224 uA | 0.180 uA | 0.299 uA | run H |
+| iact: active current | <= 1.2 mA at tt | 0.954 mA | | | run H |
+| tia_pm: TIA loop, running and clamped, 0 and 100 C | >= 45 deg | 68.8 deg | 71.1 deg | 65.7 deg | run H |
+| x_pm: x1 loop at both ends of its current, 0 and 100 C | >= 45 deg | 72.0 deg | 76.1 deg | 67.4 deg | run H |
+| buf_pm: input buffers' loops, 0 and 100 C | >= 45 deg | 58.4 deg | 60.0 deg | 56.3 deg | run H |
+| startup: bias enable to 2 %, 0 and 100 C | <= 1 us | 0.25 us | 0.30 us | 0.20 us | run H |
+| headroom (own): least V_DS - V_DSsat in tia, mdcc, lshift, 0 and 100 C | >= 50 mV | 134.9 mV | 128.0 mV | 114.9 mV | run H |
+| wake_clamp (own): out against vdd/2 while clamped | <= 20 mV | 5.1 mV | 7.0 mV | 6.0 mV | run H |
+| wake_ready (own): output error when ready rises | <= 1 % | 0.15 % | 0.25 % | 0.20 % | run H |
+| vb_pin (own): DC current of vb | <= 0.5 uA | 0.024 uA | 0.034 uA | 0.111 uA | run H |
+| x_common (own): common X against B | <= 1 mV | 0.10 mV | 0.14 mV | 0.49 mV | run H |
+| pair_h2 (stretch): one pair alone, worst of 0/27/100 C | <= -46 dB | -28.3 dB | | | run H |
+| pair_bal_h3 (stretch): balanced channel at half swing, worst of 0/27/100 C | <= -46 dB | -51.5 dB | | | run H |
+| model: Verilog-A model against transistors, DC weighted sum | <= 2 % FS | 0.18 % | 0.23 % | 0.20 % | run H |
+| model_pole (own): fitted pole, -3 dB from in1 at full weight | >= 2 MHz | 2.93 MHz | 2.28 MHz | 3.62 MHz | run H |
+| model_swing (own): fitted output at a sum of +-2 V inside 0.3 V to vdd - 0.3 V | >= 0 mV | 530 mV | 229 mV | 940 mV | run H |
+| seq_bench: failed checks of the sequencer around the model | 0 | 0 | | | run H |
+| seq_reset: unknown outputs after reset, Icarus | 0 | 0 | | | run H |
+| seq_setup: worst setup slack at slow and fast, 5 % derate, routed | >= 0 ns | 78.67 ns | | | run H |
+| seq_hold: worst hold slack at slow and fast, 5 % derate, routed | >= 0 ns | 0.10 ns | | | run H |
+| seq_route: detailed-route and antenna violations | 0 | 0 | | | run H |
 | array bal_h3 (own): balanced channel, worst of four, extracted array alone | <= -46 dB | -53.3 dB | -50.4 dB | -59.3 dB | run D |
 | x_track (own): X1 against B over the X current range, extracted mdcc alone | <= 1 mV | 0.10 mV | 0.11 mV | 0.40 mV | run D |
 | lub, metal_wide (own rule script) on both drawn blocks | 0 | 0, 0 | | | run D |
 | cm_leak (record): common-mode leak at zero weighted sum, sum x = +-2 V | <= 1 % FS | 0.22 % FS | | | record |
-| model: Verilog-A model against transistors, DC weighted sum | <= 2 % FS | 0.29 % | 0.30 % | 0.77 % | model bench |
-| model_pole (own): fitted pole, -3 dB from in1 at full weight | >= 2 MHz | 3.20 MHz | 2.47 MHz | 3.96 MHz | model bench |
-| model_swing (own): fitted output at a sum of +-2 V inside 0.3 V to vdd - 0.3 V | >= 0 mV | 530 mV | 229 mV | 940 mV | model bench |
-| seq_bench: failed checks of the sequencer around the model | 0 | 0 of 13 | | | run S |
-| seq_reset: unknown outputs after reset, Icarus | 0 | 0 | | | run S |
-| seq_setup: worst setup slack at slow and fast, 5 % derate, routed | >= 0 ns | 78.67 ns | | | run S |
-| seq_hold: worst hold slack at slow and fast, 5 % derate, routed | >= 0 ns | 0.10 ns | | | run S |
-| seq_route: detailed-route and antenna violations | 0 | 0 | | | run S |
 
-"run O" is `signoff sim signoff/camdcc.toml BENCH --corner C` on the input buffers of attempt 3 (inv as the
-follower of the in/inn tap, see the note on the input buffers' offset), with the same extracted array and
-conveyor. Rows and cells still marked run E were not rerun after that change: xoff, gain_mm, tia_pm, x_pm,
-startup, headroom, the pair rows, bw and peaking at tt, function at ss_cold and ff_hot, and vb_pin, x_common
-and ipd outside the corners named run O. The iact row holds at tt alone. The headroom row reads the extracted conveyor's devices by their extracted names.
-The channels' input offsets are met since attempt 3. The design review of that change is open in
-signoff/pending. The run D figures of the array
-are from its own sign-off run before this circuit's last changes, which left the array untouched; those of the
-conveyor (x_track, rules) are from run E's `signoff run signoff/mdcc.toml` on the present conveyor.
-The sequencer's rows (run S) come from `signoff sim signoff/camdcc.toml BENCH --corner tt` for the benches
-seq_bench, seq_reset and seq_flow. These run once, with no corner of their own: seq_bench drives the Verilog-A
-model from the RTL, and seq_flow times the routed sequencer at the slow and fast Liberty corners itself
-(doc/sequencer.rst).
+The iact row holds at tt alone. The headroom row reads the extracted conveyor's devices by their extracted names.
+The sequencer's rows run once, with no corner of their own: seq_bench drives the Verilog-A model from the RTL, and
+seq_flow times the routed sequencer at the slow and fast Liberty corners itself (doc/sequencer.rst). The
+common-mode leak record was made before the input buffers' last change, which left the conveyor, the source of
+the leak, as it was. Planted faults (`[[fault]]`): no_b_return and the TIA's doubled C_F in circuits, the array's
+swapped side in the layout and a SETTLE state one cycle short in the logic; run H caught every one.
 
 ## Figures and power-down pin currents
 
@@ -199,8 +192,9 @@ Records made outside CI, failures included, with the commands in their documents
     make pin-currents # every pin's current in power-down at tt, ss_cold and ff_hot (records/pin_currents.txt)
     make figures      # the datasheet's figures in doc/figures/, each from its own runs (see Figures)
 
-On 8 cores, `make test` in a clean clone with an empty HOME took 1769 s (29.5 minutes) on this circuit (run E).
-It ended SIGNOFF PASS for the array and the conveyor and SIGNOFF OPEN for camdcc, every planted fault caught.
+On 8 cores, `make test` in a clean clone with an empty HOME took TIMEH on this circuit (run H), while other
+simulations shared the machine; that is over the 30 minutes that CI aims at, with the model bench, the
+sequencer's flow and four planted faults added since the last run under it. It ended VERDICTH
 `.ci/run` prints its own time in its last lines.
 
 ## Layout of the repository
