@@ -112,8 +112,8 @@ THD, 1 Vpp at 100 kHz, full weight         <= -40 dB    -50.1 dB  -48.8 dB  -47.
 -3 dB bandwidth into 2 pF                  >= 2 MHz     2.28 MHz  2.93 MHz  3.62 MHz  extracted   run H
 peaking over the low-frequency gain        <= 1 dB      0 dB      0.00 dB   0.61 dB   extracted   run H
 X1-X2 offset, mean + 3 sigma               <= 6 mV      2.00 mV   2.01 mV   2.01 mV   extracted   run H
-output offset, mean + 3 sigma              <= 45 mV               OUTTT     OUTFF     extracted   run H
-input offset per channel, mean + 3 sigma   <= 6 mV                INTT      INFF      extracted   run H
+output offset, mean + 3 sigma              <= 45 mV               28.3 mV     25.2 mV     extracted   run H
+input offset per channel, mean + 3 sigma   <= 6 mV                2.17 to 3.55 mV      2.18 to 3.53 mV      extracted   run H
 channel gain mismatch, 3 sigma             <= 2 %                 0.61 %              extracted   run H
 common-mode leak at zero sum               <= 1 % FS              0.22 %              extracted   record
 wake-up, pd release to 1 % of the step     <= 2 us      1.38 us   1.39 us   1.50 us   extracted   run H

@@ -75,7 +75,7 @@ Every figure below comes from ngspice 45 with the kit's corner models, on the dr
 extracted (capacitance only) and every other block as a leaf schematic with junction areas and the estimated wire
 loads of spice/camdcc.spice. "run H" is the sign-off run of a clean-clone `.ci/run` (`signoff run
 signoff/camdcc.toml`, 2026-12-24) on the circuit as committed; its model rows compare the Verilog-A model, fitted
-at each corner, with the transistors. "run D" is `signoff run signoff/array.toml` and `signoff run
+at each corner, with the transistors. the rows of the array and the conveyor alone are `signoff run signoff/array.toml` and `signoff run
 signoff/mdcc.toml` in the same CI; "record" is a make target outside CI. Mismatch figures are |mean| + 3 sigma of
 30 fixed-seed samples. CI repeats every row at every corner and prints the verdicts in its log.
 
@@ -89,8 +89,8 @@ signoff/mdcc.toml` in the same CI; "record" is a make target outside CI. Mismatc
 | peaking (own): largest gain over the low-frequency gain | <= 1 dB | 0.00 dB | 0 dB | 0.61 dB | run H |
 | xoff: X1-X2 offset | <= 6 mV | 2.01 mV | 2.00 mV | 2.01 mV | run H |
 | xoff_stretch | <= 3 mV | met | met | met | run H |
-| out_offset (own): output at zero sum against vdd/2 | <= 45 mV | OUTTT | | OUTFF | run H |
-| in1..in4_offset (own): channel offsets referred to the input | <= 6 mV | INTT | | INFF | run H |
+| out_offset (own): output at zero sum against vdd/2 | <= 45 mV | 28.3 mV | | 25.2 mV | run H |
+| in1..in4_offset (own): channel offsets referred to the input | <= 6 mV | 2.17 to 3.55 mV | | 2.18 to 3.53 mV | run H |
 | gain_mm: channel gain mismatch | <= 2 % | 0.61 % | | | run H |
 | wake: pd release to 1 % of the step | <= 2 us | 1.39 us | 1.50 us | 1.38 us | run H |
 | ipd: power-down current with the iref pin's | <= 2 uA | 0.224 uA | 0.180 uA | 0.299 uA | run H |
@@ -114,9 +114,9 @@ signoff/mdcc.toml` in the same CI; "record" is a make target outside CI. Mismatc
 | seq_setup: worst setup slack at slow and fast, 5 % derate, routed | >= 0 ns | 78.67 ns | | | run H |
 | seq_hold: worst hold slack at slow and fast, 5 % derate, routed | >= 0 ns | 0.10 ns | | | run H |
 | seq_route: detailed-route and antenna violations | 0 | 0 | | | run H |
-| array bal_h3 (own): balanced channel, worst of four, extracted array alone | <= -46 dB | -53.3 dB | -50.4 dB | -59.3 dB | run D |
-| x_track (own): X1 against B over the X current range, extracted mdcc alone | <= 1 mV | 0.10 mV | 0.11 mV | 0.40 mV | run D |
-| lub, metal_wide (own rule script) on both drawn blocks | 0 | 0, 0 | | | run D |
+| array bal_h3 (own): balanced channel, worst of four, extracted array alone | <= -46 dB | -53.3 dB | -50.4 dB | -59.3 dB | run H |
+| x_track (own): X1 against B over the X current range, extracted mdcc alone | <= 1 mV | 0.10 mV | 0.11 mV | 0.40 mV | run H |
+| lub, metal_wide (own rule script) on both drawn blocks | 0 | 0, 0 | | | run H |
 | cm_leak (record): common-mode leak at zero weighted sum, sum x = +-2 V | <= 1 % FS | 0.22 % FS | | | record |
 
 The iact row holds at tt alone. The headroom row reads the extracted conveyor's devices by their extracted names.
@@ -156,8 +156,10 @@ draws 0.4 nA at tt and 21 nA at ff_hot, the iref pin is open (under 0.1 nA) and 
 ## Sign-off
 
 The project needs the `signoff` command of this machine, which judges every row of the specification over
-corners and mismatch. Only a last line of `SIGNOFF PASS` is signed off. Today the run ends `SIGNOFF OPEN`: what
-is not met or not built yet is listed, with its reason, in `signoff/pending`, which CI prints. The corners and
+corners and mismatch. Only a last line of `SIGNOFF PASS` is signed off. In run H every configuration ended
+`SIGNOFF PASS`. What is not met outside the sign-off corners is listed, with its reason, in `signoff/pending`,
+which CI prints: today the bw bench's operating point at the sf, 3.6 V, 0 C crossing (see the crossings record).
+The stretch rows thd_stretch and pair_h2 are printed as missed and gate nothing. The corners and
 limits in `signoff/corners.toml` and `signoff/camdcc.limits.toml` are locked copies and are never edited here.
 
 ## Commands on a fresh machine
@@ -192,9 +194,9 @@ Records made outside CI, failures included, with the commands in their documents
     make pin-currents # every pin's current in power-down at tt, ss_cold and ff_hot (records/pin_currents.txt)
     make figures      # the datasheet's figures in doc/figures/, each from its own runs (see Figures)
 
-On 8 cores, `make test` in a clean clone with an empty HOME took TIMEH on this circuit (run H), while other
+On 8 cores, `make test` in a clean clone with an empty HOME took 2149 s (35.8 minutes) on this circuit (run H), while other
 simulations shared the machine; that is over the 30 minutes that CI aims at, with the model bench, the
-sequencer's flow and four planted faults added since the last run under it. It ended VERDICTH
+sequencer's flow and four planted faults added since the last run under it. It ended SIGNOFF PASS for the array, the conveyor and camdcc, every planted fault caught.
 `.ci/run` prints its own time in its last lines.
 
 ## Layout of the repository
