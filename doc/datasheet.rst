@@ -153,18 +153,17 @@ Sequencer
 ============================================================ ======= ========== =========
 characteristic                                               limit   result     run
 ============================================================ ======= ========== =========
-failed checks of the self-checking bench around the model    0       0 of 13    run S
-outputs unknown after reset (Icarus)                         0       0          run S
-setup slack, slow and fast corners, 5 % derate, routed       >= 0    78.67 ns   run S
-hold slack, slow and fast corners, 5 % derate, routed        >= 0    0.10 ns    run S
-detailed-route and antenna violations                        0       0          run S
+failed checks of the self-checking bench around the model    0       0          run H
+outputs unknown after reset (Icarus)                         0       0          run H
+setup slack, slow and fast corners, 5 % derate, routed       >= 0    78.67 ns   run H
+hold slack, slow and fast corners, 5 % derate, routed        >= 0    0.10 ns    run H
+detailed-route and antenna violations                        0       0          run H
 ============================================================ ======= ========== =========
 
-Run S is ``signoff sim signoff/camdcc.toml seq_bench seq_reset seq_flow --corner tt``. The
-sequencer holds the macro in power-down (en 0, clamp 1) until pd falls, then enables it for eight
-cycles with the output clamped at mid-rail, releases the clamp for seven more cycles and asserts
-ready. pd high returns it to power-down from any state. The sequencer's document gives its
-ports and timing.
+These rows run once in run H, at tt, with no corner of their own. The sequencer holds the macro in
+power-down (en 0, clamp 1) until pd falls, then enables it for eight cycles with the output clamped
+at mid-rail, releases the clamp for seven more cycles and asserts ready. pd high returns it to
+power-down from any state. The sequencer's document gives its ports and timing.
 
 Typical curves
 --------------
