@@ -3,6 +3,7 @@
 import os
 import subprocess
 import sys
+import time
 
 import numpy as np
 
@@ -52,6 +53,22 @@ READY_WINDOW = 5e-9
 FINAL_WINDOW = 100e-9
 LEAST_RUN = 0.5e-6
 LEAST_STEP = 0.1
+
+# ngspice's words when d_cosim, the Icarus shim or the model loaded nothing; the run then goes on without logic
+LOAD_ERRORS = (
+    "unable to open input file",
+    "mismatched xspice/co-simulator",
+    "d_cosim failed to load",
+    "cannot open shared library",
+    "icarus shim failed",
+    "no entry function",
+    "top module has no ports",
+    "error opening osdi lib",
+    "couldn't be loaded",
+)
+# the run takes about 2 s: a run still going after this has hung
+TIME_LIMIT = 300.0
+POLL = 0.2
 
 # weighted sum of the drive: three channels at full weight and x = +0.5 V
 DRIVE = {"x1": 0.5, "x2": 0.5, "x3": 0.5, "x4": 0.0, "w1": 1, "w2": 1, "w3": 1, "w4": 1}
@@ -261,7 +278,7 @@ def pwl(steps, vddl):
     return "pwl(" + " ".join(points) + ")"
 
 
-def deck(vdd, vddl, folder):
+def deck(vdd, vddl):
     drive = " ".join(f"{name}={value}" for name, value in DRIVE.items())
     return f"""seq_bench: camdcc_seq co-simulated with the camdcc model
 .param vdd={vdd} vddl={vddl}
@@ -284,7 +301,7 @@ vpd pd 0 {pwl(PD, vddl)}
 aseq_in [clk rst_n pd] [d_clk d_rst_n d_pd] seq_in
 .model seq_in adc_bridge(in_low={{0.5*vddl}} in_high={{0.5*vddl}} rise_delay=50p fall_delay=50p)
 aseq [d_clk d_rst_n d_pd] [d_en d_clamp d_ready] seq
-.model seq d_cosim(simulation="ivlng" sim_args=["{folder}/camdcc_seq"])
+.model seq d_cosim(simulation="ivlng" sim_args=["./camdcc_seq"])
 * an unknown from the logic drives half of vddl, which the level check catches
 aseq_out [d_en d_clamp d_ready] [en clamp ready] seq_out
 .model seq_out dac_bridge(out_low=0 out_high={{vddl}} out_undef={{0.5*vddl}} t_rise=0.3n t_fall=0.3n)
@@ -293,13 +310,47 @@ ndut vdd 0 vddl in1 in2 in3 in4 wp1 wp2 wp3 wp4 wn1 wn2 wn3 wn4 vb iref en clamp
 .model camdcc camdcc_va
 
 .control
-pre_osdi {folder}/camdcc.osdi
+pre_osdi camdcc.osdi
 set num_threads=1
 tran 1n {STOP * 1e6:g}u 0 2n
-wrdata {folder}/seq_bench.txt v(clk) v(rst_n) v(pd) v(en) v(clamp) v(ready) v(out)
+wrdata seq_bench.txt v(clk) v(rst_n) v(pd) v(en) v(clamp) v(ready) v(out)
 .endc
 .end
 """
+
+
+def load_error(text):
+    """The first line of an ngspice log that says a co-simulated or compiled model was not loaded, or None."""
+    for line in text.splitlines():
+        if any(words in line.lower() for words in LOAD_ERRORS):
+            return line.strip()
+    return None
+
+
+def watch(folder, deck_name, time_limit=TIME_LIMIT):
+    """Run ngspice on a deck in its folder, stopping it at once on a load error or after the time limit."""
+    log_path = os.path.join(folder, "ngspice.log")
+    with open(log_path, "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", deck_name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    start = time.monotonic()
+    try:
+        while True:
+            status = process.poll()
+            with open(log_path, errors="replace") as handle:
+                error = load_error(handle.read())
+            if error:
+                raise measure.MeasureError(f"the co-simulation did not load ({error}), run stopped")
+            if status is not None:
+                break
+            if time.monotonic() - start > time_limit:
+                raise measure.MeasureError(f"ngspice still running after {time_limit:.0f} s, run stopped")
+            time.sleep(POLL)
+    finally:
+        if process.poll() is None:
+            process.kill()
+            process.wait()
+    if status != 0:
+        raise measure.MeasureError(f"ngspice exited with status {status} (ngspice.log)")
 
 
 def simulate(folder, vdd, vddl):
@@ -307,17 +358,18 @@ def simulate(folder, vdd, vddl):
     for name in ("seq_bench.txt", "camdcc_seq", "camdcc.osdi"):
         if os.path.exists(os.path.join(folder, name)):
             os.remove(os.path.join(folder, name))
+
+    # ngspice lowercases d_cosim's arguments, so the deck names every file by a lowercase name in its folder
     steps = [
-        ["iverilog", "-g2012", "-o", f"{folder}/camdcc_seq", f"{ROOT}/rtl/camdcc_seq.sv"],
-        ["openvaf", f"{ROOT}/model/camdcc.va", "-o", f"{folder}/camdcc.osdi"],
+        ["iverilog", "-g2012", "-o", "camdcc_seq", f"{ROOT}/rtl/camdcc_seq.sv"],
+        ["openvaf", f"{ROOT}/model/camdcc.va", "-o", "camdcc.osdi"],
     ]
     with open(os.path.join(folder, "build.log"), "w") as log:
         for command in steps:
-            subprocess.run(command, check=True, stdout=log, stderr=subprocess.STDOUT)
+            subprocess.run(command, cwd=folder, check=True, stdout=log, stderr=subprocess.STDOUT)
     with open(os.path.join(folder, "seq_bench.sp"), "w") as handle:
-        handle.write(deck(vdd, vddl, folder))
-    with open(os.path.join(folder, "ngspice.log"), "w") as log:
-        subprocess.run(["ngspice", "-b", "seq_bench.sp"], cwd=folder, check=True, stdout=log, stderr=subprocess.STDOUT)
+        handle.write(deck(vdd, vddl))
+    watch(folder, "seq_bench.sp")
 
 
 def read(path):

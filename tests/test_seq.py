@@ -2,6 +2,7 @@ import json
 import os
 import shutil
 import sys
+import time
 
 import numpy as np
 import pytest
@@ -228,6 +229,70 @@ def test_a_record_that_stops_early_fails(tmp_path, timeline):
     write_record(tmp_path / "seq_bench.txt", t[keep], data[keep])
     with pytest.raises(measure.MeasureError):
         seq_bench.read(str(tmp_path / "seq_bench.txt"))
+
+
+# the sequencer's bench: a co-simulation that loaded nothing
+
+def read_case(name):
+    with open(os.path.join(CASES, name)) as handle:
+        return handle.read()
+
+
+def test_a_log_with_an_unloaded_sequencer_is_caught():
+    assert "Unable to open input file" in seq_bench.load_error(read_case("cosim_unloaded.log"))
+
+
+def test_a_clean_log_is_not_caught():
+    assert seq_bench.load_error(read_case("cosim_loaded.log")) is None
+
+
+@pytest.mark.parametrize("line", [
+    "Instance: aseq   Message: Warning: mismatched XSPICE/co-simulator input counts: 3/0.",
+    "d_cosim failed to load simulation binary ivlng.",
+    'Error opening osdi lib "camdcc.osdi": No such file or directory!',
+])
+def test_each_load_error_is_caught_alone(line):
+    assert seq_bench.load_error(read_case("cosim_loaded.log") + line + "\n") == line
+
+
+def fake_ngspice(tmp_path, monkeypatch, script):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    (tools / "ngspice").write_text("#!/bin/sh\n" + script)
+    (tools / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+
+
+def test_a_hung_run_with_a_load_error_is_stopped_at_once(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo 'camdcc_seq: Unable to open input file.'\nexec sleep 60\n")
+    start = time.monotonic()
+    with pytest.raises(measure.MeasureError, match="did not load"):
+        seq_bench.watch(str(tmp_path), "seq_bench.sp")
+    assert time.monotonic() - start < 10
+
+
+def test_a_run_past_the_time_limit_is_stopped(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "exec sleep 60\n")
+    with pytest.raises(measure.MeasureError, match="still running"):
+        seq_bench.watch(str(tmp_path), "seq_bench.sp", time_limit=1.0)
+
+
+def test_a_failed_ngspice_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo 'Error: no such vector'\nexit 1\n")
+    with pytest.raises(measure.MeasureError, match="status 1"):
+        seq_bench.watch(str(tmp_path), "seq_bench.sp")
+
+
+def test_a_clean_run_passes(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, f"cat {os.path.join(CASES, 'cosim_loaded.log')}\n")
+    seq_bench.watch(str(tmp_path), "seq_bench.sp")
+
+
+def test_the_deck_names_its_files_in_its_own_folder():
+    text = seq_bench.deck(VDD, VDDL)
+    assert 'sim_args=["./camdcc_seq"]' in text
+    assert "pre_osdi camdcc.osdi" in text
+    assert "wrdata seq_bench.txt" in text
 
 
 # the reset test
