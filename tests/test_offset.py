@@ -9,66 +9,107 @@ import measure  # noqa: E402
 import post_offset  # noqa: E402
 
 VDD = 3.3
+CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 
-def record(path, out_offset, input_offsets, gains, end=21.5e-6):
-    """Output of the offset bench's sequence for a macro with the given offsets and channel gains."""
-    t = np.arange(0, end, 10e-9)
-    step = np.floor((t - post_offset.FIRST_STEP) / post_offset.STEP).astype(int)
-    out = np.full(t.size, VDD / 2 + out_offset)
+def rows(out_offset, input_offsets, gains, supply=0.95e-3):
+    """The offset bench's sweeps for a macro with the given output offset, input offsets and channel gains."""
+    table = []
     for channel in range(4):
-        first = 1 + 3 * channel
-        for k, (w, x) in enumerate(((1, 0.0), (1, 0.25), (-1, 0.0))):
-            inside = step == first + k
-            out[inside] += gains[channel] * w * (x + input_offsets[channel])
-    out[t < post_offset.FIRST_STEP] = 0.0
+        for x, d in post_offset.POINTS:
+            w = d / post_offset.WEIGHT_STEP
+            out = VDD / 2 + out_offset + gains[channel] * w * (x + input_offsets[channel])
+            table.append([0.8 + x, channel + 1, d, out, VDD, supply])
+    return table
+
+
+def write(path, table):
     with open(path, "w") as handle:
-        for time, value in zip(t, out):
-            handle.write(f"{time:.9e} {value:.9e} {time:.9e} {VDD:.9e}\n")
+        for row in table:
+            handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
+    return str(path)
 
 
 def test_known_offsets_come_back(tmp_path):
-    path = tmp_path / "offset.txt"
-    record(path, 0.012, [0.002, -0.003, 0.0005, 0.004], [0.40, 0.41, 0.39, 0.42])
-    values = post_offset.figures(str(path))
+    path = write(tmp_path / "offset.txt", rows(0.012, [0.002, -0.003, 0.0005, 0.004], [0.40, 0.41, 0.39, 0.42]))
+    values = post_offset.figures(path)
     assert values["out_mv"] == pytest.approx(12.0, abs=0.01)
     assert [values[f"in{k}_mv"] for k in range(1, 5)] == pytest.approx([2.0, -3.0, 0.5, 4.0], abs=0.01)
     assert [values[f"gain{k}"] for k in range(1, 5)] == pytest.approx([0.40, 0.41, 0.39, 0.42], rel=1e-3)
 
 
+def test_figures_keep_their_names_and_order(tmp_path):
+    values = post_offset.figures(write(tmp_path / "offset.txt", rows(0.0, [0.0] * 4, [0.4] * 4)))
+    assert list(values) == ["out_mv", "gain1", "in1_mv", "gain2", "in2_mv", "gain3", "in3_mv", "gain4", "in4_mv"]
+
+
 def test_offset_is_referred_through_the_channel_gain(tmp_path):
     # the same input offset at half the gain gives the same input-referred figure, not half of it
-    high, low = tmp_path / "high.txt", tmp_path / "low.txt"
-    record(high, 0.0, [0.003] * 4, [0.4] * 4)
-    record(low, 0.0, [0.003] * 4, [0.2] * 4)
-    assert post_offset.figures(str(high))["in1_mv"] == pytest.approx(3.0, abs=0.01)
-    assert post_offset.figures(str(low))["in1_mv"] == pytest.approx(3.0, abs=0.01)
+    high = write(tmp_path / "high.txt", rows(0.0, [0.003] * 4, [0.4] * 4))
+    low = write(tmp_path / "low.txt", rows(0.0, [0.003] * 4, [0.2] * 4))
+    assert post_offset.figures(high)["in1_mv"] == pytest.approx(3.0, abs=0.01)
+    assert post_offset.figures(low)["in1_mv"] == pytest.approx(3.0, abs=0.01)
 
 
-def test_negative_output_offset_keeps_its_sign(tmp_path):
-    path = tmp_path / "offset.txt"
-    record(path, -0.020, [0.0] * 4, [0.4] * 4)
-    assert post_offset.figures(str(path))["out_mv"] == pytest.approx(-20.0, abs=0.01)
+def test_negative_offsets_keep_their_sign(tmp_path):
+    values = post_offset.figures(write(tmp_path / "offset.txt", rows(-0.020, [-0.004] * 4, [0.4] * 4)))
+    assert values["out_mv"] == pytest.approx(-20.0, abs=0.01)
+    assert values["in3_mv"] == pytest.approx(-4.0, abs=0.01)
+
+
+def test_swapped_weight_points_flip_the_offset(tmp_path):
+    table = rows(0.0, [0.003] * 4, [0.4] * 4)
+    for channel in range(4):
+        first = channel * len(post_offset.POINTS)
+        minus, plus = table[first], table[first + 4]
+        minus[3], plus[3] = plus[3], minus[3]
+    # the gain is then taken from the w = -1 point as well: 0.4 (0.25 + 0.006) / 0.25 V/V
+    in2 = -2 * 0.4 * 0.003 / (2 * 0.4 * 0.256 / 0.25) * 1e3
+    assert post_offset.figures(write(tmp_path / "offset.txt", table))["in2_mv"] == pytest.approx(in2, abs=0.01)
 
 
 def test_dead_channel_fails(tmp_path):
-    path = tmp_path / "offset.txt"
-    record(path, 0.0, [0.0] * 4, [0.4, 0.4, 0.0, 0.4])
-    with pytest.raises(measure.MeasureError):
-        post_offset.figures(str(path))
+    path = write(tmp_path / "offset.txt", rows(0.0, [0.0] * 4, [0.4, 0.4, 0.0, 0.4]))
+    with pytest.raises(measure.MeasureError, match="channel 3"):
+        post_offset.figures(path)
 
 
-def test_short_record_fails(tmp_path):
-    path = tmp_path / "offset.txt"
-    record(path, 0.0, [0.0] * 4, [0.4] * 4, end=15e-6)
-    with pytest.raises(measure.MeasureError):
-        post_offset.figures(str(path))
+def test_an_unbiased_macro_fails(tmp_path):
+    table = rows(0.0, [0.0] * 4, [0.4] * 4)
+    table[7][5] = 20e-6
+    with pytest.raises(measure.MeasureError, match="not biased"):
+        post_offset.figures(write(tmp_path / "offset.txt", table))
+
+
+def test_zero_sum_points_that_disagree_fail(tmp_path):
+    table = rows(0.0, [0.0] * 4, [0.4] * 4)
+    zero = post_offset.POINTS.index((0.0, 0.0))
+    table[3 * len(post_offset.POINTS) + zero][3] += 2e-3
+    with pytest.raises(measure.MeasureError, match="zero-sum"):
+        post_offset.figures(write(tmp_path / "offset.txt", table))
+
+
+def test_a_sweep_that_stopped_early_fails(tmp_path):
+    path = write(tmp_path / "offset.txt", rows(0.0, [0.0] * 4, [0.4] * 4)[:-2])
+    with pytest.raises(measure.MeasureError, match="22 points"):
+        post_offset.figures(path)
+
+
+def test_points_out_of_order_fail(tmp_path):
+    table = rows(0.0, [0.0] * 4, [0.4] * 4)
+    table[0], table[1] = table[1], table[0]
+    with pytest.raises(measure.MeasureError, match="point 0 of channel 1"):
+        post_offset.figures(write(tmp_path / "offset.txt", table))
 
 
 def test_missing_and_garbled_records_fail(tmp_path):
     with pytest.raises(measure.MeasureError):
         post_offset.figures(str(tmp_path / "none.txt"))
-    garbled = tmp_path / "garbled.txt"
-    garbled.write_text("0 1.65 0 3.3\n1e-6 oops 1e-6 3.3\n")
     with pytest.raises(measure.MeasureError):
-        post_offset.figures(str(garbled))
+        post_offset.figures(os.path.join(CASES, "offset_garbled.txt"))
+
+
+def test_a_record_of_the_bench_reads_back():
+    values = post_offset.figures(os.path.join(CASES, "offset_tt.txt"))
+    assert values["out_mv"] == pytest.approx(-0.0557, abs=1e-3)
+    assert values["gain1"] == pytest.approx(0.4065, abs=1e-3)
