@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(CONFIGS))
 TT_BENCHES := pair startup mac thd bw wake supply xoff gainmm offset headroom tia_loop xloop buf_loop model
 
-.PHONY: all cells rtl model layout layout-png tt test pytest signoff crossings cm-leak linearity spectrum clean
+.PHONY: all cells rtl model layout layout-png tt test pytest signoff cosim-repeat crossings cm-leak linearity spectrum clean
 
 all: cells rtl model layout
 
@@ -137,10 +137,48 @@ figures: all
 pytest:
 	python3 -m pytest -q tests
 
-signoff: all
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+# ---- sign-off: one target a configuration, side by side ----
+# camdcc takes most of the time. When the cores allow camdcc two or more, every other configuration (a drawn
+# block) gets one core and camdcc the rest, all at once; on fewer cores they run one after another, each on
+# every core. The jobs never outnumber the cores.
+CORES := $(shell nproc)
+MAIN := camdcc
+NAMES := $(basename $(notdir $(CONFIGS)))
+BLOCKS := $(filter-out $(MAIN),$(NAMES))
+SIDE_BY_SIDE := $(shell [ $(CORES) -ge $$(( $(words $(BLOCKS)) + 2 )) ] && echo yes)
+MAIN_JOBS := $(if $(SIDE_BY_SIDE),$(shell echo $$(( $(CORES) - $(words $(BLOCKS)) ))),$(CORES))
+BLOCK_JOBS := $(if $(SIDE_BY_SIDE),1,$(CORES))
+AT_ONCE := $(if $(SIDE_BY_SIDE),$(CORES),1)
+SIGNOFF_TARGETS := $(addprefix signoff-,$(filter $(MAIN),$(NAMES)) $(BLOCKS))
 
-test: pytest signoff
+.PHONY: $(SIGNOFF_TARGETS)
+
+# each configuration's log goes to build/ and is printed whole when it ends (make -O keeps it together)
+$(SIGNOFF_TARGETS): signoff-%: all
+	@jobs=$(if $(filter $(MAIN),$*),$(MAIN_JOBS),$(BLOCK_JOBS)); start=$$(date +%s); \
+	rm -f build/signoff-$*.status; \
+	signoff run signoff/$*.toml -j $$jobs >build/signoff-$*.log 2>&1; status=$$?; \
+	seconds=$$(( $$(date +%s) - start )); echo "$$status $$seconds" >build/signoff-$*.status; \
+	echo "== signoff run signoff/$*.toml -j $$jobs (build/signoff-$*.log)"; cat build/signoff-$*.log; \
+	echo "== $*: exit $$status after $$(awk "BEGIN { printf \"%.1f\", $$seconds / 60 }") min"; \
+	exit $$status
+
+signoff: all
+	@start=$$(date +%s); \
+	$(MAKE) --no-print-directory -k -O -j $(AT_ONCE) $(SIGNOFF_TARGETS); status=$$?; \
+	echo "== sign-off on $(CORES) cores:"; \
+	for name in $(patsubst signoff-%,%,$(SIGNOFF_TARGETS)); do \
+	  if [ -f build/signoff-$$name.status ]; then read code seconds <build/signoff-$$name.status; \
+	  else code=missing; seconds=0; status=1; fi; \
+	  [ "$$code" = 0 ] || status=1; \
+	  awk -v name=$$name -v code=$$code -v s=$$seconds 'BEGIN { printf "   %-10s %6.1f min  exit %s\n", name, s / 60, code }'; \
+	done; \
+	awk -v s=$$(( $$(date +%s) - start )) 'BEGIN { printf "   %-10s %6.1f min\n", "total", s / 60 }'; \
+	exit $$status
+
+# the measurement tests first, then the sign-off
+test: pytest
+	@$(MAKE) --no-print-directory signoff
 
 clean:
 	rm -rf build
