@@ -1,55 +1,34 @@
-gainmm: DC gain of channels 1 and 2 at full weight, one at a time, from DC sweeps
+gainmm: DC gain of channels 1 and 2 at full weight, one at a time, from one DC sweep
 .include $ROOT/spice/camdcc.spice
 .include $ROOT/benches/lib/supplies.inc
 .include $ROOT/benches/lib/on.inc
-.param x1=0 x2=0 x3=0 x4=0 w1=0 w2=0 w3=0 w4=0
-.include $ROOT/benches/lib/sweep.inc
+.include $ROOT/benches/lib/states.inc
 
 * The direct Newton iteration fails on the whole macro and costs most of the time at ss_cold before gmin
 * stepping finds the point, so it is skipped.
 .option noopiter
 
-* Each channel at full weight alone, x = -0.25 then +0.25 V, the second point solved from the first.
-* Every plot is destroyed before a sweep, so a sweep that fails leaves no old value to be read.
+* States 0 to 7 take channels 1 and 2 through w = -1, 0, +1, with x = -0.25 and +0.25 V in each.
+* Only the first point, the zero state, is solved from scratch. Points 6 and 7 are channel 1 at w = +1,
+* points 14 and 15 channel 2.
 .control
-save v(out) i(vdd)
-
-* channel 1
-destroy all
-alter vwd1 dc=0.25
-dc vin1 0.55 1.05 0.5
-alter vwd1 dc=0
+save v(out) i(vdd) v(state) v(x) v(wd1) v(wd2)
+dc vx -0.25 0.25 0.5 vstate 0 7 1
 let idd = -i(vdd)
-if length(v(out)) <> 2
-  echo "gainmm: the sweep of channel 1 did not finish"
+if length(v(out)) <> 16
+  echo "gainmm: the sweep stopped early"
+  quit 1
+end
+if v(state)[7] <> 3 or v(wd1)[7] <> 0.25 or v(x)[6] <> -0.25 or v(state)[15] <> 7 or v(wd2)[15] <> 0.25
+  echo "gainmm: the sweep is not in the expected order"
   quit 1
 end
 if vecmin(idd) < 300u
   echo "gainmm: the macro is not biased"
   quit 1
 end
-let gain = (v(out)[1] - v(out)[0]) / 0.5
-set gain1 = "$&gain"
-
-* channel 2
-destroy all
-alter vwd2 dc=0.25
-dc vin2 0.55 1.05 0.5
-alter vwd2 dc=0
-let idd = -i(vdd)
-if length(v(out)) <> 2
-  echo "gainmm: the sweep of channel 2 did not finish"
-  quit 1
-end
-if vecmin(idd) < 300u
-  echo "gainmm: the macro is not biased"
-  quit 1
-end
-let gain = (v(out)[1] - v(out)[0]) / 0.5
-set gain2 = "$&gain"
-
-let g1 = $gain1
-let g2 = $gain2
+let g1 = (v(out)[7] - v(out)[6]) / 0.5
+let g2 = (v(out)[15] - v(out)[14]) / 0.5
 let mm = 200 * (g1 - g2) / (g1 + g2)
 echo "g1 = $&g1"
 echo "g2 = $&g2"

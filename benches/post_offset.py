@@ -9,21 +9,30 @@ import numpy as np
 import measure
 
 CHANNELS = 4
-INPUT = 0.8
 INPUT_STEP = 0.25
 WEIGHT_STEP = 0.25
 LEAST_GAIN = 0.05
 LEAST_SUPPLY = 300e-6
-# the zero-sum point is solved once in each channel's sweep; the four solutions must agree
+# every zero-weight point must give the same output as the first, or the sweep left a different solution
 ZERO_SPREAD = 1e-3
 
-# each channel's sweep: (x, d) with x the inner, d the outer sweep
-POINTS = [(x, d) for d in (-WEIGHT_STEP, 0.0, WEIGHT_STEP) for x in (0.0, INPUT_STEP)]
-COLUMNS = 6
+# the sweep of benches/lib/states.inc: state s, weight of each channel, x at 0 then +0.25 V on the
+# channel of the state
+STATES = 17
+POINTS = [(x, state) for state in range(STATES) for x in (0.0, INPUT_STEP)]
+COLUMNS = 9
+
+
+def weights(state):
+    """Each channel's weight in a state: channel (s - 1) // 4 + 1 at -1, 0, +1, and 0 elsewhere."""
+    values = [0] * CHANNELS
+    if state % 4:
+        values[(state - 1) // 4] = state % 4 - 2
+    return values
 
 
 def read_record(path):
-    """Rows of offset.txt: input source, channel, weight difference, out, vdd, supply current."""
+    """Rows of offset.txt: x, state, four weight differences, out, vdd, supply current."""
     if not os.path.exists(path):
         raise measure.MeasureError(f"{path}: missing")
     rows = []
@@ -39,42 +48,39 @@ def read_record(path):
             if len(values) != COLUMNS or not all(math.isfinite(value) for value in values):
                 raise measure.MeasureError(f"{path}:{number}: expected {COLUMNS} finite numbers")
             rows.append(values)
-    if len(rows) != CHANNELS * len(POINTS):
-        raise measure.MeasureError(f"{path}: {len(rows)} points, expected {CHANNELS * len(POINTS)}")
+    if len(rows) != len(POINTS):
+        raise measure.MeasureError(f"{path}: {len(rows)} points, expected {len(POINTS)}")
     return np.array(rows)
 
 
-def sweeps(rows):
-    """Each channel's points as {(x, w): (out, vdd)}, in the order the deck wrote them."""
-    channels = []
-    for channel in range(CHANNELS):
-        points = {}
-        for k, (x, d) in enumerate(POINTS):
-            source, index, difference, out, supply, current = rows[channel * len(POINTS) + k]
-            if (round(index) != channel + 1 or abs(source - INPUT - x) > 1e-6
-                    or abs(difference - d) > 1e-6):
-                raise measure.MeasureError(
-                    f"offset: point {k} of channel {channel + 1} is not x = {x:g} V, d = {d:g} V")
-            if current < LEAST_SUPPLY:
-                raise measure.MeasureError(
-                    f"offset: {current * 1e6:.1f} uA from vdd at channel {channel + 1}, the macro is not biased")
-            points[(x, round(d / WEIGHT_STEP))] = (out, supply)
-        channels.append(points)
-    return channels
+def outputs(rows):
+    """Output against vdd/2 at each (x, state), after checking that each row is the point it should be."""
+    values = {}
+    for k, ((x, state), row) in enumerate(zip(POINTS, rows)):
+        differences = [w * WEIGHT_STEP for w in weights(state)]
+        if (abs(row[0] - x) > 1e-6 or abs(row[1] - state) > 1e-6
+                or any(abs(a - b) > 1e-6 for a, b in zip(row[2:6], differences))):
+            raise measure.MeasureError(f"offset: row {k + 1} is not x = {x:g} V in state {state}")
+        if row[8] < LEAST_SUPPLY:
+            raise measure.MeasureError(
+                f"offset: {row[8] * 1e6:.1f} uA from vdd in state {state}, the macro is not biased")
+        values[(x, state)] = row[6] - row[7] / 2
+    return values
 
 
 def figures(path):
-    channels = sweeps(read_record(path))
+    out = outputs(read_record(path))
 
-    zero = np.array([points[(0.0, 0)][0] - points[(0.0, 0)][1] / 2 for points in channels])
-    if np.ptp(zero) > ZERO_SPREAD:
-        raise measure.MeasureError(f"offset: the zero-sum output differs by {np.ptp(zero) * 1e3:.3f} mV "
-                                   "between sweeps")
-    values = {"out_mv": float(np.mean(zero)) * 1e3}
+    zero = [out[(0.0, state)] for state in range(STATES) if not any(weights(state))]
+    if max(zero) - min(zero) > ZERO_SPREAD:
+        raise measure.MeasureError(f"offset: the zero-weight output moves by {(max(zero) - min(zero)) * 1e3:.3f} mV "
+                                   "over the sweep")
+    values = {"out_mv": zero[0] * 1e3}
 
     # each channel: w = +1 at x = 0, w = +1 at x = +0.25 V, w = -1 at x = 0
-    for channel, points in enumerate(channels):
-        plus, stepped, minus = points[(0.0, 1)][0], points[(INPUT_STEP, 1)][0], points[(0.0, -1)][0]
+    for channel in range(CHANNELS):
+        minus_state, plus_state = 4 * channel + 1, 4 * channel + 3
+        plus, stepped, minus = out[(0.0, plus_state)], out[(INPUT_STEP, plus_state)], out[(0.0, minus_state)]
         gain = (stepped - plus) / INPUT_STEP
         if gain < LEAST_GAIN:
             raise measure.MeasureError(f"offset: channel {channel + 1} gain {gain:.4g} V/V, no signal path")

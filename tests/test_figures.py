@@ -20,15 +20,17 @@ def write(path, t, columns):
 
 
 def offset_record(path, out_mv, in_mv, gain=0.4, vdd=3.3):
-    """An offset bench record: output offset out_mv at zero sum, then each channel at w = +1, x = 0.25 V
-    and w = -1, with its input-referred offset in_mv[channel]."""
-    levels = [vdd / 2 + out_mv * 1e-3]
-    for channel in range(4):
-        offset = in_mv[channel] * 1e-3
-        levels += [vdd / 2 + gain * offset, vdd / 2 + gain * (offset + 0.25), vdd / 2 - gain * offset]
-    t = np.arange(0, post_offset.FIRST_STEP + len(levels) * post_offset.STEP + 1e-12, 0.01e-6)
-    index = np.clip(((t - post_offset.FIRST_STEP) // post_offset.STEP).astype(int), 0, len(levels) - 1)
-    write(path, t, [np.array(levels)[index], np.full(t.size, vdd)])
+    """An offset bench record: output offset out_mv at zero sum, and each channel through w = -1, 0, +1 at
+    x = 0 and 0.25 V, with its input-referred offset in_mv[channel]."""
+    with open(path, "w") as handle:
+        for x, state in post_offset.POINTS:
+            weights = post_offset.weights(state)
+            out = vdd / 2 + out_mv * 1e-3
+            for channel, w in enumerate(weights):
+                stepped = x if state and (state - 1) // 4 == channel else 0.0
+                out += gain * w * (stepped + in_mv[channel] * 1e-3)
+            row = [x, state] + [0.25 * w for w in weights] + [out, vdd, 0.95e-3]
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
 def offset_run(runs, corner, count, out_of=lambda k: 0.0):

@@ -13,13 +13,15 @@ CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 
 def rows(out_offset, input_offsets, gains, supply=0.95e-3):
-    """The offset bench's sweeps for a macro with the given output offset, input offsets and channel gains."""
+    """The offset bench's sweep for a macro with the given output offset, input offsets and channel gains."""
     table = []
-    for channel in range(4):
-        for x, d in post_offset.POINTS:
-            w = d / post_offset.WEIGHT_STEP
-            out = VDD / 2 + out_offset + gains[channel] * w * (x + input_offsets[channel])
-            table.append([0.8 + x, channel + 1, d, out, VDD, supply])
+    for x, state in post_offset.POINTS:
+        weights = post_offset.weights(state)
+        out = VDD / 2 + out_offset
+        for channel, w in enumerate(weights):
+            stepped = x if state and (state - 1) // 4 == channel else 0.0
+            out += gains[channel] * w * (stepped + input_offsets[channel])
+        table.append([x, state] + [0.25 * w for w in weights] + [out, VDD, supply])
     return table
 
 
@@ -59,13 +61,18 @@ def test_negative_offsets_keep_their_sign(tmp_path):
 
 def test_swapped_weight_points_flip_the_offset(tmp_path):
     table = rows(0.0, [0.003] * 4, [0.4] * 4)
-    for channel in range(4):
-        first = channel * len(post_offset.POINTS)
-        minus, plus = table[first], table[first + 4]
-        minus[3], plus[3] = plus[3], minus[3]
+    minus, plus = post_offset.POINTS.index((0.0, 5)), post_offset.POINTS.index((0.0, 7))
+    table[minus][6], table[plus][6] = table[plus][6], table[minus][6]
     # the gain is then taken from the w = -1 point as well: 0.4 (0.25 + 0.006) / 0.25 V/V
     in2 = -2 * 0.4 * 0.003 / (2 * 0.4 * 0.256 / 0.25) * 1e3
     assert post_offset.figures(write(tmp_path / "offset.txt", table))["in2_mv"] == pytest.approx(in2, abs=0.01)
+
+
+def test_the_state_table_steps_one_channel_at_a_time():
+    assert post_offset.weights(0) == [0, 0, 0, 0]
+    assert [post_offset.weights(state)[0] for state in range(5)] == [0, -1, 0, 1, 0]
+    assert post_offset.weights(15) == [0, 0, 0, 1]
+    assert post_offset.weights(16) == [0, 0, 0, 0]
 
 
 def test_dead_channel_fails(tmp_path):
@@ -76,29 +83,36 @@ def test_dead_channel_fails(tmp_path):
 
 def test_an_unbiased_macro_fails(tmp_path):
     table = rows(0.0, [0.0] * 4, [0.4] * 4)
-    table[7][5] = 20e-6
+    table[7][8] = 20e-6
     with pytest.raises(measure.MeasureError, match="not biased"):
         post_offset.figures(write(tmp_path / "offset.txt", table))
 
 
 def test_zero_sum_points_that_disagree_fail(tmp_path):
     table = rows(0.0, [0.0] * 4, [0.4] * 4)
-    zero = post_offset.POINTS.index((0.0, 0.0))
-    table[3 * len(post_offset.POINTS) + zero][3] += 2e-3
-    with pytest.raises(measure.MeasureError, match="zero-sum"):
+    table[post_offset.POINTS.index((0.0, 12))][6] += 2e-3
+    with pytest.raises(measure.MeasureError, match="zero-weight"):
         post_offset.figures(write(tmp_path / "offset.txt", table))
 
 
 def test_a_sweep_that_stopped_early_fails(tmp_path):
     path = write(tmp_path / "offset.txt", rows(0.0, [0.0] * 4, [0.4] * 4)[:-2])
-    with pytest.raises(measure.MeasureError, match="22 points"):
+    with pytest.raises(measure.MeasureError, match="32 points"):
         post_offset.figures(path)
 
 
 def test_points_out_of_order_fail(tmp_path):
     table = rows(0.0, [0.0] * 4, [0.4] * 4)
-    table[0], table[1] = table[1], table[0]
-    with pytest.raises(measure.MeasureError, match="point 0 of channel 1"):
+    table[2], table[3] = table[3], table[2]
+    with pytest.raises(measure.MeasureError, match="row 3 "):
+        post_offset.figures(write(tmp_path / "offset.txt", table))
+
+
+def test_a_weight_on_the_wrong_channel_fails(tmp_path):
+    table = rows(0.0, [0.0] * 4, [0.4] * 4)
+    row = table[post_offset.POINTS.index((0.0, 5))]
+    row[2], row[3] = row[3], row[2]
+    with pytest.raises(measure.MeasureError, match="state 5"):
         post_offset.figures(write(tmp_path / "offset.txt", table))
 
 
