@@ -98,6 +98,16 @@ linearity: $(addprefix model-fit-,$(MODEL_CORNERS))
 spectrum: $(addprefix model-fit-,$(MODEL_CORNERS))
 	python3 benches/model_records.py spectrum $(MODEL_CORNERS)
 
+# ---- co-simulation from a folder with capital letters (record) ----
+# seq_bench 60 times and the wake bench 3 times at tt, from a copy of the project under /tmp/CosimRepeat.XXXX/Camdcc,
+# at most 4 runs at once (COSIM_JOBS). A run counts as hung when ngspice still runs after 5 times the bench's normal
+# time, 5 s for seq_bench and 100 s for wake at tt (on 8 busy cores), and is then killed.
+COSIM_JOBS ?= 4
+
+cosim-repeat: all
+	python3 benches/cosim_repeat.py --seq 60 --wake 3 --jobs $(COSIM_JOBS) \
+	  --seq-seconds 5 --wake-seconds 100 --multiple 5
+
 # ---- pin currents in power-down (record) ----
 .PHONY: pin-currents
 PIN_CORNERS := tt ss_cold ff_hot
