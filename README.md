@@ -170,6 +170,9 @@ typical corner without mismatch, printing the table of figures:
 
     make tt
 
+The project runs from any folder, upper-case letters in its path included (`make cosim-repeat` repeats the
+co-simulated benches from such a folder).
+
 The sequencer's bench, reset test and flow also run alone, as `make seq-bench`, `make seq-reset` and
 `make seq-flow` (the flow writes into build/flow).
 
