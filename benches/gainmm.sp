@@ -4,10 +4,6 @@ gainmm: DC gain of channels 1 and 2 at full weight, one at a time, from one DC s
 .include $ROOT/benches/lib/on.inc
 .include $ROOT/benches/lib/states.inc
 
-* The direct Newton iteration fails on the whole macro and costs most of the time at ss_cold before gmin
-* stepping finds the point, so it is skipped.
-.option noopiter
-
 * States 0 to 7 take channels 1 and 2 through w = -1, 0, +1, with x = -0.25 and +0.25 V in each.
 * Only the first point, the zero state, is solved from scratch. Points 6 and 7 are channel 1 at w = +1,
 * points 14 and 15 channel 2.

@@ -4,10 +4,6 @@ offset: output offset at zero sum and each channel's input-referred offset, from
 .include $ROOT/benches/lib/on.inc
 .include $ROOT/benches/lib/states.inc
 
-* The direct Newton iteration fails on the whole macro and costs most of the time at ss_cold before gmin
-* stepping finds the point, so it is skipped.
-.option noopiter
-
 * Only the first point, the zero state, is solved from scratch. A sweep that starts at w = -1 failed every
 * stepping method on one tt sample. Each row of offset.txt holds x, the state, the four weight differences,
 * out, vdd and the supply current.

@@ -5,10 +5,6 @@ xoff: X1-X2 offset with every input at B and every weight zero, from the operati
 .param x1=0 x2=0 x3=0 x4=0 w1=0 w2=0 w3=0 w4=0 ac1=0 amp1=0 f1=100k
 .include $ROOT/benches/lib/drive.inc
 
-* The direct Newton iteration fails on the whole macro and costs most of the time at ss_cold before gmin
-* stepping finds the point, so it is skipped.
-.option noopiter
-
 .control
 save v(xdut.x1) v(xdut.x2) i(vdd)
 op

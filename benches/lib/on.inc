@@ -6,3 +6,7 @@ rclamp clamp_src clamp 2k
 
 * the level shifters latch: start the operating point enabled and unclamped
 .nodeset v(xdut.en_h)={vdd} v(xdut.en_hb)=0 v(xdut.clamp_h)=0 v(xdut.clamp_hb)={vdd}
+
+* The direct Newton iteration fails on the whole macro, and at ss_cold it spends over a minute before gmin
+* stepping finds the point, so it is skipped.
+.option noopiter
