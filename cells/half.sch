@@ -36,6 +36,11 @@ T {Rin CI = Rf CF cancels the
 resistors' own substrate lag;
 0.9 pF of CF outweighs the
 pair's gate on neg} -400 0 0 0 0.18 0.18 {}
+T {MS opens the feedback leg in power-down,
+so in carries no current; it sits at the
+summing node (vb), so its 200 Ohm at
+ss_cold is a fixed 0.2 % on Rf, not a
+distortion} -250 230 0 0 0.18 0.18 {}
 T {Rf: four 25 kOhm units; CF across it} 100 580 0 0 0.18 0.18 {}
 C {iopin.sym} -260 -440 0 0 {name=p1 lab=vdd}
 C {iopin.sym} 140 320 0 0 {name=p2 lab=vss}
@@ -89,6 +94,10 @@ C {lab_wire.sym} 350 440 0 0 {name=w7 sig_type=std_logic lab=rf2}
 C {sg13g2_pr/rppd.sym} 460 440 3 0 {name=RF2 w=2u l=192u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 510 440 0 0 {name=w8 sig_type=std_logic lab=rf3}
 C {sg13g2_pr/rppd.sym} 620 440 3 0 {name=RF3 w=2u l=192u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 40 200 0 0 {name=MS l=0.45u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 200 0 0 {name=l18 sig_type=std_logic lab=en_h}
+C {lab_pin.sym} 60 200 0 1 {name=l19 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 60 330 1 0 {name=w9 sig_type=std_logic lab=negs}
 C {sg13g2_pr/cap_cmim.sym} 440 540 3 0 {name=CF model=cap_cmim w=24u l=24u m=1 spiceprefix=X}
 N -260 -440 -140 -440 {lab=vdd}
 N -140 -440 20 -440 {lab=vdd}
@@ -162,7 +171,8 @@ N 60 -120 180 -120 {}
 N 180 -120 180 -180 {}
 N 180 -180 220 -180 {}
 N 60 -120 60 -40 {}
-N 60 -40 60 440 {}
+N 60 -40 60 170 {}
+N 60 230 60 440 {}
 N 60 440 110 440 {}
 N 170 440 270 440 {}
 N 330 440 430 440 {}

@@ -32,6 +32,10 @@ unity feedback; RZ 2/80 um} 420 -70 0 0 0.18 0.18 {}
 T {RA 50 kOhm, RB 100 kOhm in 25 kOhm units,
 1 um wide to keep their substrate
 capacitance off the tap} -680 -240 0 0 0.18 0.18 {}
+T {MS opens RB at its midpoint in power-down,
+so in carries no current; the midpoint sits
+at vb, so its 200 Ohm at ss_cold only scales
+the tap by 0.07 %} -440 240 0 0 0.18 0.18 {}
 T {CA = 2 CB + 0.33 pF, the tap's own load
 (mostly M2's gate), holds the tap at
 x/2 to 10 MHz} -680 260 0 0 0.18 0.18 {}
@@ -47,10 +51,14 @@ C {sg13g2_pr/rppd.sym} -600 -120 3 0 {name=RA0 w=1u l=96u model=rppd body=vss sp
 C {lab_wire.sym} -520 -120 0 0 {name=w1 sig_type=std_logic lab=ra1}
 C {sg13g2_pr/rppd.sym} -440 -120 3 0 {name=RA1 w=1u l=96u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} -300 -40 3 0 {name=CA model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} -600 120 3 0 {name=RB0 w=1u l=96u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_wire.sym} -520 120 0 0 {name=w2 sig_type=std_logic lab=rb1}
-C {sg13g2_pr/rppd.sym} -440 120 3 0 {name=RB1 w=1u l=96u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_wire.sym} -360 120 0 0 {name=w3 sig_type=std_logic lab=rb2}
+C {sg13g2_pr/rppd.sym} -610 120 3 0 {name=RB0 w=1u l=96u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_wire.sym} -565 120 0 0 {name=w2 sig_type=std_logic lab=rb1}
+C {sg13g2_pr/rppd.sym} -520 120 3 0 {name=RB1 w=1u l=96u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_wire.sym} -480 120 0 0 {name=w3 sig_type=std_logic lab=rb2}
+C {sg13g2_pr/sg13_hv_nmos.sym} -440 100 1 0 {name=MS l=0.45u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -440 80 3 0 {name=l17 sig_type=std_logic lab=en_h}
+C {lab_pin.sym} -440 120 1 0 {name=l18 sig_type=std_logic lab=vss}
+C {lab_wire.sym} -360 120 0 0 {name=w10 sig_type=std_logic lab=rb2s}
 C {sg13g2_pr/rppd.sym} -280 120 3 0 {name=RB2 w=1u l=96u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_wire.sym} -200 120 0 0 {name=w4 sig_type=std_logic lab=rb3}
 C {sg13g2_pr/rppd.sym} -120 120 3 0 {name=RB3 w=1u l=96u model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -96,8 +104,8 @@ N -640 -120 -640 -40 {lab=in}
 N -640 -40 -330 -40 {lab=in}
 N -270 -40 -60 -40 {}
 N -720 120 -640 120 {lab=inn}
-N -640 120 -630 120 {lab=inn}
-N -570 120 -470 120 {}
+N -580 120 -550 120 {}
+N -490 120 -470 120 {}
 N -410 120 -310 120 {}
 N -250 120 -150 120 {}
 N -90 120 -60 120 {}

@@ -55,25 +55,24 @@ extracted). Positive current flows into the pin.
 ======== ========== =========================== ===================================== ==============
 pin      direction  level                       function                              power-down
 ======== ========== =========================== ===================================== ==============
-vdd      supply     3.0 to 3.6 V                analog supply                         20.7 nA
-vss      supply     0 V                         ground                                -20.9 nA
+vdd      supply     3.0 to 3.6 V                analog supply                         19.9 nA
+vss      supply     0 V                         ground                                -21.4 nA
 vddl     supply     1.08 to 1.32 V              logic side of the level shifters      0.09 nA
-in1..4   analog in  0.3 to 1.3 V                inputs, 0.8 V +- 0.5 V about vb       +-2.67 uA
-wp1..4   analog in  2.5 to 3.0 V                weight gates, direct pair             -0.48 nA
-wn1..4   analog in  2.5 to 3.0 V                weight gates, swapped pair            -0.48 nA
-vb       analog in  0.8 V                       terminal B, the input reference       -0.15 nA
+in1..4   analog in  0.3 to 1.3 V                inputs, 0.8 V +- 0.5 V about vb       -0.12 nA
+wp1..4   analog in  2.5 to 3.0 V                weight gates, direct pair             0.15 nA
+wn1..4   analog in  2.5 to 3.0 V                weight gates, swapped pair            0.15 nA
+vb       analog in  0.8 V                       terminal B, the input reference       -0.16 nA
 iref     current in 10 uA into the pin          reference current                     0.08 nA
 en       logic in   0 or vddl                   1 biases the macro                    < 0.01 nA
 clamp    logic in   0 or vddl                   1 holds out at mid-rail               < 0.01 nA
-out      analog out vmid +- FS, into 2 pF       output; at vss in power-down          -55 pA
+out      analog out vmid +- FS, into 2 pF       output; at vss in power-down          -54 pA
 ======== ========== =========================== ===================================== ==============
 
-The inputs are resistive in power-down as well as in operation. Each input sees the 200 kOhm
-input resistor of its half-gain buffer and the 150 kOhm tap of its follower, and with weight gates
-above threshold the pairs connect the buffers' outputs to the shared X nodes, so current flows
-from inputs at 1.3 V to inputs at 0.3 V (2.55 to 2.67 uA). The system's drivers supply it, and it
-is not part of the supply current. The iref pin is open in power-down and draws no reference
-current.
+In operation each input sees the 200 kOhm input resistor of its half-gain buffer and the 150 kOhm
+tap of its follower, about 66 kOhm to vb in all. In power-down a switch opens each of these paths
+at a point that sits at vb in operation (half's summing node, the midpoint of the follower's tap
+string), so the inputs draw only leakage, even when they sit at different levels and the weight
+pairs conduct between the buffers' outputs and the shared X nodes. The iref pin is open in power-down and draws no reference current.
 
 Operating conditions
 --------------------
