@@ -16,7 +16,7 @@ Command and view
 --samples 30``: 30 fixed-seed mismatch samples at tt, 3.3 V, 27 C, the drawn array and conveyor
 on their extracted netlists and the other blocks as schematics. Bench ``benches/cmleak.sp``,
 measurement ``benches/post_cmleak.py``. The row ``cm_leak`` (stretch, outside CI) holds
-|mean| + 3 sigma to the typical corner's function bar of 1 % FS.
+\|mean\| + 3 sigma to the typical corner's function bar of 1 % FS.
 
 Results
 -------

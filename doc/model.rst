@@ -18,7 +18,7 @@ The iref pin is 50 kOhm to vss while enabled and open in power-down.
 parameter     meaning                                unit      default (tt fit)
 ============= ====================================== ========= ================
 g             gain per unit weight                   V/V       0.41317
-vos           output offset against vdd / 2         V         -0.0556e-3
+vos           output offset against vdd / 2          V         -0.0556e-3
 a3            cubic term of the weighted sum         V/V^3     -0.77515e-3
 fp            pole                                   Hz        2.9268e6
 ============= ====================================== ========= ================
@@ -45,7 +45,7 @@ swept index. A single ``.dc`` over that index visits, in quarter steps:
 G, the intercept and a3 are the least-squares fit of V_out against s over the fit path, with s
 taken from the pin voltages. V_os is the intercept less vdd / 2, and f_p is the -3 dB frequency of
 the ac run. The same table then drives the model with these parameters in a second deck, and
-agree_pct is the worst |V_model - V_transistor| over the sixteen vectors, in % of FS, the
+agree_pct is the worst \|V_model - V_transistor\| over the sixteen vectors, in % of FS, the
 transistors' move from the zero vector to four full weights with every input at +0.5 V. Any
 failed or transient-fallback operating point, a sweep that stops short, or an unbiased macro
 fails the bench.

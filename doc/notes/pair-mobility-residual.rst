@@ -9,13 +9,13 @@ W = 3 um, L = 8 um in series for each device) through 1 kOhm, sweeps the input f
 with both drains held at 0.8 V, and takes the harmonics of the difference current for a 1 Vpp sine
 about B. At the typical process (``signoff sim signoff/camdcc.toml pair --corner tt``, schematic):
 
-=========  ========  ========  ===============  ===============
- temp       HD2       HD3       HD2, balanced    HD3, balanced
-=========  ========  ========  ===============  ===============
- 0 C        -29.1 dB  -39.2 dB  -57.2 dB         -39.1 dB
- 27 C       -28.6 dB  -40.9 dB  -58.4 dB         -40.8 dB
- 100 C      -28.3 dB  -45.2 dB  -61.2 dB         -45.1 dB
-=========  ========  ========  ===============  ===============
+======  =========  =========  ==============  ==============
+temp    HD2        HD3        HD2, balanced   HD3, balanced
+======  =========  =========  ==============  ==============
+0 C     -29.1 dB   -39.2 dB   -57.2 dB        -39.1 dB
+27 C    -28.6 dB   -40.9 dB   -58.4 dB        -40.8 dB
+100 C   -28.3 dB   -45.2 dB   -61.2 dB        -45.1 dB
+======  =========  =========  ==============  ==============
 
 Cause
 -----
