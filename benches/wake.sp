@@ -8,8 +8,8 @@ wake: power-down released asynchronously to the clock, three channels at +0.5 V 
 * Transients start from a power-on with every node at 0 V: the operating point in power-down is
 * ill-conditioned (high-impedance nodes held only by leakage) and failed for some mismatch samples.
 .control
-save v(out) v(xdut.vmid) v(pd) v(clamp) v(en) v(ready)
+save v(out) v(xdut.vmid) v(pd) v(clamp) v(en) v(ready) v(xdut.x1) v(xdut.x2) v(vb)
 tran 2n 6u uic
-wrdata wake.txt v(out) v(xdut.vmid) v(pd) v(clamp) v(en) v(ready)
+wrdata wake.txt v(out) v(xdut.vmid) v(pd) v(clamp) v(en) v(ready) v(xdut.x1) v(xdut.x2) v(vb)
 .endc
 .end

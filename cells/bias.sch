@@ -384,3 +384,148 @@ N 3640 200 3880 200 {lab=nb}
 N 3880 200 4120 200 {lab=nb}
 N 4120 200 4360 200 {lab=nb}
 N 4360 200 4600 200 {lab=nb}
+T {start kick} 4900 -600 0 0 0.4 0.4 {}
+T {timer: about 0.45 us\nfrom enable to the\nend of the kick} 4900 -300 0 0 0.18 0.18 {}
+T {1.25 uA, a copy\nof the core} 4860 320 0 0 0.18 0.18 {}
+T {0.3 pF} 5170 140 0 0 0.18 0.18 {}
+T {long devices: tm\nfalls slowly} 5200 160 0 0 0.18 0.18 {}
+T {the TG opens first,\nthe sink stops two\ngate delays later} 5620 160 0 0 0.18 0.18 {}
+T {four units of the\nconveyor's PMOS\ndiode: at 40 uA the\nbranch sits where\nib_mdcc settles} 6380 -470 0 0 0.18 0.18 {}
+T {four units of\nMK0 and MK0C} 6380 150 0 0 0.18 0.18 {}
+T {holds kn off\nafter the kick} 6010 -360 0 0 0.18 0.18 {}
+T {joins kn to\nib_mdcc while\nthe kick lasts} 6720 -240 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5000 -420 0 0 {name=MT1 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4980 -420 0 0 {name=l60 sig_type=std_logic lab=en_h}
+N 5020 -420 5020 -450 {lab=vdd}
+N 5020 -450 5020 -500 {lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5000 260 0 0 {name=MT l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4980 260 0 0 {name=l61 sig_type=std_logic lab=nb}
+N 5020 260 5020 290 {lab=vss}
+N 5020 290 5020 440 {lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 5140 120 0 0 {name=CT model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+N 5140 150 5140 440 {lab=vss}
+N 5020 -390 5020 0 {lab=tm}
+N 5020 0 5020 230 {lab=tm}
+N 5020 0 5140 0 {lab=tm}
+N 5140 0 5140 90 {lab=tm}
+N 5140 0 5260 0 {lab=tm}
+C {lab_wire.sym} 5080 0 0 0 {name=w62 sig_type=std_logic lab=tm}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5280 -100 0 0 {name=MI1P l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5280 100 0 0 {name=MI1N l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 5260 -100 5260 0 {lab=tm}
+N 5260 0 5260 100 {lab=tm}
+N 5300 -100 5300 -130 {lab=vdd}
+N 5300 -130 5300 -500 {lab=vdd}
+N 5300 100 5300 130 {lab=vss}
+N 5300 130 5300 440 {lab=vss}
+N 5300 -70 5300 0 {lab=kickb}
+N 5300 0 5300 70 {lab=kickb}
+N 5300 0 5460 0 {lab=kickb}
+C {lab_wire.sym} 5380 0 0 0 {name=w63 sig_type=std_logic lab=kickb}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5480 -100 0 0 {name=MI2P l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5480 100 0 0 {name=MI2N l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 5460 -100 5460 0 {lab=kickb}
+N 5460 0 5460 100 {lab=kickb}
+N 5500 -100 5500 -130 {lab=vdd}
+N 5500 -130 5500 -500 {lab=vdd}
+N 5500 100 5500 130 {lab=vss}
+N 5500 130 5500 440 {lab=vss}
+N 5500 -70 5500 0 {lab=kick}
+N 5500 0 5500 70 {lab=kick}
+N 5500 0 5660 0 {lab=kick}
+C {lab_wire.sym} 5580 0 0 0 {name=w64 sig_type=std_logic lab=kick}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5680 -100 0 0 {name=MI3P l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5680 100 0 0 {name=MI3N l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 5660 -100 5660 0 {lab=kick}
+N 5660 0 5660 100 {lab=kick}
+N 5700 -100 5700 -130 {lab=vdd}
+N 5700 -130 5700 -500 {lab=vdd}
+N 5700 100 5700 130 {lab=vss}
+N 5700 130 5700 440 {lab=vss}
+N 5700 -70 5700 0 {lab=kickbd}
+N 5700 0 5700 70 {lab=kickbd}
+N 5700 0 5860 0 {lab=kickbd}
+C {lab_wire.sym} 5780 0 0 0 {name=w65 sig_type=std_logic lab=kickbd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5880 -100 0 0 {name=MI4P l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5880 100 0 0 {name=MI4N l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 5860 -100 5860 0 {lab=kickbd}
+N 5860 0 5860 100 {lab=kickbd}
+N 5900 -100 5900 -130 {lab=vdd}
+N 5900 -130 5900 -500 {lab=vdd}
+N 5900 100 5900 130 {lab=vss}
+N 5900 130 5900 440 {lab=vss}
+N 5900 -70 5900 0 {lab=kickd}
+N 5900 0 5900 70 {lab=kickd}
+N 5900 0 5980 0 {lab=kickd}
+C {lab_pin.sym} 5980 0 0 1 {name=l66 sig_type=std_logic lab=kickd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6120 180 0 0 {name=MXG l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 6100 180 0 0 {name=l67 sig_type=std_logic lab=kickd}
+C {lab_pin.sym} 6140 150 0 1 {name=l68 sig_type=std_logic lab=ir}
+C {lab_pin.sym} 6140 180 0 1 {name=l69 sig_type=std_logic lab=vss}
+N 6140 210 6140 260 {lab=xg}
+N 6140 260 6220 260 {lab=xg}
+N 6220 260 6300 260 {lab=xg}
+C {lab_wire.sym} 6260 260 0 0 {name=w70 sig_type=std_logic lab=xg}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6200 340 0 0 {name=MXL l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 6180 340 0 0 {name=l71 sig_type=std_logic lab=kickbd}
+N 6220 260 6220 310 {lab=xg}
+N 6220 340 6220 370 {lab=vss}
+N 6220 370 6220 440 {lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6320 100 0 0 {name=MXC l=1u w=64u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 6300 100 0 0 {name=l72 sig_type=std_logic lab=nc}
+C {lab_pin.sym} 6340 100 0 1 {name=l73 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6320 260 0 0 {name=MX l=2u w=64u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 6340 130 6340 230 {lab=kx}
+C {lab_wire.sym} 6340 180 0 0 {name=w74 sig_type=std_logic lab=kx}
+N 6340 260 6340 290 {lab=vss}
+N 6340 290 6340 440 {lab=vss}
+C {sg13g2_pr/rppd.sym} 6340 -420 0 0 {name=RD w=8u l=232u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 6340 -450 6340 -500 {lab=vdd}
+N 6340 -390 6340 -330 {lab=kd}
+C {lab_wire.sym} 6340 -360 0 0 {name=w75 sig_type=std_logic lab=kd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6320 -300 0 0 {name=MD l=6u w=160u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 6340 -300 0 1 {name=l76 sig_type=std_logic lab=vdd}
+N 6300 -300 6300 -240 {lab=kn}
+N 6300 -240 6340 -240 {lab=kn}
+N 6340 -270 6340 -240 {lab=kn}
+N 6340 -240 6340 -100 {lab=kn}
+N 6340 -100 6340 70 {lab=kn}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6120 -240 0 1 {name=MKP l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 6140 -240 0 1 {name=l77 sig_type=std_logic lab=kickd}
+C {lab_pin.sym} 6100 -240 0 0 {name=l78 sig_type=std_logic lab=vdd}
+N 6100 -270 6100 -500 {lab=vdd}
+N 6100 -210 6100 -160 {lab=kn}
+N 6100 -160 6340 -160 {lab=kn}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6580 -160 0 0 {name=MGP l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 6560 -160 0 0 {name=l79 sig_type=std_logic lab=kickb}
+C {lab_pin.sym} 6600 -160 0 1 {name=l80 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6680 -160 0 1 {name=MGN l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 6700 -160 0 1 {name=l81 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 6660 -160 0 0 {name=l82 sig_type=std_logic lab=vss}
+N 6600 -190 6600 -220 {lab=ib_mdcc}
+N 6600 -220 6630 -220 {lab=ib_mdcc}
+N 6630 -220 6660 -220 {lab=ib_mdcc}
+N 6660 -220 6660 -190 {lab=ib_mdcc}
+N 6630 -220 6630 -300 {lab=ib_mdcc}
+C {lab_pin.sym} 6630 -300 0 1 {name=l83 sig_type=std_logic lab=ib_mdcc}
+N 6600 -130 6600 -100 {lab=kn}
+N 6660 -130 6660 -100 {lab=kn}
+N 6340 -100 6600 -100 {lab=kn}
+N 6600 -100 6660 -100 {lab=kn}
+C {lab_wire.sym} 6470 -100 0 0 {name=w84 sig_type=std_logic lab=kn}
+C {lab_pin.sym} 4960 -500 0 0 {name=l85 sig_type=std_logic lab=vdd}
+N 4960 -500 5020 -500 {lab=vdd}
+N 5020 -500 5300 -500 {lab=vdd}
+N 5300 -500 5500 -500 {lab=vdd}
+N 5500 -500 5700 -500 {lab=vdd}
+N 5700 -500 5900 -500 {lab=vdd}
+N 5900 -500 6100 -500 {lab=vdd}
+N 6100 -500 6340 -500 {lab=vdd}
+N 4660 440 5020 440 {lab=vss}
+N 5020 440 5140 440 {lab=vss}
+N 5140 440 5300 440 {lab=vss}
+N 5300 440 5500 440 {lab=vss}
+N 5500 440 5700 440 {lab=vss}
+N 5700 440 5900 440 {lab=vss}
+N 5900 440 6220 440 {lab=vss}
+N 6220 440 6340 440 {lab=vss}

@@ -104,6 +104,11 @@ C {lab_pin.sym} 4400 -140 0 1 {name=l34 sig_type=std_logic lab=holdb}
 C {lab_pin.sym} 4360 -140 0 0 {name=l35 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3960 -100 0 0 {name=MPD l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3940 -100 0 0 {name=l36 sig_type=std_logic lab=en_hb}
+T {ties the island to vss
+while MSB is off, so it
+never floats} 3150 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3120 220 0 1 {name=MTI l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3140 220 0 1 {name=l37 sig_type=std_logic lab=holdlb}
 N 20 -270 20 -240 {}
 N 20 -440 20 -270 {}
 N 180 -270 180 -240 {}
@@ -198,7 +203,10 @@ N 2880 -250 2880 -190 {}
 N 2880 -130 2880 -80 {}
 N 2880 -80 2880 -30 {}
 N 2880 30 2880 110 {}
-N 2880 110 2880 190 {}
+N 2880 110 2880 150 {}
+N 2880 150 2880 190 {}
+N 2880 150 3100 150 {}
+N 3100 150 3100 190 {}
 N 2420 40 2420 300 {}
 N 2420 300 3300 300 {}
 N 3300 300 3620 300 {}
@@ -234,6 +242,9 @@ N 500 440 820 440 {}
 N 820 440 980 440 {}
 N 980 440 1320 440 {}
 N 1320 440 2880 440 {}
-N 2880 440 3300 440 {}
+N 2880 440 3100 440 {}
+N 3100 440 3300 440 {}
+N 3100 220 3100 250 {}
+N 3100 250 3100 440 {}
 N 3300 440 3620 440 {}
 N 3620 440 3980 440 {}

@@ -77,16 +77,24 @@ def test_mac_refuses_a_short_record(tmp_path):
         post_mac.figures(str(tmp_path / "none.txt"))
 
 
-def wake_record(path, settle=0.3e-6, ready_late=True, excursion=0.0):
+def wake_record(path, settle=0.3e-6, ready_late=True, excursion=0.0, x_errors=(0.0, 0.0), sign=1, bump=0.0,
+                columns=9):
     t = np.arange(0, 6e-6, 2e-9)
     pd_fall, en_rise, clamp_fall = 0.5337e-6, 0.75e-6, 1.55e-6
     ready_rise = 2.05e-6 if ready_late else 1.4e-6
     vmid = 1.65 * (1 - np.exp(-np.clip(t - en_rise, 0, None) / 0.05e-6))
-    out = np.where(t < clamp_fall, vmid, 1.65 + 0.6 * (1 - np.exp(-(t - clamp_fall) / (settle / np.log(100)))))
+    rise = 1 - np.exp(-(t - clamp_fall) / (settle / np.log(100)))
+    out = np.where(t < clamp_fall, vmid, 1.65 + sign * 0.6 * rise)
     out = out + np.where((t > 1.45e-6) & (t < 1.5e-6), excursion, 0.0)
+    out = out + np.where((t > 2.3e-6) & (t < 2.32e-6), bump, 0.0)
+    near = (t > 1.4e-6) & (t < 1.7e-6)
+    b = np.full(t.size, 0.8)
+    x1 = b + np.where(near, x_errors[0], 0.0)
+    x2 = b + np.where(near, x_errors[1], 0.0)
     vddl = 1.2
-    write(path, t, [out, vmid, np.where(t < pd_fall, vddl, 0.0), np.where(t < clamp_fall, vddl, 0.0),
-                    np.where(t < en_rise, 0.0, vddl), np.where(t < ready_rise, 0.0, vddl)])
+    record = [out, vmid, np.where(t < pd_fall, vddl, 0.0), np.where(t < clamp_fall, vddl, 0.0),
+              np.where(t < en_rise, 0.0, vddl), np.where(t < ready_rise, 0.0, vddl), x1, x2, b]
+    write(path, t, record[:columns])
 
 
 def test_wake_times_and_checks(tmp_path):
@@ -96,10 +104,34 @@ def test_wake_times_and_checks(tmp_path):
     assert values["wake_us"] == pytest.approx(1.55 - 0.5337 + 0.3, abs=0.01)
     assert values["clamp_mv"] < 1
     assert values["ready_err_pct"] < 0.1
+    assert values["x_b_mv"] < 1e-6 and values["x_diff_mv"] < 1e-6
+    assert values["overshoot_pct"] < 1e-6
     wake_record(path, settle=0.6e-6, excursion=0.05)
     slower = post_wake.figures(str(path), 3.3, 1.2)
     assert slower["wake_us"] == pytest.approx(values["wake_us"] + 0.3, abs=0.01)
     assert slower["clamp_mv"] == pytest.approx(50, abs=1)
+
+
+def test_wake_x_at_release_takes_the_worse_side(tmp_path):
+    path = tmp_path / "wake.txt"
+    wake_record(path, x_errors=(1.5e-3, -0.4e-3))
+    values = post_wake.figures(str(path), 3.3, 1.2)
+    assert values["x_b_mv"] == pytest.approx(1.5, abs=1e-6)
+    assert values["x_diff_mv"] == pytest.approx(1.9, abs=1e-6)
+    wake_record(path, x_errors=(0.4e-3, -1.5e-3))
+    values = post_wake.figures(str(path), 3.3, 1.2)
+    assert values["x_b_mv"] == pytest.approx(1.5, abs=1e-6)
+    assert values["x_diff_mv"] == pytest.approx(1.9, abs=1e-6)
+
+
+def test_wake_overshoot_follows_the_step(tmp_path):
+    path = tmp_path / "wake.txt"
+    wake_record(path, bump=0.06)
+    assert post_wake.figures(str(path), 3.3, 1.2)["overshoot_pct"] == pytest.approx(10, abs=0.1)
+    wake_record(path, sign=-1, bump=-0.03)
+    assert post_wake.figures(str(path), 3.3, 1.2)["overshoot_pct"] == pytest.approx(5, abs=0.1)
+    wake_record(path, sign=-1, bump=0.03)
+    assert post_wake.figures(str(path), 3.3, 1.2)["overshoot_pct"] == pytest.approx(0, abs=1e-6)
 
 
 def test_wake_sees_an_early_ready_and_refuses_disorder(tmp_path):
@@ -109,6 +141,13 @@ def test_wake_sees_an_early_ready_and_refuses_disorder(tmp_path):
         post_wake.figures(str(path), 3.3, 1.2)
     with pytest.raises(measure.MeasureError):
         post_wake.figures(str(tmp_path / "none.txt"), 3.3, 1.2)
+
+
+def test_wake_refuses_a_record_without_the_x_nodes(tmp_path):
+    path = tmp_path / "wake.txt"
+    wake_record(path, columns=6)
+    with pytest.raises(measure.MeasureError):
+        post_wake.figures(str(path), 3.3, 1.2)
 
 
 def test_supply_takes_the_worse_power_down(tmp_path):
