@@ -5,7 +5,7 @@
 // ready. pd and the reset release both pass two-flop synchronisers, and pd returns the macro to OFF from any state.
 module camdcc_seq #(
     parameter int N_START  = 8,
-    parameter int N_SETTLE = 5
+    parameter int N_SETTLE = 6
 ) (
     input  logic clk,
     input  logic rst_n,

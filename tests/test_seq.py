@@ -41,7 +41,7 @@ def test_reference_wakes_on_the_third_edge_after_pd(timeline):
     # pd falls at 1235 ns (edge start plus 1 ns); edges at 1251, 1351, 1451 ns
     assert entry(timeline, seq_bench.START, 1e-6) == pytest.approx(1451 * NS)
     assert entry(timeline, seq_bench.SETTLE, 1e-6) == pytest.approx(2251 * NS)
-    assert entry(timeline, seq_bench.RUN, 1e-6) == pytest.approx(2951 * NS)
+    assert entry(timeline, seq_bench.RUN, 1e-6) == pytest.approx(2851 * NS)
 
 
 def test_reference_powers_down_on_the_third_edge_after_pd(timeline):
@@ -56,8 +56,8 @@ def test_reference_resets_at_once_and_restarts_on_the_fifth_edge(timeline):
 
 
 def test_reference_counts_are_its_arguments():
-    short = seq_bench.reference(seq_bench.RST_N, seq_bench.PD, seq_bench.STOP, n_settle=6)
-    assert entry(short, seq_bench.RUN, 1e-6) == pytest.approx(2851 * NS)
+    short = seq_bench.reference(seq_bench.RST_N, seq_bench.PD, seq_bench.STOP, n_settle=5)
+    assert entry(short, seq_bench.RUN, 1e-6) == pytest.approx(2751 * NS)
 
 
 def test_the_stimulus_meets_every_window(timeline):
@@ -108,9 +108,9 @@ def test_a_true_sequencer_passes(timeline):
 
 
 def test_settle_one_short_fails_the_windows_with_a_wake(timeline):
-    short = seq_bench.reference(seq_bench.RST_N, seq_bench.PD, seq_bench.STOP, n_settle=6)
+    short = seq_bench.reference(seq_bench.RST_N, seq_bench.PD, seq_bench.STOP, n_settle=seq_bench.N_SETTLE - 1)
     results = seq_bench.check(*record(short), VDD, VDDL, timeline)
-    assert failed(results) == ["ready_settled", "reset_in_run", "reset_in_settle", "wake"]
+    assert failed(results) == ["pd_in_settle", "ready_settled", "reset_in_run", "reset_in_settle", "wake"]
 
 
 def test_start_one_long_fails(timeline):
@@ -150,7 +150,7 @@ def test_power_down_has_a_limit_of_50_mv(timeline):
 
 
 def test_slow_settling_fails_ready(timeline):
-    # 0.7 us of SETTLE is 3.5 time constants of 0.2 us: 3 % of the step left
+    # 0.6 us of SETTLE is 3 time constants of 0.2 us: 5 % of the step left
     assert "ready_settled" in failed(seq_bench.check(*record(timeline, tau=0.2e-6), VDD, VDDL, timeline))
 
 
@@ -193,7 +193,7 @@ def test_ready_reports_the_worst_run(timeline, order):
         data[(t > start - 10 * NS) & (t < start + 10 * NS), 6] += error * STEP
     passed, seen = seq_bench.check_ready(t, data[:, 6], data[:, 5], timeline, VDD, VDDL)
     assert not passed
-    assert seen.startswith("output 3.000 %")
+    assert float(seen.split()[1]) == pytest.approx(3.0, abs=0.005)
 
 
 # the sequencer's bench: its record

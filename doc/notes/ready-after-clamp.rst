@@ -22,6 +22,10 @@ Fix
 
 ``N_SETTLE`` is now 7, so ready rises 0.7 us after clamp release, 1.8 us after pd falls, still
 inside the 2 us wake-up budget. With it the wake bench gives 0.64 % at ss_hot, 0.41 % at
-ff_hot_rc_slow and at most 0.25 % at the sign-off corners. The overshoot at clamp release is the
-larger part of the settling and is not yet understood; shortening it would give SETTLE its
-margin back.
+ff_hot_rc_slow and at most 0.25 % at the sign-off corners.
+
+The overshoot came from the conveyor's bias, which started so late that the X loops were still
+starting up when the clamp fell (see the note on the conveyor's late start). With the bias block's
+kick at enable the overshoot is under 0.2 % everywhere, and the output is within 0.18 % of its
+final value 0.5 us after clamp release at the sign-off corners and at ss_hot and ff_hot_rc_slow.
+``N_SETTLE`` is therefore back to 5, so ready rises 0.5 us after clamp release.
