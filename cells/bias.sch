@@ -391,7 +391,7 @@ T {0.3 pF} 5170 140 0 0 0.18 0.18 {}
 T {long devices: tm\nfalls slowly} 5200 160 0 0 0.18 0.18 {}
 T {the TG opens first,\nthe sink stops two\ngate delays later} 5620 160 0 0 0.18 0.18 {}
 T {four units of the\nconveyor's PMOS\ndiode: at 40 uA the\nbranch sits where\nib_mdcc settles} 6380 -470 0 0 0.18 0.18 {}
-T {four units of\nMK0 and MK0C} 6380 150 0 0 0.18 0.18 {}
+T {four units of MK0;\nMXC switches it, off\nnc so that the kick's\nend leaves the\ncascode line alone} 6380 150 0 0 0.18 0.18 {}
 T {holds kn off\nafter the kick} 6010 -360 0 0 0.18 0.18 {}
 T {joins kn to\nib_mdcc while\nthe kick lasts} 6720 -240 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5000 -420 0 0 {name=MT1 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -458,21 +458,9 @@ N 5900 -70 5900 0 {lab=kickd}
 N 5900 0 5900 70 {lab=kickd}
 N 5900 0 5980 0 {lab=kickd}
 C {lab_pin.sym} 5980 0 0 1 {name=l66 sig_type=std_logic lab=kickd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 6120 180 0 0 {name=MXG l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 6100 180 0 0 {name=l67 sig_type=std_logic lab=kickd}
-C {lab_pin.sym} 6140 150 0 1 {name=l68 sig_type=std_logic lab=ir}
-C {lab_pin.sym} 6140 180 0 1 {name=l69 sig_type=std_logic lab=vss}
-N 6140 210 6140 260 {lab=xg}
-N 6140 260 6220 260 {lab=xg}
-N 6220 260 6300 260 {lab=xg}
-C {lab_wire.sym} 6260 260 0 0 {name=w70 sig_type=std_logic lab=xg}
-C {sg13g2_pr/sg13_hv_nmos.sym} 6200 340 0 0 {name=MXL l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 6180 340 0 0 {name=l71 sig_type=std_logic lab=kickbd}
-N 6220 260 6220 310 {lab=xg}
-N 6220 340 6220 370 {lab=vss}
-N 6220 370 6220 440 {lab=vss}
+N 6220 260 6300 260 {lab=ir}
 C {sg13g2_pr/sg13_hv_nmos.sym} 6320 100 0 0 {name=MXC l=1u w=64u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 6300 100 0 0 {name=l72 sig_type=std_logic lab=nc}
+C {lab_pin.sym} 6300 100 0 0 {name=l72 sig_type=std_logic lab=kickd}
 C {lab_pin.sym} 6340 100 0 1 {name=l73 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 6320 260 0 0 {name=MX l=2u w=64u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 6340 130 6340 230 {lab=kx}
@@ -527,5 +515,6 @@ N 5140 440 5300 440 {lab=vss}
 N 5300 440 5500 440 {lab=vss}
 N 5500 440 5700 440 {lab=vss}
 N 5700 440 5900 440 {lab=vss}
-N 5900 440 6220 440 {lab=vss}
-N 6220 440 6340 440 {lab=vss}
+
+N 5900 440 6340 440 {lab=vss}
+C {lab_pin.sym} 6220 260 0 0 {name=l67 sig_type=std_logic lab=ir}

@@ -26,6 +26,14 @@ ff_hot_rc_slow and at most 0.25 % at the sign-off corners.
 
 The overshoot came from the conveyor's bias, which started so late that the X loops were still
 starting up when the clamp fell (see the note on the conveyor's late start). With the bias block's
-kick at enable the overshoot is under 0.2 % everywhere, and the output is within 0.18 % of its
-final value 0.5 us after clamp release at the sign-off corners and at ss_hot and ff_hot_rc_slow.
-``N_SETTLE`` is therefore back to 5, so ready rises 0.5 us after clamp release.
+kick at enable the overshoot is under 0.2 % everywhere, and 0.6 us after clamp release the output
+is within 0.16 % of its final value at the sign-off corners and at ss_hot and ff_hot_rc_slow.
+``N_SETTLE`` is now 6, so ready rises 0.6 us after clamp release. Five cycles would also hold (at
+most 0.17 % at 0.5 us), but the sequencer's bench asserts pd in SETTLE at a time that five cycles
+would turn into one cycle of RUN, so that window would no longer test what it is named for.
+
+With six cycles the wake bench gives WRTT (tt), WRSS (ss_cold), WRFF (ff_hot), WRSH (ss_hot,
+100 C) and WRFR (ff_hot_rc_slow, 100 C) for ``wake_ready``
+(``signoff sim signoff/camdcc.toml wake --corner C --samples 0``, and
+``signoff sim records/camdcc_records.toml wake --corner C --at temp=100 --samples 0`` for the
+crossings).
