@@ -54,14 +54,15 @@ Two cases missed:
 
 * ready. At ss_hot and ff_hot_rc_slow the output was 2.06 % and 1.06 % from its final value when
   ready rose, because the output takes about 0.55 us after clamp release to reach 1 % there and
-  the sequencer's SETTLE state lasted 0.5 us. SETTLE now lasts seven cycles (see the note on
+  the sequencer's SETTLE state lasted 0.5 us. SETTLE then went to seven cycles (see the note on
   ready after clamp release); the last column shows every crossing within 1 % with it, and the
-  sign-off corners keep the ``wake_ready`` row.
+  sign-off corners keep the ``wake_ready`` row. The slow settling was the conveyor's late start,
+  since fixed in the bias block, and SETTLE is now six cycles (see below).
 * ls_cold (sf, 3.6 V, 0 C). The bw bench found no operating point: dynamic and true gmin
   stepping, source stepping and the transient fallback all failed. The mac, wake, startup and
   supply benches, which start from a power-on transient, worked. A copy of the bw deck with the
   TIA replaced by an ideal amplifier converged by dynamic gmin stepping, so the TIA's operating
-  point at that crossing is the open case. It stays in ``signoff/pending``.
+  point at that crossing is the open case. It was found later in cell clamp (see below).
 
 Three further attempts at the ls_cold operating point were made on copies of the bw deck as
 signoff wrote it (``signoff sim records/camdcc_records.toml bw --corner ls_cold --at temp=0``,
@@ -79,6 +80,25 @@ run folder spec/bw/ls_cold_temp_0.0), each run alone with ngspice:
 
 The macro works at this crossing in every bench that starts from a power-on transient, so what
 stays open is ngspice's DC solution of the TIA there, not the circuit.
+
+After the bias block's kick and the clamp's island tie
+------------------------------------------------------
+
+Two changes followed: the bias block starts the conveyor's bias with a kick at enable (see the
+note on the conveyor's late start), and cell clamp ties its precharge island to vss while the
+precharge is off (see the note on the floating clamp island). The island, held only by leakage at
+0 C, was what kept the bw bench from an operating point at ls_cold. The benches of ``make
+crossings`` were run again at ls_cold, one at a time, with
+``signoff sim records/camdcc_records.toml BENCH --corner ls_cold --at temp=0 --samples 0``, and the
+wake bench at ss_hot and ff_hot_rc_slow with ``--at temp=100``, on the circuit with SETTLE at six
+cycles (leaf schematics with the drawn array and conveyor extracted).
+
+LSTABLE
+
+The bw bench now finds its operating point at ls_cold by dynamic gmin stepping. The same bench on
+the earlier circuit with only the island tie added gave 2.92 MHz as well, so the tie alone is the
+fix. At ss_hot and ff_hot_rc_slow the output was within WRSH and WRFR of its final value when ready
+rose, with SETTLE at six cycles.
 
 The bias block alone in power-down (``bias_pd``, ff_hot) drew 0.0027 uA from vdd and the
 reference together. Its first attempt in this run stopped with "timestep too small" at the level

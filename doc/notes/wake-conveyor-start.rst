@@ -27,15 +27,15 @@ Fix
 
 The bias block gives ib_mdcc a kick at enable that ends by itself. While it lasts, a transmission
 gate (MGN, MGP) joins the line to a branch of four units of the conveyor's own diode (MD 160/6 um,
-RD rppd 8/232 um) fed by four units of the iref mirror (MX, MXC). The line then carries five times
-its current through a fifth of its impedance, and settles where it will settle alone, so nothing
-moves much when the branch lets go.
+RD rppd 8/232 um) fed by four units of the iref mirror (MX, switched by MXC). The line then carries
+five times its current through a fifth of its impedance, and settles where it will settle alone, so
+nothing moves much when the branch lets go.
 
 A timer ends the kick about 0.45 us after enable at tt (0.55 us at ss_cold, 0.4 us at ff_hot). A
 1.25 uA copy of the core current (MT on nb) discharges a 0.3 pF cmim from vdd into a slow inverter.
-The transmission gate opens first, and two gate delays later the sink's gate is switched from ir
-to vss and MKP pulls the branch's node to vdd, so it never floats. In power-down the timer sits at
-vdd with its sink off and nothing in the kick draws current.
+The transmission gate opens first. Two gate delays later MXC opens the sink and MKP pulls the
+branch's node to vdd, so it never floats. In power-down the timer sits at vdd with its sink off and
+nothing in the kick draws current.
 
 Three earlier versions did not hold over the corners (prototype runs of the wake deck):
 
@@ -49,7 +49,10 @@ Three earlier versions did not hold over the corners (prototype runs of the wake
   moved. The core current has no such dump.
 
 Cutting the sink at the same moment as the gate opened let the diode pull the line up by 20 mV at
-tt, hence the order above.
+tt, hence the order above. With the sink cascoded from nc and switched at its gate, the kick's end
+coupled into nc, which is a weak line fed by rhigh, and moved ib_tia by 7 % for a few nanoseconds,
+so the startup row read 0.48 us at tt instead of 0.25 us (``signoff sim signoff/camdcc.toml startup
+--corner tt --samples 0``). MXC now switches the sink and nc carries nothing of the kick.
 
 Results
 -------
