@@ -93,12 +93,19 @@ crossings`` were run again at ls_cold, one at a time, with
 wake bench at ss_hot and ff_hot_rc_slow with ``--at temp=100``, on the circuit with SETTLE at six
 cycles (leaf schematics with the drawn array and conveyor extracted).
 
-LSTABLE
+================= ======= ====== ====== ======= ====== ====== ====== ====== ====== ======= =========
+crossing          startup mac    bw     peaking iact   ipd    wake   ready  X - B  X1 - X2 overshoot
+                  (us)    (% FS) (MHz)  (dB)    (mA)   (uA)   (us)   (%)    (mV)   (mV)    (%)
+================= ======= ====== ====== ======= ====== ====== ====== ====== ====== ======= =========
+ls_cold, 0 C      0.246   0.30   2.92   0       0.927  0.194  1.29   0.008  0.04   0.021   0.000
+ss_hot, 100 C                                                 1.35   0.086  0.14   0.062   0.09
+ff_hot_rc_slow                                                1.37   0.005  0.44   0.025   0.01
+================= ======= ====== ====== ======= ====== ====== ====== ====== ====== ======= =========
 
-The bw bench now finds its operating point at ls_cold by dynamic gmin stepping. The same bench on
-the earlier circuit with only the island tie added gave 2.92 MHz as well, so the tie alone is the
-fix. At ss_hot and ff_hot_rc_slow the output was within WRSH and WRFR of its final value when ready
-rose, with SETTLE at six cycles.
+The bw bench now finds its operating point at ls_cold by dynamic gmin stepping and meets its
+rows there. The same bench on the earlier circuit with only the island tie added gave 2.92 MHz as
+well, so the tie alone is the fix. Every other row of those benches held at ls_cold (wake_clamp
+2.22 mV, vb_pin 0.020 uA, x_common 0.073 mV). At the other crossings only the wake bench was run again.
 
 The bias block alone in power-down (``bias_pd``, ff_hot) drew 0.0027 uA from vdd and the
 reference together. Its first attempt in this run stopped with "timestep too small" at the level

@@ -31,19 +31,22 @@ Results
 -------
 
 ``signoff sim records/camdcc_records.toml bw --corner ls_cold --at temp=0 --samples 0`` now finds
-its operating point by dynamic gmin stepping and gives BWLS MHz and PKLS dB of peaking (leaf
+its operating point by dynamic gmin stepping and gives 2.92 MHz with 0 dB of peaking (leaf
 schematics with the drawn array and conveyor extracted). The same run on the earlier circuit with
-only this change in cell clamp CLAMPONLY.
+only MTI added gave the same 2.92 MHz, so the tie alone is the fix.
 
-The clamp's own rows hold (``signoff sim signoff/camdcc.toml wake|supply --corner C --samples 0``):
+The clamp's own rows and the power-down current still hold
+(``signoff sim signoff/camdcc.toml wake --corner C --samples 0`` and the same for supply):
 
-=========== ============================= ============================
-corner      wake_clamp (mV), before, after ipd (uA), before, after
-=========== ============================= ============================
-tt          5.06, WCTT                    0.224, IPDTT
-ss_cold     7.02, WCSS                    0.180, IPDSS
-ff_hot      6.03, WCFF                    0.299, IPDFF
-=========== ============================= ============================
+=========== ======================== ===================
+corner      wake_clamp (mV)          ipd (uA)
+            before, after            before, after
+=========== ======================== ===================
+tt          5.06, 1.82               0.224, 0.225
+ss_cold     7.02, 2.23               0.180, 0.180
+ff_hot      6.03, 3.70               0.299, 0.301
+=========== ======================== ===================
 
 The after column also carries the bias block's kick at enable (see the note on the conveyor's late
-start), which leaves power-down alone.
+start), which changes what the X loops do while the clamp holds; the two changes were not run apart
+for wake_clamp. The ipd before is that of run H.

@@ -1,5 +1,5 @@
 Ready after clamp release
-========================
+=========================
 
 Symptom
 -------
@@ -26,14 +26,14 @@ ff_hot_rc_slow and at most 0.25 % at the sign-off corners.
 
 The overshoot came from the conveyor's bias, which started so late that the X loops were still
 starting up when the clamp fell (see the note on the conveyor's late start). With the bias block's
-kick at enable the overshoot is under 0.2 % everywhere, and 0.6 us after clamp release the output
-is within 0.16 % of its final value at the sign-off corners and at ss_hot and ff_hot_rc_slow.
-``N_SETTLE`` is now 6, so ready rises 0.6 us after clamp release. Five cycles would also hold (at
-most 0.17 % at 0.5 us), but the sequencer's bench asserts pd in SETTLE at a time that five cycles
-would turn into one cycle of RUN, so that window would no longer test what it is named for.
+kick at enable the overshoot is at most 0.12 %, and 0.6 us after clamp release the output is within
+0.09 % of its final value at the sign-off corners and at ss_hot and ff_hot_rc_slow. ``N_SETTLE`` is
+now 6, so ready rises 0.6 us after clamp release. Five cycles would also hold (at most 0.12 % at
+0.5 us), but the sequencer's bench asserts pd in SETTLE at a time that five cycles would turn into
+one cycle of RUN, so that window would no longer test what it is named for.
 
-With six cycles the wake bench gives WRTT (tt), WRSS (ss_cold), WRFF (ff_hot), WRSH (ss_hot,
-100 C) and WRFR (ff_hot_rc_slow, 100 C) for ``wake_ready``
-(``signoff sim signoff/camdcc.toml wake --corner C --samples 0``, and
-``signoff sim records/camdcc_records.toml wake --corner C --at temp=100 --samples 0`` for the
-crossings).
+With six cycles, ``wake_ready`` reads 0.005 % (tt), 0.041 % (ss_cold), 0.058 % (ff_hot), 0.086 %
+(ss_hot, 100 C) and 0.005 % (ff_hot_rc_slow, 100 C), from
+``signoff sim signoff/camdcc.toml wake --corner C --samples 0`` and, for the crossings,
+``signoff sim records/camdcc_records.toml wake --corner C --at temp=100 --samples 0`` (leaf
+schematics with the drawn array and conveyor extracted).

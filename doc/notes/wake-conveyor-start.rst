@@ -4,8 +4,8 @@ Wake: the conveyor starts late
 Symptom
 -------
 
-After clamp release the wake bench's output overshot its final value by 19.9 % of the step at tt,
-11.9 % at ss_cold and 99 % at ff_hot (table below). At tt, X stood up to 23.6 mV above B when the
+After clamp release the wake bench's output overshot its final value by 20.0 % of the step at tt,
+11.7 % at ss_cold and 99 % at ff_hot (table below). At tt, X stood up to 23.8 mV above B when the
 clamp fell, after sagging to 0.6 V in the 0.2 us before it.
 
 Cause
@@ -63,25 +63,25 @@ crossings, leaf schematics with the drawn array and conveyor extracted. X is rea
 pin falls. "Before" is the earlier circuit run with the same wake deck, SETTLE at seven cycles;
 "after" is this circuit with SETTLE at six (see the note on ready after clamp release).
 
-==================== ========= ========= ============ =========== ========== ===========
-corner               overshoot X - B     X1 - X2      wake        ready      wake_clamp
-                     (%)       (mV)      (mV)         (us)        (%)        (mV)
-==================== ========= ========= ============ =========== ========== ===========
-tt, before           19.9      23.6      1.30         1.386       0.154      5.01
-tt, after            0.05      0.03      0.003        1.282       0.035      2.57
-ss_cold, before      11.9      10.1      2.43         1.500       0.246      7.02
-ss_cold, after       0.02      0.48      0.029        1.342       0.024      3.01
-ff_hot, before       99.0      31.2      15.5         1.382       0.204      5.99
-ff_hot, after        0.17      1.30      0.53         1.244       0.075      3.74
-ss_hot, after        0.18      0.52      0.029        1.332       0.159      2.04
-ff_hot_rc_slow, aft. 0.12      0.09      0.042        1.342       0.113      2.39
-==================== ========= ========= ============ =========== ========== ===========
+====================== ========= ========= ============ =========== ========== ===========
+corner                 overshoot X - B     X1 - X2      wake        ready      wake_clamp
+                       (%)       (mV)      (mV)         (us)        (%)        (mV)
+====================== ========= ========= ============ =========== ========== ===========
+tt, before             20.0      23.8      1.35         1.386       0.154      5.06
+tt, after              0.005     0.08      0.021        1.288       0.005      1.82
+ss_cold, before        11.7      9.90      2.41         1.500       0.247      7.02
+ss_cold, after         0.000     0.13      0.041        1.360       0.041      2.23
+ff_hot, before         99.0      30.5      15.4         1.382       0.204      6.03
+ff_hot, after          0.12      1.05      0.30         1.242       0.058      3.70
+ss_hot, after          0.09      0.14      0.062        1.348       0.086      1.21
+ff_hot_rc_slow, after  0.01      0.44      0.025        1.365       0.005      2.04
+====================== ========= ========= ============ =========== ========== ===========
 
 At ff_hot the output first fell 27 % of the step below mid-rail and then rose to twice the step
 before the fix. What is left there now is the X loops' own start-up, which takes about 0.5 us from
 the moment ib_mdcc arrives, so at ff_hot the loops are up with little to spare. The kick brings
 ib_mdcc within 70 mV of its final value about 0.3 us after enable at tt, ss_cold and ff_hot
-(prototype runs of the same circuit); before, it took 0.75 us at tt. With the loops up while the
+(prototype runs with the sink switched at its gate); before, it took 0.75 us at tt. With the loops up while the
 clamp holds, the output also sits closer to mid-rail in that time (wake_clamp). The rows
 ``wake_x`` (at most 2 mV), ``wake_x_diff`` (at most 1 mV) and ``wake_overshoot`` (at most 5 %)
 hold it.
