@@ -102,10 +102,10 @@ ss_hot, 100 C                                                 1.35   0.086  0.14
 ff_hot_rc_slow                                                1.37   0.005  0.44   0.025   0.01
 ================= ======= ====== ====== ======= ====== ====== ====== ====== ====== ======= =========
 
-The bw bench now finds its operating point at ls_cold by dynamic gmin stepping and meets its
-rows there. The same bench on the earlier circuit with only the island tie added gave 2.92 MHz as
-well, so the tie alone is the fix. Every other row of those benches held at ls_cold (wake_clamp
-2.22 mV, vb_pin 0.020 uA, x_common 0.073 mV). At the other crossings only the wake bench was run again.
+The bw bench now finds its operating point at ls_cold by dynamic gmin stepping and meets its rows
+there. The same bench on the earlier circuit with only the island tie added gave 2.92 MHz as well,
+so the tie alone is the fix. Every other row of those benches held at ls_cold (wake_clamp 2.22 mV,
+vb_pin 0.020 uA, x_common 0.073 mV). At the other crossings only the wake bench was run again.
 
 The bias block alone in power-down (``bias_pd``, ff_hot) drew 0.0027 uA from vdd and the
 reference together. Its first attempt in this run stopped with "timestep too small" at the level
