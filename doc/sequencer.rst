@@ -16,14 +16,14 @@ state     en   clamp ready leaves
 ========= ==== ===== ===== ============================================================
 OFF       0    1     0     for START when the synchronised pd is low
 START     1    1     0     for SETTLE after 8 cycles (``N_START``)
-SETTLE    1    0     0     for RUN after 7 cycles (``N_SETTLE``)
+SETTLE    1    0     0     for RUN after 6 cycles (``N_SETTLE``)
 RUN       1    0     1     only through pd or reset
 ========= ==== ===== ===== ============================================================
 
 pd and rst_n each pass two flip-flops. The pd synchroniser resets to power-down, and pd high
 returns every state to OFF. Counted from the clock, en rises on the third rising edge after pd
-falls, the clamp is released 0.8 us later and ready rises 0.7 us after that, so ready follows pd
-by 1.7 to 1.8 us. pd high takes the outputs to OFF on the third edge after it rises. rst_n low
+falls, the clamp is released 0.8 us later and ready rises 0.6 us after that, so ready follows pd
+by 1.6 to 1.7 us. pd high takes the outputs to OFF on the third edge after it rises. rst_n low
 resets every register at once; after it rises the logic leaves reset on the second edge, so with
 pd already low the macro is enabled on the fifth edge.
 

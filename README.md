@@ -54,7 +54,7 @@ and the main curves.
 | bias | cells/bias.sch | beta multiplier with gated start-up (gm-constant lines for tia and buffers), iref mirror for mdcc, power-down switches |
 | ls | cells/ls.sch | 1.2 V to vdd level shifter |
 | camdcc | spice/camdcc.spice | the macro: leaf cells with estimated wire loads, the drawn array and conveyor extracted |
-| camdcc_seq | rtl/camdcc_seq.sv | wake-up sequencer: OFF, START (8 cycles, clamped), SETTLE (7 cycles), RUN (ready) |
+| camdcc_seq | rtl/camdcc_seq.sv | wake-up sequencer: OFF, START (8 cycles, clamped), SETTLE (6 cycles), RUN (ready) |
 
 ## Pins
 
