@@ -9,7 +9,7 @@ array set terminals {
     MZ1 {zcas1 mirror zdeg1}  MZ2 {zcas2 mirror zdeg2}
     MZC1 {mirror pcas zcas1}  MZC2 {z pcas zcas2}
     MK1 {z gate copy1}        MK2 {mirror gate copy2}
-    MC1 {copy1 sink1 cdeg1}   MC2 {copy2 sink2 cdeg2}
+    MC1 {copy1 lag1 cdeg1}    MC2 {copy2 sink2 cdeg2}
     MS1 {x1 sink1 sdeg1}      MS2 {x2 sink2 sdeg2}
     MP2 {drain1 ib pdeg4}     MP5 {drain2 ib pdeg5}
     MF1 {drain1 cas fol1}     MF2 {drain2 cas fol2}
@@ -32,6 +32,7 @@ array set terminals {
     RMPB {vdd pdeg0}   RMPN {vdd pdeg1}
     RPC {vdd pcdeg}    RSH {cas gate}
     RD1 {vss vss}      RD2 {vss vss}
+    RG1A {lagm1 sink1} RG1B {lagm1 lag1}
     RCC1 {comp1 vss}   RCC2 {comp2 vss}
 }
 
@@ -41,9 +42,12 @@ array set terminals {
 # neighbours; vss and vdd close the two ends.
 set side1 {comp1 drain1 pdeg4 zdeg1 zcas1 z copy1 cdeg1 sdeg1 fol1 sink1 x1}
 set side2 {comp2 drain2 pdeg5 zdeg2 zcas2 mirror copy2 cdeg2 sdeg2 fol2 sink2 x2}
-set nets [concat vss {b replica gate shift cas ib pdeg0 pdeg1 pdeg2 pdeg3 nbias pcas pcdeg en_h en_hb} \
+set nets [concat vss {b replica gate shift cas ib pdeg0 pdeg1 pdeg2 pdeg3 nbias pcas pcdeg en_h en_hb lag1} \
     $side1 [lreverse $side2] vdd]
 set pins {vdd vss x1 x2 b z ib en_h en_hb nbias drain1 drain2 sink1 sink2}
+
+# The joint of the two lag halves stays on its metal3 track above the bank
+set bank_local {lagm1}
 
 # One generated cell for each size, kept for reuse. Widths are per finger:
 # every finger of a matched device is its own instance, so that fingers of
@@ -278,13 +282,16 @@ proc names_of {items} {
     return $names
 }
 
-# Resistor bank, left: 30 kOhm units and RSH. Matched pairs mirror about the
-# bank's centre (RS1/RS2 and RC1/RC2 common-centroid, RZ1/RZ2, RMP2/RMP5),
-# with a dummy at each end. The loop zero resistors need no match and stand
-# outside the dummies.
+# Resistor bank, left: 30 kOhm units, RSH and the two halves of side 1's
+# gate lag. Matched pairs mirror about the bank's centre (RS1/RS2 and
+# RC1/RC2 common-centroid, RZ1/RZ2, RMP2/RMP5), with a dummy at each end.
+# RG1A and RG1B stand beside RZ1 and RZ2 with the same centre, so that the
+# lag of side 1 follows the Z mirror's degeneration. The loop zero
+# resistors need no match and stand outside the dummies.
 set bank {}
-foreach name {RCC1 RD1 RS1 RC2 RZ1 RMP2 RMPB RMP1A RPC RMP1B RMPN RMP5 RZ2 RC1 RS2 RD2 RCC2} {
-    lappend bank [list $name rppd 2 232]
+foreach name {RCC1 RD1 RS1 RC2 RG1A RZ1 RMP2 RMPB RMP1A RPC RMP1B RMPN RMP5 RZ2 RG1B RC1 RS2 RD2 RCC2} {
+    set length [expr {[string match RG1* $name] ? 180 : 232}]
+    lappend bank [list $name rppd 2 $length]
 }
 lappend bank [list RSH rppd 1 154]
 set bank_extent [layout::row 0 0 $bank]
@@ -442,7 +449,7 @@ foreach name [names_of $bank] {
 }
 set ordered(top) {}
 set ordered(bottom) {}
-foreach net $nets {
+foreach net [concat $nets $bank_local] {
     foreach end {top bottom} {
         if {[lsearch $bank_nets($end) $net] >= 0} { lappend ordered($end) $net }
     }
@@ -511,8 +518,12 @@ foreach key [array names track_end] {
     lassign [split $key ,] k net
     set y $channel_y($k,$net)
     set net [lindex [split $net :] 0]
-    set tx [track_x $net]
     lassign $track_end($key) low high
+    if {[lsearch $bank_local $net] >= 0} {
+        layout::rect m3 [expr {$low - 0.15}] [expr {$y - 0.15}] [expr {$high + 0.15}] [expr {$y + 0.15}]
+        continue
+    }
+    set tx [track_x $net]
     layout::rect m3 [expr {min($tx, $low) - 0.15}] [expr {$y - 0.15}] [expr {max($tx, $high) + 0.15}] [expr {$y + 0.15}]
     layout::via3 $tx $y
     if {![info exists span($net)]} { set span($net) [list $y $y] }
