@@ -73,8 +73,8 @@ C {lab_wire.sym} 1260 -370 0 0 {name=w71 sig_type=std_logic lab=replica}
 C {lab_wire.sym} 1380 -250 0 0 {name=w72 sig_type=std_logic lab=shift}
 C {lab_wire.sym} 1000 -80 0 0 {name=w76 sig_type=std_logic lab=comp1}
 C {lab_wire.sym} 1640 -80 0 0 {name=w77 sig_type=std_logic lab=comp2}
-C {lab_wire.sym} 670 -300 0 0 {name=w78 sig_type=std_logic lab=lagm1}
-C {lab_wire.sym} 680 -120 0 0 {name=w79 sig_type=std_logic lab=lag1}
+C {lab_wire.sym} 660 -300 0 0 {name=w78 sig_type=std_logic lab=lagm1}
+C {lab_wire.sym} 670 -120 0 0 {name=w79 sig_type=std_logic lab=lag1}
 C {lab_wire.sym} 260 -810 0 0 {name=w73 sig_type=std_logic lab=pdeg0}
 C {lab_wire.sym} 420 -810 0 0 {name=w74 sig_type=std_logic lab=pdeg1}
 C {lab_wire.sym} 580 -810 0 0 {name=w75 sig_type=std_logic lab=pcdeg}
@@ -219,9 +219,9 @@ N 780 -370 780 -150 {lab=copy1}
 N 880 -120 880 -240 {lab=sink1}
 N 680 -240 700 -240 {lab=sink1}
 N 700 -240 720 -240 {lab=sink1}
-N 700 -300 640 -300 {lab=lagm1}
-N 640 -240 640 -120 {lab=lag1}
-N 640 -120 720 -120 {lab=lag1}
+N 700 -300 610 -300 {lab=lagm1}
+N 610 -240 610 -120 {lab=lag1}
+N 610 -120 720 -120 {lab=lag1}
 N 720 -240 880 -240 {lab=sink1}
 N 780 -90 780 -50 {lab=cdeg1}
 N 780 10 780 60 {lab=vss}
@@ -351,9 +351,9 @@ T {as M2: copy drain at B} 790 -388 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 760 -120 0 0 {name=MC1 l=4u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {= MS1, WL 160 um2} 790 -108 0 0 0.12 0.12 {}
 C {sg13g2_pr/rppd.sym} 700 -270 0 0 {name=RG1A w=2u l=180u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {23k: side 1's copy lags as side 2's Z mirror} 600 -336 0 0 0.12 0.12 {}
-C {sg13g2_pr/rppd.sym} 640 -270 0 0 {name=RG1B w=2u l=180u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {2 u wide as RZ1, so the lag tracks the mirror's} 600 -322 0 0 0.12 0.12 {}
+T {23k each: side 1's copy lags as side 2's Z mirror} 600 -356 0 0 0.12 0.12 {}
+C {sg13g2_pr/rppd.sym} 610 -270 0 0 {name=RG1B w=2u l=180u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {2 u wide as RZ1, so the lag tracks the mirror's} 600 -342 0 0 0.12 0.12 {}
 C {sg13g2_pr/rppd.sym} 780 -20 0 0 {name=RC1 w=2u l=232u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {30k, matches RS1} 790 -28 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 920 -120 0 0 {name=MS1 l=4u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}

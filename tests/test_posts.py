@@ -189,6 +189,25 @@ def test_thd_follows_the_drive_frequency(tmp_path, monkeypatch):
     assert post_thd.figures(path)["thd_db"] == pytest.approx(-50.5, abs=0.3)
 
 
+def test_thd_of_the_short_record_at_1meg(tmp_path, monkeypatch):
+    # the deck stops two periods after 5 us of settling, so a 1 MHz record is 7 us long
+    path = str(tmp_path / "thd.txt")
+    t = np.arange(0, 7e-6 + 5e-9, 10e-9)
+    w = 2 * np.pi * 1e6
+    y = 1.65 + 0.2 * np.sin(w * t) + 0.001 * np.sin(2 * w * t) + 0.0004 * np.sin(3 * w * t)
+    write(path, t, [y])
+    monkeypatch.setenv("SIGNOFF_F1", "1meg")
+    figures = post_thd.figures(path)
+    assert figures["h2_db"] == pytest.approx(-46.0, abs=0.2)
+    assert figures["h3_db"] == pytest.approx(-54.0, abs=0.2)
+    assert figures["thd_db"] == pytest.approx(-45.35, abs=0.2)
+
+    # read as the deck's 100 kHz, the same record is shorter than two periods
+    monkeypatch.delenv("SIGNOFF_F1")
+    with pytest.raises(measure.MeasureError):
+        post_thd.figures(path)
+
+
 def test_thd_refuses_a_garbled_frequency(tmp_path, monkeypatch):
     path = str(tmp_path / "thd.txt")
     thd_record(path, 100e3, 0.01)
