@@ -88,3 +88,22 @@ Fix
 
    The drain pair differs most, because en_hb stands beside drain1 and vdd beside drain2. The
    14 fF is under 3 % of the 0.5 pF compensation cap on each drain.
+
+Side 1's gate lag
+-----------------
+
+MC1's gate now reaches sink1 through RG1A and RG1B, two rppd of 2 x 180 um in series, so that
+side 1 reaches z with the same lag as side 2 through the Z mirror (see "mdcc: common X current
+leaking into Z at high frequency"). The two stand in the resistor bank next to RZ1 and RZ2, one
+on each side of the bank's centre, so their centroid is that of the Z mirror's degeneration and
+the other pairs keep theirs. They are shorter than the bank's 232 um units and share its bottom
+edge. Their joint (lagm1) is one metal3 track above the bank with no metal4 track of its own,
+which would be a stub under Metal4's minimum area. lag1 takes a metal4 track beside en_hb and
+runs in the channel over the sinks to the four fingers of MC1.
+
+Summed over every capacitor on the net in the extracted netlist, lag1 carries 54 fF and lagm1
+16 fF, which add to MC1's gate capacitance in the lag. The lengths were chosen on the schematic
+and hold on the extraction: the two sides' paths to z differ by 0.4 deg at 2 MHz at tt. sink1
+now carries 2.7 fF more than sink2 (132.7 against 130.0 fF on the same count), the lag1 track
+beside it. ``signoff run signoff/mdcc.toml`` ends SIGNOFF PASS with DRC, LVS, x_track, the rule
+script and the new row z_leak.
