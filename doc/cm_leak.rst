@@ -21,20 +21,27 @@ measurement ``benches/post_cmleak.py``. The row ``cm_leak`` (stretch, outside CI
 Results
 -------
 
-Run on the circuit with the bias block's resistor-fed cascode line, the resized input buffers and
-the zero in each X loop (2026-12-24):
+Run on the conveyor with side 1's gate lag (RG1A, RG1B) and the input buffers' tap drive, with
+``signoff sim records/camdcc_records.toml cmleak --corner tt --samples 30 -j 2 --out
+build/records/cm_leak`` (the command of ``make cm-leak`` on two cores, 889 s on a shared machine):
 
 ============================== ==========================================
 figure                         value (30 samples, tt)
 ============================== ==========================================
-leak_pct, range                -0.146 to +0.120 % FS
-leak_pct, sigma                0.073 % FS
-leak_pct, abs(mean) + 3 sigma  0.223 % FS (met, limit 1 % FS)
-even_pct, range                -0.093 to +0.099 % FS
-full scale, range              0.803 to 0.826 V
+leak_pct, range                -0.125 to +0.108 % FS
+leak_pct, sigma                0.082 % FS
+leak_pct, abs(mean) + 3 sigma  0.264 % FS (met, limit 1 % FS)
+even_pct, range                -0.126 to +0.100 % FS
+full scale, range              0.805 to 0.812 V
 ============================== ==========================================
 
-The same command gave 0.278 % FS on the circuit before those three changes and 0.30 % FS on the
-first cut (40 uA a side, schematic conveyor, an ideal reference current). With the balanced
-half-swing drive the X terminals carry little common-mode current, so the leak stays well inside
-the function bar without a Z-ratio trim.
+The gate lag carries no DC current, so it leaves the static side-to-side match as it was. The
+samples are not those of the earlier record, since devices were added to the conveyor and the
+buffers, and 30 samples give sigma to about 13 %.
+
+The previous record, on the circuit with the bias block's resistor-fed cascode line, the resized
+input buffers and the zero in each X loop but before the tap drive and the gate lag, gave
+0.223 % FS (sigma 0.073 % FS). The same command gave 0.278 % FS on the circuit before those three
+changes and 0.30 % FS on the first cut (40 uA a side, schematic conveyor, an ideal reference
+current). With the balanced half-swing drive the X terminals carry little common-mode current,
+so the leak stays well inside the function bar without a Z-ratio trim.
