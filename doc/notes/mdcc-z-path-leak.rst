@@ -102,7 +102,8 @@ ss_cold   -50.4 (-76.5, -50.4)    -46.0 (-53.4, -46.9)    -47.4
 ff_hot    -57.8 (-80.5, -57.8)    -46.9 (-57.8, -47.3)    -50.1
 ========  ======================  ======================  ==============
 
-The 100 kHz figure is now HD3 alone, and the stretch row thd_stretch (-50 dB at tt) is met at
+With the input buffers' power-down switches (merged later) the same runs moved by 0.1 dB at
+most. The 100 kHz figure is now HD3 alone, and the stretch row thd_stretch (-50 dB at tt) is met at
 -53.0 dB. At 1 MHz HD3 limits, and it is the same as before the change (-46.5 dB at tt), so it
 does not come from the Z path.
 
