@@ -77,7 +77,10 @@ that the old decks ran, and the bench still checks the supply current before it 
 The direct Newton iteration fails on the whole macro at every corner tried, and at ss_cold it is
 also slow. The same ``xoff`` deck (ss_cold, sample 1) took 87.5 s, of which 75 s went to the direct
 iteration before dynamic gmin stepping found the point. With ``.option noopiter`` it took 12.6 s
-and gave the same figure (-0.48538 mV), so the three decks skip the direct iteration.
+and gave the same figure (-0.48538 mV). ``benches/lib/on.inc`` now sets it, so every bench that
+includes it skips the direct iteration. ``signoff sim signoff/camdcc.toml bw --corner ss_cold
+--samples 0`` went from 170 s to 26 s with the same figures (2.28197 MHz, 0 dB), and the model
+bench at ss_cold gave the same seven figures in about the same time.
 
 Old against new
 ---------------
