@@ -147,21 +147,20 @@ figures: all
 pytest:
 	python3 -m pytest -q tests
 
-# ---- sign-off: one target a configuration, side by side ----
-# camdcc takes most of the time. When the cores allow camdcc two or more, every other configuration (a drawn
-# block) gets one core and camdcc the rest, all at once; on fewer cores they run one after another, each on
-# every core. The jobs never outnumber the cores.
+# ---- sign-off: one target a configuration ----
+# camdcc takes most of the time, a drawn block about a minute at one job. On four cores or more camdcc runs
+# on all cores but one, and beside it the blocks run one after another on the last core. On fewer cores every
+# configuration runs alone on all of them. The jobs never outnumber the cores.
 CORES := $(shell nproc)
 MAIN := camdcc
 NAMES := $(basename $(notdir $(CONFIGS)))
 BLOCKS := $(filter-out $(MAIN),$(NAMES))
-SIDE_BY_SIDE := $(shell [ $(CORES) -ge $$(( $(words $(BLOCKS)) + 2 )) ] && echo yes)
-MAIN_JOBS := $(if $(SIDE_BY_SIDE),$(shell echo $$(( $(CORES) - $(words $(BLOCKS)) ))),$(CORES))
+SIDE_BY_SIDE := $(shell [ $(CORES) -ge 4 ] && echo yes)
+MAIN_JOBS := $(if $(SIDE_BY_SIDE),$(shell echo $$(( $(CORES) - 1 ))),$(CORES))
 BLOCK_JOBS := $(if $(SIDE_BY_SIDE),1,$(CORES))
-AT_ONCE := $(if $(SIDE_BY_SIDE),$(CORES),1)
 SIGNOFF_TARGETS := $(addprefix signoff-,$(filter $(MAIN),$(NAMES)) $(BLOCKS))
 
-.PHONY: $(SIGNOFF_TARGETS)
+.PHONY: $(SIGNOFF_TARGETS) signoff-blocks
 
 # each configuration's log goes to build/ and is printed whole when it ends (make -O keeps it together)
 $(SIGNOFF_TARGETS): signoff-%: all
@@ -173,9 +172,14 @@ $(SIGNOFF_TARGETS): signoff-%: all
 	echo "== $*: exit $$status after $$(awk "BEGIN { printf \"%.1f\", $$seconds / 60 }") min"; \
 	exit $$status
 
+signoff-blocks:
+	@status=0; for name in $(BLOCKS); do $(MAKE) --no-print-directory signoff-$$name || status=1; done; \
+	exit $$status
+
 signoff: all
 	@start=$$(date +%s); \
-	$(MAKE) --no-print-directory -k -O -j $(AT_ONCE) $(SIGNOFF_TARGETS); status=$$?; \
+	$(MAKE) --no-print-directory -k -O -j $(if $(SIDE_BY_SIDE),2,1) $(filter signoff-$(MAIN),$(SIGNOFF_TARGETS)) \
+	  signoff-blocks; status=$$?; \
 	echo "== sign-off on $(CORES) cores:"; \
 	for name in $(patsubst signoff-%,%,$(SIGNOFF_TARGETS)); do \
 	  if [ -f build/signoff-$$name.status ]; then read code seconds <build/signoff-$$name.status; \
