@@ -6,6 +6,7 @@ bw: small-signal bandwidth from in1 to out at full weight, into 2 pF
 .include $ROOT/benches/lib/drive.inc
 
 .control
+save v(out) i(vdd)
 op
 let idd = -i(vdd)
 wrdata bw_op.txt idd
