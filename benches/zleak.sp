@@ -22,12 +22,12 @@ ix2 0 x2 dc 0 ac 1
 * The leak is their ratio in %.
 .control
 set num_threads=1
+save i(vz)
 ac dec 20 10k 100meg
 alter @ix1[acmag] = 0
 ac dec 20 10k 100meg
 let leak = 100 * mag(ac1.vz#branch) / mag(ac2.vz#branch)
 meas ac leak200k_pct find leak at=200k
 meas ac leak_pct find leak at=2meg
-wrdata zleak.txt leak
 .endc
 .end
