@@ -79,7 +79,7 @@ crossings: all
 cm-leak: all
 	@mkdir -p build/records
 	@echo "== signoff sim $(RECORDS) cmleak --corner tt --samples 30"
-	@signoff sim $(RECORDS) cmleak --corner tt --samples 30 -j 3 --out build/records/cm_leak \
+	@signoff sim $(RECORDS) cmleak --corner tt --samples 30 -j 2 --out build/records/cm_leak \
 	  >build/records/cm_leak.log 2>&1; cat build/records/cm_leak/spec/table.md
 
 # records over the model: each corner's fit from the model bench, then the model alone
@@ -163,10 +163,11 @@ SIGNOFF_TARGETS := $(addprefix signoff-,$(filter $(MAIN),$(NAMES)) $(BLOCKS))
 .PHONY: $(SIGNOFF_TARGETS) signoff-blocks
 
 # each configuration's log goes to build/ and is printed whole when it ends (make -O keeps it together)
+# signoff, its fault builds and the sequencer's flow get none of this make's flags or jobserver
 $(SIGNOFF_TARGETS): signoff-%: all
 	@jobs=$(if $(filter $(MAIN),$*),$(MAIN_JOBS),$(BLOCK_JOBS)); start=$$(date +%s); \
 	rm -f build/signoff-$*.status; \
-	signoff run signoff/$*.toml -j $$jobs >build/signoff-$*.log 2>&1; status=$$?; \
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff run signoff/$*.toml -j $$jobs >build/signoff-$*.log 2>&1; status=$$?; \
 	seconds=$$(( $$(date +%s) - start )); echo "$$status $$seconds" >build/signoff-$*.status; \
 	echo "== signoff run signoff/$*.toml -j $$jobs (build/signoff-$*.log)"; cat build/signoff-$*.log; \
 	echo "== $*: exit $$status after $$(awk "BEGIN { printf \"%.1f\", $$seconds / 60 }") min"; \

@@ -218,7 +218,10 @@ def deck(loop, folder):
     # Every AC sweep solves its own operating point. One deck solves the cases in turn, each from the one
     # before, and hands each case's point to its sweeps as nodesets, which keeps gmin stepping short at the
     # cold corners. The x and buffer loops start from rest.
-    op_lines = circuit + control + (["op"] if LOOPS[loop]["rest_first"] else []) + ["set width=1000"]
+    # The direct Newton iteration fails on the whole macro and took over three minutes of a cold run, so the
+    # operating-point deck goes straight to gmin stepping. The sweeps keep it, because they start from nodesets.
+    op_lines = circuit + [".option noopiter"] + control + (["op"] if LOOPS[loop]["rest_first"] else [])
+    op_lines += ["set width=1000"]
     for case, settings in LOOPS[loop]["cases"]:
         op_lines += settings_lines(settings, vddl) + ["op", f"print all > loop_{case}_op.txt"]
     op_lines += [".endc", ".end"]

@@ -147,8 +147,12 @@ def run(work):
     with tempfile.NamedTemporaryFile(dir=work) as stamp:
         command = ["make", "-C", flow_home, f"DESIGN_CONFIG={ROOT}/flow/config.mk", f"WORK_HOME={work}",
                    f"FLOW_VARIANT={VARIANT}", "NUM_CORES=2"]
+        # A make above us (make -j -k -O test) passes its flags and jobserver down, and the stock flow
+        # run in parallel that way raced on its own targets, so it gets none of them.
+        env = {key: value for key, value in os.environ.items()
+               if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
         with open(os.path.join(work, "seq_flow.log"), "w") as log:
-            done = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT)
+            done = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, env=env)
         if done.returncode:
             raise FlowError(f"the flow stopped (exit {done.returncode}); see {work}/seq_flow.log")
         written = subprocess.run(["find", flow_home, "-newer", stamp.name], capture_output=True, text=True,

@@ -10,3 +10,8 @@ rclamp clamp_src clamp 2k
 * The direct Newton iteration fails on the whole macro, and at ss_cold it spends over a minute before gmin
 * stepping finds the point, so it is skipped.
 .option noopiter
+
+* 1 TOhm from every node to ground. Without it the operating point of one offset sample (ff_hot, seed 20)
+* failed every stepping method; with it that sample solves by gmin stepping in 13 s, and a sample that
+* solved before moves by under 2 uV at the output.
+.option rshunt=1e12

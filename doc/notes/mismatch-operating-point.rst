@@ -74,6 +74,14 @@ state itself was found by dynamic gmin stepping in all 180 runs of the compariso
 fail, ngspice goes on to source stepping and then to a transient operating point, the power-on
 that the old decks ran, and the bench still checks the supply current before it reads a figure.
 
+On the circuit with the input buffers' power-down switches, whose eight devices moved every later
+device's mismatch draw, the first clean-clone CI lost one sample of ``offset`` (ff_hot, seed 20):
+dynamic and true gmin stepping and source stepping failed with singular matrices in R_F's segments,
+and the transient operating point stopped with "timestep too small". With 1 TOhm from every node
+to ground (``.option rshunt=1e12`` in ``benches/lib/on.inc``), the same deck solved by dynamic gmin
+stepping in 13 s, and sample 1 at ff_hot, which had solved without it, moved by under 2 uV at the
+output.
+
 The direct Newton iteration fails on the whole macro at every corner tried, and at ss_cold it is
 also slow. The same ``xoff`` deck (ss_cold, sample 1) took 87.5 s, of which 75 s went to the direct
 iteration before dynamic gmin stepping found the point. With ``.option noopiter`` it took 12.6 s
