@@ -161,7 +161,7 @@ detailed-route and antenna violations                        0       0          
 
 These rows run once in run H, at tt, with no corner of their own. The sequencer holds the macro in
 power-down (en 0, clamp 1) until pd falls, then enables it for eight cycles with the output clamped
-at mid-rail, releases the clamp for seven more cycles and asserts ready. pd high returns it to
+at mid-rail, releases the clamp for six more cycles and asserts ready. pd high returns it to
 power-down from any state. The sequencer's document gives its ports and timing.
 
 Typical curves
@@ -186,13 +186,12 @@ references its weights to a replica pair.
    THD and its harmonics for one channel at full weight through 1 kOhm, against the input level
    at 100 kHz and against frequency at 1 Vpp.
 
-The distortion is second order and falls by 6 dB a halving of the level, so below full swing the
-balanced drive does what it is built for. It rises with frequency, to -41.0 dB at 300 kHz and
--33.0 dB at 1 MHz (thd bench at tt with ``--at f1=300k,1meg``), and the rise is in HD2. Its cause
-has not been isolated. Each pair's drive now passes one buffer, so the delay between the two
-drives is not the whole of it: the drive before the last change, with one buffer more on the
-direct pair's path, gave -40.4 and -32.2 dB. The specification's THD row is at 100 kHz, where it
-is met at every corner, and the macro should be used below 300 kHz where distortion matters.
+At 100 kHz the distortion is third order, from the pairs and the drive, and HD2 lies far below
+it, because the balanced drive cancels the pairs' even terms and both X sides reach z with the
+same lag. Side 2 passes the Z mirror, whose pole is set mostly by its degeneration resistor, and
+side 1's copy gate sits behind a matched rppd lag, so the current that both X terminals carry
+alike cancels at z up to a few MHz. THD stays under -43 dB up to 1 MHz at every corner and
+crossing, and the project's own row holds it to -40 dB there.
 
 .. figure:: figures/bandwidth.png
 

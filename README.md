@@ -46,12 +46,12 @@ and the main curves.
 | block | source | what it does |
 |---|---|---|
 | array | cells/array.sch, layout/array.tcl | four channels, each a direct and a swapped pair; every device 12 units of W = 3 um, L = 8 um in series; drawn common-centroid, each device split in two halves about the centre |
-| half, inv | cells/half.sch, cells/inv.sch | half: gain -1/2 about vb; inv: follower of the tap (2 in + inn) / 3; alike two-stage amplifiers (24 uA tail, 160/2 um pair, 6/6 um mirror) for the half-swing balanced drive |
-| mdcc | cells/mdcc.sch, layout/mdcc.tcl | replica, cascoded NMOS X followers in flipped-voltage-follower loops (0.5 pF with a 30 kOhm zero resistor on each follower drain), 10 uA a side through degenerated sinks, copies and Z mirror, on-chip return of the replica current; drawn with followers and replica interdigitated, mirrors and resistors common-centroid |
+| half, inv | cells/half.sch, cells/inv.sch | half: gain -1/2 about vb; inv: follower of the tap (2 in + inn) / 3; alike two-stage amplifiers (24 uA tail, 160/2 um pair, 6/6 um mirror) for the half-swing balanced drive; in power-down a switch opens each one's resistive path where it sits at vb, so the inputs draw no current |
+| mdcc | cells/mdcc.sch, layout/mdcc.tcl | replica, cascoded NMOS X followers in flipped-voltage-follower loops (0.5 pF with a 30 kOhm zero resistor on each follower drain), 10 uA a side through degenerated sinks, copies and Z mirror, side 1's copy gate behind an rppd lag matched to the Z mirror's pole, on-chip return of the replica current; drawn with followers and replica interdigitated, mirrors and resistors common-centroid |
 | lshift | cells/lshift.sch | the X loop's level shift from follower drain to sink gate, one per side, placed beside mdcc in the top level |
 | tia | cells/tia.sch | folded-cascode input, floating class-AB control, rail-to-rail output, R_F = 200 kOhm rppd, C_F and Miller cap_cmim |
-| clamp | cells/clamp.sch | vmid divider with precharge, R_F bypass while clamped, output pull-down in power-down |
-| bias | cells/bias.sch | beta multiplier with gated start-up (gm-constant lines for tia and buffers), iref mirror for mdcc, power-down switches |
+| clamp | cells/clamp.sch | vmid divider with precharge (its island tied to vss when not precharging), R_F bypass while clamped, output pull-down in power-down |
+| bias | cells/bias.sch | beta multiplier with gated start-up (gm-constant lines for tia and buffers), iref mirror for mdcc with a self-ending kick at enable that settles the conveyor's mirror line before clamp release, power-down switches |
 | ls | cells/ls.sch | 1.2 V to vdd level shifter |
 | camdcc | spice/camdcc.spice | the macro: leaf cells with estimated wire loads, the drawn array and conveyor extracted |
 | camdcc_seq | rtl/camdcc_seq.sv | wake-up sequencer: OFF, START (8 cycles, clamped), SETTLE (6 cycles), RUN (ready) |
@@ -150,9 +150,8 @@ most of them (about 51 minutes in all).
 `make pin-currents` runs the pins bench (benches/pins.sp) at tt, ss_cold and ff_hot, about two minutes a
 corner, and writes records/pin_currents.txt. It holds the macro in power-down (en = 0, clamp = 1), steps the
 inputs between 0.3 and 1.3 V and the weight gates between 2.5 and 3.0 V, equal and crossed, and gives each
-pin's largest current. The inputs carry the most, 2.6 to 2.7 uA, when they sit at different levels: the
-current flows through the input buffers' resistors and taps and the array from one input to another. vdd
-draws 0.4 nA at tt and 21 nA at ff_hot, the iref pin is open (under 0.1 nA) and out sits at vss.
+pin's largest current. With the input buffers' power-down switches an input draws at most 0.12 nA (ff_hot),
+vdd 0.5 nA at tt and 20 nA at ff_hot, the iref pin is open (under 0.1 nA) and out sits at vss.
 
 ## Sign-off
 
@@ -191,6 +190,7 @@ signoff/mdcc.toml.
 Records made outside CI, failures included, with the commands in their documents:
 
     make crossings    # the corners' crossings and the bias block in power-down
+    make cosim-repeat # seq_bench 60 times and wake 3 times from a folder with capital letters (finished, failed, hung)
     make cm-leak      # the common-mode leak, 30 mismatch samples at tt
     make linearity    # the model's weighted-sum error over dense grids, each corner's fit (records/linearity.csv)
     make spectrum     # the model's harmonics of one channel at 100 kHz, four levels (records/spectrum.csv)
