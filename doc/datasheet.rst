@@ -97,50 +97,60 @@ Corners: tt (3.3 V, 27 C), ss_cold (slow, 3.0 V, 0 C, passives worst case) and f
 also run each corner at both ends of the temperature range. "Extracted" means the array and the
 conveyor as drawn and extracted (capacitance only) with every other block as its leaf schematic
 with junction areas and estimated wire loads, which is how the macro is simulated in sign-off.
-Run H is the sign-off run ``signoff run signoff/camdcc.toml`` of a clean-clone CI on the circuit
+Run I is the sign-off run ``signoff run signoff/camdcc.toml`` of a clean-clone CI on the circuit
 as committed; "model" rows are its model bench; "record" is a make target outside CI.
 
-========================================== ============ ========= ========= ========= =========== ================
-characteristic                             limit        min       typ (tt)  max       view        run
-========================================== ============ ========= ========= ========= =========== ================
-gain G per unit weight                     (none)       0.281 V/V 0.413 V/V 0.490 V/V extracted   run H, model
-full scale FS                              (none)       0.551 V   0.808 V   0.957 V   extracted   run H, model
-weighted-sum error, best-fit line          <= 2 % FS    0.13 %    0.23 %    0.31 %    extracted   run H
-weighted-sum error at tt                   <= 1 % FS              0.23 %              extracted   run H
-THD, 1 Vpp at 100 kHz, full weight         <= -40 dB    -50.1 dB  -48.8 dB  -47.4 dB  extracted   run H
--3 dB bandwidth into 2 pF                  >= 2 MHz     2.28 MHz  2.93 MHz  3.62 MHz  extracted   run H
-peaking over the low-frequency gain        <= 1 dB      0 dB      0.00 dB   0.61 dB   extracted   run H
-X1-X2 offset, mean + 3 sigma               <= 6 mV      2.00 mV   2.01 mV   2.01 mV   extracted   run H
-output offset, mean + 3 sigma              <= 45 mV               28.3 mV     25.2 mV     extracted   run H
-input offset per channel, mean + 3 sigma   <= 6 mV                2.17 to 3.55 mV      2.18 to 3.53 mV      extracted   run H
-channel gain mismatch, 3 sigma             <= 2 %                 0.61 %              extracted   run H
-common-mode leak at zero sum               <= 1 % FS              0.22 %              extracted   record
-wake-up, pd release to 1 % of the step     <= 2 us      1.38 us   1.39 us   1.50 us   extracted   run H
-output error when ready rises              <= 1 %       0.15 %    0.15 %    0.25 %    extracted   run H
-active supply current                      <= 1.2 mA              0.954 mA            extracted   run H
-power-down supply current, iref's included <= 2 uA      0.180 uA  0.224 uA  0.299 uA  extracted   run H
-vb pin DC current                          <= 0.5 uA    0.024 uA  0.024 uA  0.111 uA  extracted   run H
-TIA loop phase margin, 0/100 C             >= 45 deg    65.7 deg  68.8 deg  71.1 deg  extracted   run H
-X loop phase margin, 0/100 C               >= 45 deg    67.4 deg  72.0 deg  76.1 deg  extracted   run H
-input buffers' phase margin, 0/100 C       >= 45 deg    56.3 deg  58.4 deg  60.0 deg  extracted   run H
-bias start-up to 2 %, 0/100 C              <= 1 us      0.20 us   0.25 us   0.30 us   schematic   run H
-model against transistors, DC sum          <= 2 % FS    0.18 %    0.18 %    0.23 %    model       run H
-model pole                                 >= 2 MHz     2.28 MHz  2.93 MHz  3.62 MHz  model       run H
-========================================== ============ ========= ========= ========= =========== ================
+========================================== ========= ========= =============== =============== ========= ============
+characteristic                             limit     min       typ (tt)        max             view      run
+========================================== ========= ========= =============== =============== ========= ============
+gain G per unit weight                     (none)    0.282 V/V 0.414 V/V       0.491 V/V       extracted run I, model
+full scale FS                              (none)    0.552 V   0.809 V         0.959 V         extracted run I, model
+weighted-sum error, best-fit line          <= 2 % FS 0.13 %    0.23 %          0.31 %          extracted run I
+weighted-sum error at tt                   <= 1 % FS           0.23 %                          extracted run I
+THD, 1 Vpp at 100 kHz, full weight         <= -40 dB -57.7 dB  -53.0 dB        -50.3 dB        extracted run I
+THD, 1 Vpp at 1 MHz, full weight           <= -40 dB -46.8 dB  -45.9 dB        -45.9 dB        extracted run I
+-3 dB bandwidth into 2 pF                  >= 2 MHz  2.32 MHz  2.98 MHz        3.68 MHz        extracted run I
+peaking over the low-frequency gain        <= 1 dB   0.00 dB   0.01 dB         0.68 dB         extracted run I
+X1-X2 offset, mean + 3 sigma               <= 6 mV   1.83 mV   1.83 mV         1.83 mV         extracted run I
+output offset, mean + 3 sigma              <= 45 mV            21.7 mV         19.6 mV         extracted run I
+input offset per channel, mean + 3 sigma   <= 6 mV             2.57 to 3.52 mV 2.50 to 3.35 mV extracted run I
+channel gain mismatch, 3 sigma             <= 2 %              0.75 %                          extracted run I
+common-mode leak at zero sum               <= 1 % FS           0.26 %                          extracted record
+wake-up, pd release to 1 % of the step     <= 2 us   1.25 us   1.29 us         1.36 us         extracted run I
+output error when ready rises              <= 1 %    0.009 %   0.009 %         0.033 %         extracted run I
+X against B at clamp release               <= 2 mV   0.08 mV   0.08 mV         0.99 mV         extracted run I
+overshoot after clamp release              <= 5 %    0.000 %   0.000 %         0.019 %         extracted run I
+active supply current                      <= 1.2 mA           0.954 mA                        extracted run I
+power-down supply current, iref's included <= 2 uA   0.005 uA  0.005 uA        0.029 uA        extracted run I
+vb pin DC current                          <= 0.5 uA 0.024 uA  0.024 uA        0.111 uA        extracted run I
+TIA loop phase margin, 0/100 C             >= 45 deg 65.7 deg  68.8 deg        71.1 deg        extracted run I
+X loop phase margin, 0/100 C               >= 45 deg 66.3 deg  71.0 deg        75.1 deg        extracted run I
+input buffers' phase margin, 0/100 C       >= 45 deg 55.9 deg  57.9 deg        59.5 deg        extracted run I
+bias start-up to 2 %, 0/100 C              <= 1 us   0.20 us   0.25 us         0.30 us         schematic run I
+model against transistors, DC sum          <= 2 % FS 0.18 %    0.18 %          0.23 %          model     run I
+model pole                                 >= 2 MHz  2.32 MHz  2.98 MHz        3.68 MHz        model     run I
+========================================== ========= ========= =============== =============== ========= ============
 
 Min and max are the lowest and the highest of the three corners' figures, whichever way the limit
 points. G and FS are the model bench's fit to the transistors at each corner's own temperature.
-The common-mode leak is a record (``make cm-leak``) made before the input buffers' last change,
-which leaves the conveyor's side match, the source of the leak, as it was.
+The common-mode leak is a record (``make cm-leak``) made on the conveyor with side 1's gate lag,
+before the input buffers' power-down switches, the bias block's kick and the clamp's tie, none of
+which touches the conveyor's side match, the source of the leak.
 
 The power-down row takes the worse of two short windows of the supply bench, 1.5 to 1.95 us after
 power-on and 5 to 6 us after a return to power-down, so it holds the tail of the transition as
-well as the leakage. Held for 30 us a state, the pins bench reads 0.4 nA from vdd at tt and
-21 nA at ff_hot.
+well as the leakage. Held for 30 us a state, the pins bench reads 0.5 nA from vdd at tt and
+20 nA at ff_hot.
 
-Mismatch rows are |mean| + 3 sigma of 30 fixed-seed samples, at tt and ff_hot for the output and
+Mismatch rows are \|mean\| + 3 sigma of 30 fixed-seed samples, at tt and ff_hot for the output and
 input offsets, at tt alone for the gain mismatch and the common-mode leak, at every corner for
 the X offset. The wake-up rows run the transistors with the sequencer co-simulated.
+
+At enable the bias block briefly joins the conveyor's mirror line to four more units of its diode,
+fed by four more copies of the reference, and a timer of its own core current ends this about
+0.45 us later (tt). The line then settles in about 0.3 us instead of 0.75 us, so the X loops hold X
+at B before the clamp is released, and the output settles from clamp release without overshoot.
+The three wake-up rows on X and the overshoot hold this at every corner.
 
 The two input buffers of each channel add their offsets as x + V_os,inv - V_os,half, and both are
 the same amplifier at the same operating point, so their systematic parts cancel. The note on the
@@ -152,14 +162,14 @@ Sequencer
 ============================================================ ======= ========== =========
 characteristic                                               limit   result     run
 ============================================================ ======= ========== =========
-failed checks of the self-checking bench around the model    0       0          run H
-outputs unknown after reset (Icarus)                         0       0          run H
-setup slack, slow and fast corners, 5 % derate, routed       >= 0    78.67 ns   run H
-hold slack, slow and fast corners, 5 % derate, routed        >= 0    0.10 ns    run H
-detailed-route and antenna violations                        0       0          run H
+failed checks of the self-checking bench around the model    0       0          run I
+outputs unknown after reset (Icarus)                         0       0          run I
+setup slack, slow and fast corners, 5 % derate, routed       >= 0    78.68 ns   run I
+hold slack, slow and fast corners, 5 % derate, routed        >= 0    0.10 ns    run I
+detailed-route and antenna violations                        0       0          run I
 ============================================================ ======= ========== =========
 
-These rows run once in run H, at tt, with no corner of their own. The sequencer holds the macro in
+These rows run once in run I, at tt, with no corner of their own. The sequencer holds the macro in
 power-down (en 0, clamp 1) until pd falls, then enables it for eight cycles with the output clamped
 at mid-rail, releases the clamp for six more cycles and asserts ready. pd high returns it to
 power-down from any state. The sequencer's document gives its ports and timing.
@@ -229,6 +239,6 @@ Behavioural model
 
 model/camdcc.va is a Verilog-A model for OpenVAF with the macro's pins. Its gain, offset,
 cubic term and pole are fitted to the transistors at each corner, and it agrees with them on the
-DC weighted sum within 0.23 % of FS at every sign-off corner (run H). It has no even-order term and no
+DC weighted sum within 0.23 % of FS at every sign-off corner (run I). It has no even-order term and no
 per-channel offset, so it reads optimistic on THD and offset. The model's document gives the
 fitted values and the records made with it (``make linearity``, ``make spectrum``).

@@ -32,8 +32,8 @@ and the main curves.
                                        | (vb+x/2) |                          |    |
                                  +-----v----------v--+  x1,x2  +--------+  +-v----+---------+
     wp_i, wn_i ----------------->| array: 4 channels |========>|  mdcc  |->|  tia (R_F,C_F) |--+--> out (2 pF)
-                                 | x 2 pairs x 12    |   vb -->| X, B, Z| z| folded cascode, |  |
-                                 +-------------------+         +---^----+  | class-AB out    |  |
+                                 | x 2 pairs x 12    |   vb -->| X, B, Z| z| folded cascode, | |
+                                 +-------------------+         +---^----+  | class-AB out    | |
                                                                    |       +---^-------------+  |
     iref --> +-------------------------+  ib_mdcc                  |           |  clamp: vmid,  |
              | bias: beta multiplier,  |---------------------------+-----------+  R_F bypass, --+
@@ -73,58 +73,68 @@ and the main curves.
 
 Every figure below comes from ngspice 45 with the kit's corner models, on the drawn array and conveyor
 extracted (capacitance only) and every other block as a leaf schematic with junction areas and the estimated wire
-loads of spice/camdcc.spice. "run H" is the sign-off run of a clean-clone `.ci/run` (`signoff run
-signoff/camdcc.toml`, 2026-12-24) on the circuit as committed; its model rows compare the Verilog-A model, fitted
-at each corner, with the transistors. the rows of the array and the conveyor alone are `signoff run signoff/array.toml` and `signoff run
-signoff/mdcc.toml` in the same CI; "record" is a make target outside CI. Mismatch figures are |mean| + 3 sigma of
-30 fixed-seed samples. CI repeats every row at every corner and prints the verdicts in its log.
+loads of spice/camdcc.spice. "run I" is a clean-clone `.ci/run` with an empty HOME on the circuit as committed,
+from a folder whose path has capital letters (/tmp/CiRunJ/Camdcc, 2026-12-25): `signoff run` of
+signoff/camdcc.toml, signoff/array.toml and signoff/mdcc.toml, every one SIGNOFF PASS. Its model rows compare
+the Verilog-A model, fitted at each corner, with the transistors; the rows of the array and the conveyor alone
+come from their own configurations. "record" is a make target outside CI. Mismatch figures are |mean| +
+3 sigma of 30 fixed-seed samples. CI repeats every row at every corner and prints the verdicts in its log.
 
 | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
-| function_tt: weighted-sum error, best fit | <= 1 % FS at tt | 0.23 % | | | run H |
-| function: weighted-sum error, best fit | <= 2 % FS | 0.23 % | 0.31 % | 0.13 % | run H |
-| thd: 1 Vpp 100 kHz, one channel full weight | <= -40 dB | -48.8 dB | -47.4 dB | -50.1 dB | run H |
-| thd_stretch | <= -50 dB at tt | -48.8 dB (missed) | | | run H |
-| bw: -3 dB into 2 pF | >= 2 MHz | 2.93 MHz | 2.28 MHz | 3.62 MHz | run H |
-| peaking (own): largest gain over the low-frequency gain | <= 1 dB | 0.00 dB | 0 dB | 0.61 dB | run H |
-| xoff: X1-X2 offset | <= 6 mV | 2.01 mV | 2.00 mV | 2.01 mV | run H |
-| xoff_stretch | <= 3 mV | met | met | met | run H |
-| out_offset (own): output at zero sum against vdd/2 | <= 45 mV | 28.3 mV | | 25.2 mV | run H |
-| in1..in4_offset (own): channel offsets referred to the input | <= 6 mV | 2.17 to 3.55 mV | | 2.18 to 3.53 mV | run H |
-| gain_mm: channel gain mismatch | <= 2 % | 0.61 % | | | run H |
-| wake: pd release to 1 % of the step | <= 2 us | 1.39 us | 1.50 us | 1.38 us | run H |
-| ipd: power-down current with the iref pin's | <= 2 uA | 0.224 uA | 0.180 uA | 0.299 uA | run H |
-| iact: active current | <= 1.2 mA at tt | 0.954 mA | | | run H |
-| tia_pm: TIA loop, running and clamped, 0 and 100 C | >= 45 deg | 68.8 deg | 71.1 deg | 65.7 deg | run H |
-| x_pm: x1 loop at both ends of its current, 0 and 100 C | >= 45 deg | 72.0 deg | 76.1 deg | 67.4 deg | run H |
-| buf_pm: input buffers' loops, 0 and 100 C | >= 45 deg | 58.4 deg | 60.0 deg | 56.3 deg | run H |
-| startup: bias enable to 2 %, 0 and 100 C | <= 1 us | 0.25 us | 0.30 us | 0.20 us | run H |
-| headroom (own): least V_DS - V_DSsat in tia, mdcc, lshift, 0 and 100 C | >= 50 mV | 134.9 mV | 128.0 mV | 114.9 mV | run H |
-| wake_clamp (own): out against vdd/2 while clamped | <= 20 mV | 5.1 mV | 7.0 mV | 6.0 mV | run H |
-| wake_ready (own): output error when ready rises | <= 1 % | 0.15 % | 0.25 % | 0.20 % | run H |
-| vb_pin (own): DC current of vb | <= 0.5 uA | 0.024 uA | 0.034 uA | 0.111 uA | run H |
-| x_common (own): common X against B | <= 1 mV | 0.10 mV | 0.14 mV | 0.49 mV | run H |
-| pair_h2 (stretch): one pair alone, worst of 0/27/100 C | <= -46 dB | -28.3 dB | | | run H |
-| pair_bal_h3 (stretch): balanced channel at half swing, worst of 0/27/100 C | <= -46 dB | -51.5 dB | | | run H |
-| model: Verilog-A model against transistors, DC weighted sum | <= 2 % FS | 0.18 % | 0.23 % | 0.20 % | run H |
-| model_pole (own): fitted pole, -3 dB from in1 at full weight | >= 2 MHz | 2.93 MHz | 2.28 MHz | 3.62 MHz | run H |
-| model_swing (own): fitted output at a sum of +-2 V inside 0.3 V to vdd - 0.3 V | >= 0 mV | 530 mV | 229 mV | 940 mV | run H |
-| seq_bench: failed checks of the sequencer around the model | 0 | 0 | | | run H |
-| seq_reset: unknown outputs after reset, Icarus | 0 | 0 | | | run H |
-| seq_setup: worst setup slack at slow and fast, 5 % derate, routed | >= 0 ns | 78.67 ns | | | run H |
-| seq_hold: worst hold slack at slow and fast, 5 % derate, routed | >= 0 ns | 0.10 ns | | | run H |
-| seq_route: detailed-route and antenna violations | 0 | 0 | | | run H |
-| array bal_h3 (own): balanced channel, worst of four, extracted array alone | <= -46 dB | -53.3 dB | -50.4 dB | -59.3 dB | run H |
-| x_track (own): X1 against B over the X current range, extracted mdcc alone | <= 1 mV | 0.10 mV | 0.11 mV | 0.40 mV | run H |
-| lub, metal_wide (own rule script) on both drawn blocks | 0 | 0, 0 | | | run H |
-| cm_leak (record): common-mode leak at zero weighted sum, sum x = +-2 V | <= 1 % FS | 0.22 % FS | | | record |
+| function_tt: weighted-sum error, best fit | <= 1 % FS at tt | 0.23 % | | | run I |
+| function: weighted-sum error, best fit | <= 2 % FS | 0.23 % | 0.31 % | 0.13 % | run I |
+| thd: 1 Vpp 100 kHz, one channel full weight | <= -40 dB | -53.0 dB | -50.3 dB | -57.7 dB | run I |
+| thd_stretch | <= -50 dB at tt | -53.0 dB | | | run I |
+| thd_1meg (own): 1 Vpp 1 MHz, one channel full weight | <= -40 dB | -45.9 dB | -46.0 dB | -46.8 dB | run I |
+| bw: -3 dB into 2 pF | >= 2 MHz | 2.98 MHz | 2.32 MHz | 3.68 MHz | run I |
+| peaking (own): largest gain over the low-frequency gain | <= 1 dB | 0.01 dB | 0.00 dB | 0.68 dB | run I |
+| xoff: X1-X2 offset | <= 6 mV | 1.83 mV | 1.83 mV | 1.83 mV | run I |
+| xoff_stretch | <= 3 mV | 1.83 mV | 1.83 mV | 1.83 mV | run I |
+| out_offset (own): output at zero sum against vdd/2 | <= 45 mV | 21.7 mV | | 19.6 mV | run I |
+| in1..in4_offset (own): channel offsets referred to the input | <= 6 mV | 2.57 to 3.52 mV | | 2.50 to 3.35 mV | run I |
+| gain_mm: channel gain mismatch | <= 2 % | 0.75 % | | | run I |
+| wake: pd release to 1 % of the step | <= 2 us | 1.29 us | 1.36 us | 1.25 us | run I |
+| ipd: power-down current with the iref pin's | <= 2 uA | 0.005 uA | 0.005 uA | 0.029 uA | run I |
+| iact: active current | <= 1.2 mA at tt | 0.954 mA | | | run I |
+| tia_pm: TIA loop, running and clamped, 0 and 100 C | >= 45 deg | 68.8 deg | 71.1 deg | 65.7 deg | run I |
+| x_pm: x1 loop at both ends of its current, 0 and 100 C | >= 45 deg | 71.0 deg | 75.1 deg | 66.3 deg | run I |
+| buf_pm: input buffers' loops, 0 and 100 C | >= 45 deg | 57.9 deg | 59.5 deg | 55.9 deg | run I |
+| startup: bias enable to 2 %, 0 and 100 C | <= 1 us | 0.25 us | 0.30 us | 0.20 us | run I |
+| headroom (own): least V_DS - V_DSsat in tia, mdcc, lshift, 0 and 100 C | >= 50 mV | 134.9 mV | 128.0 mV | 114.9 mV | run I |
+| wake_clamp (own): out against vdd/2 while clamped | <= 20 mV | 1.8 mV | 2.2 mV | 3.2 mV | run I |
+| wake_ready (own): output error when ready rises | <= 1 % | 0.009 % | 0.033 % | 0.009 % | run I |
+| wake_x (own): X1 and X2 against B at clamp release, worse side | <= 2 mV | 0.08 mV | 0.14 mV | 0.99 mV | run I |
+| wake_x_diff (own): X1 - X2 at clamp release | <= 1 mV | 0.023 mV | 0.042 mV | 0.312 mV | run I |
+| wake_overshoot (own): output past its final value after clamp release | <= 5 % | 0.000 % | 0.000 % | 0.019 % | run I |
+| vb_pin (own): DC current of vb | <= 0.5 uA | 0.024 uA | 0.034 uA | 0.111 uA | run I |
+| x_common (own): common X against B | <= 1 mV | 0.10 mV | 0.14 mV | 0.49 mV | run I |
+| pair_h2 (stretch): one pair alone, worst of 0/27/100 C | <= -46 dB | -28.3 dB | | | run I |
+| pair_bal_h3 (stretch): balanced channel at half swing, worst of 0/27/100 C | <= -46 dB | -51.5 dB | | | run I |
+| model: Verilog-A model against transistors, DC weighted sum | <= 2 % FS | 0.18 % | 0.23 % | 0.19 % | run I |
+| model_pole (own): fitted pole, -3 dB from in1 at full weight | >= 2 MHz | 2.98 MHz | 2.32 MHz | 3.68 MHz | run I |
+| model_swing (own): fitted output at a sum of +-2 V inside 0.3 V to vdd - 0.3 V | >= 0 mV | 529 mV | 228 mV | 939 mV | run I |
+| seq_bench: failed checks of the sequencer around the model | 0 | 0 | | | run I |
+| seq_reset: unknown outputs after reset, Icarus | 0 | 0 | | | run I |
+| seq_setup: worst setup slack at slow and fast, 5 % derate, routed | >= 0 ns | 78.68 ns | | | run I |
+| seq_hold: worst hold slack at slow and fast, 5 % derate, routed | >= 0 ns | 0.10 ns | | | run I |
+| seq_route: detailed-route and antenna violations | 0 | 0 | | | run I |
+| array bal_h3 (own): balanced channel, worst of four, extracted array alone | <= -46 dB | -53.3 dB | -50.4 dB | -59.3 dB | run I |
+| x_track (own): X1 against B over the X current range, extracted mdcc alone | <= 1 mV | 0.10 mV | 0.11 mV | 0.40 mV | run I |
+| z_leak (own): common X current reaching z at 2 MHz, extracted mdcc alone | <= 3 % | 1.67 % | 1.99 % | 1.52 % | run I |
+| lub, metal_wide (own rule script) on both drawn blocks | 0 | 0, 0 | | | run I |
+| cm_leak (record): common-mode leak at zero weighted sum, sum x = +-2 V | <= 1 % FS | 0.26 % FS | | | record |
 
 The iact row holds at tt alone. The headroom row reads the extracted conveyor's devices by their extracted names.
 The sequencer's rows run once, with no corner of their own: seq_bench drives the Verilog-A model from the RTL, and
 seq_flow times the routed sequencer at the slow and fast Liberty corners itself (doc/sequencer.rst). The
-common-mode leak record was made before the input buffers' last change, which left the conveyor, the source of
-the leak, as it was. Planted faults (`[[fault]]`): no_b_return and the TIA's doubled C_F in circuits, the array's
-swapped side in the layout and a SETTLE state one cycle short in the logic; run H caught every one.
+common-mode leak record was made on the conveyor with side 1's gate lag, before the input buffers' power-down
+switches, the bias block's kick and the clamp's tie went in; none of those three touches the conveyor's side
+match, the source of the leak. The power-down current fell from 0.30 uA (run H, ff_hot) to 0.03 uA after the
+input buffers' switches and the conveyor's gate lag went in, and run I is its only figure on this circuit; the
+supply bench reads the tail of the transition into power-down, not only the leakage. Planted faults
+(`[[fault]]`): no_b_return and the TIA's doubled C_F in circuits, the array's swapped side in the layout and a
+SETTLE state one cycle short in the logic; run I caught every one.
 
 ## Figures and power-down pin currents
 
@@ -156,11 +166,12 @@ vdd 0.5 nA at tt and 20 nA at ff_hot, the iref pin is open (under 0.1 nA) and ou
 ## Sign-off
 
 The project needs the `signoff` command of this machine, which judges every row of the specification over
-corners and mismatch. Only a last line of `SIGNOFF PASS` is signed off. In run H every configuration ended
-`SIGNOFF PASS`. What is not met outside the sign-off corners is listed, with its reason, in `signoff/pending`,
-which CI prints: today the bw bench's operating point at the sf, 3.6 V, 0 C crossing (see the crossings record).
-The stretch rows thd_stretch and pair_h2 are printed as missed and gate nothing. The corners and
-limits in `signoff/corners.toml` and `signoff/camdcc.limits.toml` are locked copies and are never edited here.
+corners and mismatch. Only a last line of `SIGNOFF PASS` is signed off. In run I every configuration ended
+`SIGNOFF PASS`. What is not met is listed, with its reason, in `signoff/pending`, which CI prints; it is empty
+now that the bw bench finds its operating point at the sf, 3.6 V, 0 C crossing (see the crossings record). The
+stretch row pair_h2 (one pair alone, without the balanced drive) is printed as missed and gates nothing. The
+corners and limits in `signoff/corners.toml` and `signoff/camdcc.limits.toml` are locked copies and are never
+edited here.
 
 ## Commands on a fresh machine
 
@@ -198,10 +209,13 @@ Records made outside CI, failures included, with the commands in their documents
     make pin-currents # every pin's current in power-down at tt, ss_cold and ff_hot (records/pin_currents.txt)
     make figures      # the datasheet's figures in doc/figures/, each from its own runs (see Figures)
 
-On 8 cores, `make test` in a clean clone with an empty HOME took 2149 s (35.8 minutes) on this circuit (run H), while other
-simulations shared the machine; that is over the 30 minutes that CI aims at, with the model bench, the
-sequencer's flow and four planted faults added since the last run under it. It ended SIGNOFF PASS for the array, the conveyor and camdcc, every planted fault caught.
-`.ci/run` prints its own time in its last lines.
+`make test` runs the configurations side by side, one make target each (`signoff-camdcc`,
+`signoff-array`, `signoff-mdcc`): on 4 or more cores camdcc gets all cores but one and the drawn blocks run
+one after another beside it on one core, and on fewer cores each runs alone on every core. CI's log prints each
+configuration's minutes and the total. In run I, on 8 cores, `make test` took 1080 s (18.0 minutes): camdcc
+17.5 minutes (13.0 in its rows and 4.5 in the planted faults), array 1.0 and mdcc 0.5, all three SIGNOFF PASS.
+Run H, with the configurations one after another and microseconds of transient for every mismatch sample,
+took 35.8 minutes. `.ci/run` prints its own time in its last lines.
 
 ## Layout of the repository
 
