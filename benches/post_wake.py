@@ -13,6 +13,9 @@ VMID_BAND = 1e-3
 PRECHARGE = 0.6e-6
 FINAL_WINDOW = 0.2e-6
 
+# out, vmid, pd, clamp, en, ready, x1, x2, vb
+COLUMNS = 9
+
 
 def crossing(t, y, level, rising):
     above = y > level
@@ -24,7 +27,7 @@ def crossing(t, y, level, rising):
 
 
 def figures(path, vdd, vddl):
-    t, data = measure.read_columns(path, 9)
+    t, data = measure.read_columns(path, COLUMNS)
     out, vmid, pd, clamp, en, ready, x1, x2, b = (data[:, k] for k in range(9))
     tail = t >= t[-1] - FINAL_WINDOW
     final = float(np.mean(out[tail]))

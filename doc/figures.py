@@ -192,7 +192,7 @@ def wake(runs, path):
     supplies = deck_parameters(folder)
     record = os.path.join(folder, "wake.txt")
     values = post_wake.figures(record, supplies["vdd"], supplies["vddl"])
-    t, data = measure.read_columns(record, 6)
+    t, data = measure.read_columns(record, post_wake.COLUMNS)
     out, vmid, pd, clamp, en, ready = (data[:, k] for k in range(6))
     released = post_wake.crossing(t, pd, supplies["vddl"] / 2, rising=False)
     us = t * 1e6

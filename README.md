@@ -142,20 +142,20 @@ SETTLE state one cycle short in the logic; run I caught every one.
 the PNGs in doc/figures/. Each PNG names in its caption the command and corner of its runs and what was
 simulated: leaf schematics with wire loads and the drawn array and conveyor extracted (capacitance only).
 None comes from the model; the gain figure plots the gain that the model bench fits to the transistors. The times are those of the `make figures` run that made the committed figures
-on this 8-core machine, with at most two ngspice runs at once and the clean-clone CI sharing the machine for
-most of them (about 51 minutes in all).
+on this 8-core machine, with at most two ngspice runs at once and run I's planted faults sharing the machine
+for the first few minutes (about 17 minutes in all). The wake figure was drawn again from the same runs after
+its reader was given the wake record's three new columns.
 
 | figure | what it shows | runs | time |
 |---|---|---|---|
-| bandwidth.png | response from in1 to out at full weight into 2 pF | bw at tt, ss_cold and ff_hot | 257 s with wake and mac at tt, 168 s, 31 s |
+| bandwidth.png | response from in1 to out at full weight into 2 pF | bw at tt, ss_cold and ff_hot | 226 s with wake and mac at tt, 19 s, 19 s |
 | wake.png | wake-up from pd falling, with vmid, en, clamp and ready | wake at tt, sequencer in Icarus | in the tt run |
 | transfer.png | DC output against the ideal weighted sum over the 16 mac vectors, and the error from the best-fit line | mac at tt, sequencer in Icarus | in the tt run |
-| offset.png | output and channel offsets of 30 mismatch samples | offset at tt and at ff_hot, `--samples 30 -j 2` | 1325 s and 869 s |
+| offset.png | output and channel offsets of 30 mismatch samples | offset at tt and at ff_hot, `--samples 30 -j 2` | 178 s and 168 s |
 | mdcc-schematic.png, tia-schematic.png | the leaf schematics as drawn | xschem prints cells/*.sch | a few seconds |
 | array-layout.png, mdcc-layout.png | the drawn blocks with the kit's layer colours (also `make layout-png`) | build/layout/*.gds from `make layout` | a few seconds |
-
-| gain-temperature.png | G fitted to the transistors at 0, 27 and 100 C at each process corner | model at tt, ss_cold and ff_hot, `--at temp=0,27,100 -j 2` | 96, 164 and 55 s |
-| distortion.png | THD, HD2 and HD3 of one channel at full weight against level (100 kHz) and frequency (1 Vpp) | thd at tt, `--at amp1=0.0625,0.125,0.25,0.5` and `--at f1=100k,300k,1meg`, `-j 2` | 108 and 151 s |
+| gain-temperature.png | G fitted to the transistors at 0, 27 and 100 C at each process corner | model at tt, ss_cold and ff_hot, `--at temp=0,27,100 -j 2` | 54, 45 and 41 s |
+| distortion.png | THD, HD2 and HD3 of one channel at full weight against level (100 kHz) and frequency (1 Vpp) | thd at tt, `--at amp1=0.0625,0.125,0.25,0.5` and `--at f1=100k,300k,1meg`, `-j 2` | 188 and 82 s |
 
 `make pin-currents` runs the pins bench (benches/pins.sp) at tt, ss_cold and ff_hot, about two minutes a
 corner, and writes records/pin_currents.txt. It holds the macro in power-down (en = 0, clamp = 1), steps the
