@@ -18,8 +18,8 @@ def _finite(name, *arrays):
             raise MeasureError(f"{name}: empty or non-finite data")
 
 
-def read_columns(path, count):
-    """Read a wrdata file: pairs of (scale, value) columns, one pair a vector; return scale and values."""
+def read_rows(path, width):
+    """Read a text record of numbers, every row exactly width numbers wide; blank lines are skipped."""
     if not os.path.exists(path):
         raise MeasureError(f"{path}: missing")
     rows = []
@@ -32,9 +32,15 @@ def read_columns(path, count):
                 values = [float(word) for word in words]
             except ValueError:
                 raise MeasureError(f"{path}:{number}: not a number row") from None
-            if len(values) != 2 * count:
-                raise MeasureError(f"{path}:{number}: {len(values)} columns, expected {2 * count}")
+            if len(values) != width:
+                raise MeasureError(f"{path}:{number}: {len(values)} columns, expected {width}")
             rows.append(values)
+    return rows
+
+
+def read_columns(path, count):
+    """Read a wrdata file: pairs of (scale, value) columns, one pair a vector; return scale and values."""
+    rows = read_rows(path, 2 * count)
     if len(rows) < 2:
         raise MeasureError(f"{path}: fewer than two rows")
     data = np.array(rows)

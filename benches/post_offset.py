@@ -33,21 +33,10 @@ def weights(state):
 
 def read_record(path):
     """Rows of offset.txt: x, state, four weight differences, out, vdd, supply current."""
-    if not os.path.exists(path):
-        raise measure.MeasureError(f"{path}: missing")
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            words = line.split()
-            if not words:
-                continue
-            try:
-                values = [float(word) for word in words]
-            except ValueError:
-                raise measure.MeasureError(f"{path}:{number}: not a number row") from None
-            if len(values) != COLUMNS or not all(math.isfinite(value) for value in values):
-                raise measure.MeasureError(f"{path}:{number}: expected {COLUMNS} finite numbers")
-            rows.append(values)
+    rows = measure.read_rows(path, COLUMNS)
+    for number, values in enumerate(rows, 1):
+        if not all(math.isfinite(value) for value in values):
+            raise measure.MeasureError(f"{path}: row {number} is not finite")
     if len(rows) != len(POINTS):
         raise measure.MeasureError(f"{path}: {len(rows)} points, expected {len(POINTS)}")
     return np.array(rows)
