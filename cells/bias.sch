@@ -385,15 +385,32 @@ N 3880 200 4120 200 {lab=nb}
 N 4120 200 4360 200 {lab=nb}
 N 4360 200 4600 200 {lab=nb}
 T {start kick} 4900 -600 0 0 0.4 0.4 {}
-T {timer: about 0.45 us\nfrom enable to the\nend of the kick} 4900 -300 0 0 0.18 0.18 {}
-T {1.25 uA, a copy\nof the core} 4860 320 0 0 0.18 0.18 {}
+T {timer: about 0.45 us
+from enable to the
+end of the kick} 4900 -300 0 0 0.18 0.18 {}
+T {1.25 uA, a copy
+of the core} 4860 320 0 0 0.18 0.18 {}
 T {0.3 pF} 5170 140 0 0 0.18 0.18 {}
-T {long devices: tm\nfalls slowly} 5200 160 0 0 0.18 0.18 {}
-T {the TG opens first,\nthe sink stops two\ngate delays later} 5620 160 0 0 0.18 0.18 {}
-T {four units of the\nconveyor's PMOS\ndiode: at 40 uA the\nbranch sits where\nib_mdcc settles} 6380 -470 0 0 0.18 0.18 {}
-T {four units of MK0;\nMXC switches it, off\nnc so that the kick's\nend leaves the\ncascode line alone} 6380 150 0 0 0.18 0.18 {}
-T {holds kn off\nafter the kick} 6010 -360 0 0 0.18 0.18 {}
-T {joins kn to\nib_mdcc while\nthe kick lasts} 6720 -240 0 0 0.18 0.18 {}
+T {long devices: tm
+falls slowly} 5200 160 0 0 0.18 0.18 {}
+T {the TG opens first,
+the sink stops two
+gate delays later} 5620 160 0 0 0.18 0.18 {}
+T {four units of the
+conveyor's PMOS
+diode: at 40 uA the
+branch sits where
+ib_mdcc settles} 6380 -470 0 0 0.18 0.18 {}
+T {four units of MK0;
+MXC switches it, off
+nc so that the kick's
+end leaves the
+cascode line alone} 6380 150 0 0 0.18 0.18 {}
+T {holds kn off
+after the kick} 6010 -360 0 0 0.18 0.18 {}
+T {joins kn to
+ib_mdcc while
+the kick lasts} 6720 -240 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5000 -420 0 0 {name=MT1 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4980 -420 0 0 {name=l60 sig_type=std_logic lab=en_h}
 N 5020 -420 5020 -450 {lab=vdd}
