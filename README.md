@@ -214,8 +214,9 @@ Records made outside CI, failures included, with the commands in their documents
 one after another beside it on one core, and on fewer cores each runs alone on every core. CI's log prints each
 configuration's minutes and the total. In run I, on 8 cores, `make test` took 1080 s (18.0 minutes): camdcc
 17.5 minutes (13.0 in its rows and 4.5 in the planted faults), array 1.0 and mdcc 0.5, all three SIGNOFF PASS.
-Run J repeated it on the last commit, whose changes since run I are documents, figures and a shared record
-reader, from /tmp/CiRunK/Camdcc: the same figures to the last digit and SIGNOFF PASS everywhere, in 1228 s
+Run J repeated it at commit b6f4d0c (documents, figures and a shared record reader changed since run I;
+after it only the bias schematic's comments, with its netlist unchanged, and documents), from
+/tmp/CiRunK/Camdcc: the same figures to the last digit and SIGNOFF PASS everywhere, in 1228 s
 (20.5 minutes; camdcc 15.0 minutes in its rows and 5.0 in the faults). Both are under CI's 30 minutes and near
 its 20-minute aim, so the time of each new drawn block must be found elsewhere.
 Run H, with the configurations one after another and microseconds of transient for every mismatch sample,
