@@ -148,9 +148,10 @@ the X offset. The wake-up rows run the transistors with the sequencer co-simulat
 
 At enable the bias block briefly joins the conveyor's mirror line to four more units of its diode,
 fed by four more copies of the reference, and a timer of its own core current ends this about
-0.45 us later (tt). The line then settles in about 0.3 us instead of 0.75 us, so the X loops hold X
-at B before the clamp is released, and the output settles from clamp release without overshoot.
-The three wake-up rows on X and the overshoot hold this at every corner.
+0.45 us later (tt). The line then settles in about 0.3 us instead of 0.75 us (the note on the
+conveyor's late start), so the X loops hold X at B before the clamp is released, and the output
+settles from clamp release without overshoot: in run I X sits at most 0.99 mV from B at release
+and the overshoot is at most 0.019 % of the step, at ff_hot.
 
 The two input buffers of each channel add their offsets as x + V_os,inv - V_os,half, and both are
 the same amplifier at the same operating point, so their systematic parts cancel. The note on the
@@ -196,12 +197,15 @@ references its weights to a replica pair.
    THD and its harmonics for one channel at full weight through 1 kOhm, against the input level
    at 100 kHz and against frequency at 1 Vpp.
 
-At 100 kHz the distortion is third order, from the pairs and the drive, and HD2 lies far below
-it, because the balanced drive cancels the pairs' even terms and both X sides reach z with the
+At 100 kHz the distortion is third order, from the pairs and the drive: at tt HD3 is -53.0 dB and
+falls by 12 dB a halving of the level, and HD2 is -79.7 dB (the figure's runs, extracted array and
+conveyor). HD2 lies far below HD3 because the balanced drive cancels the pairs' even terms and both X sides reach z with the
 same lag. Side 2 passes the Z mirror, whose pole is set mostly by its degeneration resistor, and
 side 1's copy gate sits behind a matched rppd lag, so the current that both X terminals carry
-alike cancels at z up to a few MHz. THD stays under -43 dB up to 1 MHz at every corner and
-crossing, and the project's own row holds it to -40 dB there.
+alike cancels at z up to a few MHz. At 1 MHz THD is -45.9, -46.0 and -46.8 dB at tt, ss_cold and
+ff_hot (run I, own row ``thd_1meg``), and -43.7 dB at the worst crossing, slow and cold with
+best-case passives (the note on the Z path leak, ``signoff sim`` on the same circuit before the
+buffers' power-down switches).
 
 .. figure:: figures/bandwidth.png
 

@@ -193,3 +193,16 @@ Mean time of a run, from the same runs, with other simulations sharing the machi
      - 14.3 s
 
 The three benches make 180 runs in a sign-off, about 3.2 hours of CPU before and 0.6 hours now.
+
+Loop and headroom benches
+-------------------------
+
+The same waste sat in the loop benches' operating-point deck and in the headroom deck, whose cold
+runs were the longest single runs of the sign-off (buf_loop at ss_cold and 0 C took 7.2 minutes in a
+``signoff run signoff/camdcc.toml -j 4`` of the earlier circuit). The operating-point deck of
+``benches/loop.py`` now skips the direct iteration; its AC sweeps keep it, because they start from
+the nodesets that deck writes. ``benches/headroom.py`` includes ``benches/lib/on.inc`` instead of
+its own copy of those lines. ``signoff sim signoff/camdcc.toml BENCH --corner ss_cold --samples 0``
+on the present circuit: buf_loop 275 s for both temperatures (59.5 and 63.4 deg), xloop 151 s
+(75.1 and 76.5 deg), tia_loop 155 s (71.1 and 72.0 deg) and headroom 42 s (128.0 mV), the same
+figures as run I (see the README).

@@ -32,8 +32,8 @@ and the main curves.
                                        | (vb+x/2) |                          |    |
                                  +-----v----------v--+  x1,x2  +--------+  +-v----+---------+
     wp_i, wn_i ----------------->| array: 4 channels |========>|  mdcc  |->|  tia (R_F,C_F) |--+--> out (2 pF)
-                                 | x 2 pairs x 12    |   vb -->| X, B, Z| z| folded cascode, | |
-                                 +-------------------+         +---^----+  | class-AB out    | |
+                                 | x 2 pairs x 12    |   vb -->| X, B, Z| z| folded cascode, |  |
+                                 +-------------------+         +---^----+  | class-AB out    |  |
                                                                    |       +---^-------------+  |
     iref --> +-------------------------+  ib_mdcc                  |           |  clamp: vmid,  |
              | bias: beta multiplier,  |---------------------------+-----------+  R_F bypass, --+
