@@ -217,8 +217,10 @@ configuration's minutes and the total. In run I, on 8 cores, `make test` took 10
 Run J repeated it at commit b6f4d0c (documents, figures and a shared record reader changed since run I;
 after it only the bias schematic's comments, with its netlist unchanged, and documents), from
 /tmp/CiRunK/Camdcc: the same figures to the last digit and SIGNOFF PASS everywhere, in 1228 s
-(20.5 minutes; camdcc 15.0 minutes in its rows and 5.0 in the faults). Both are under CI's 30 minutes and near
-its 20-minute aim, so the time of each new drawn block must be found elsewhere.
+(20.5 minutes; camdcc 15.0 minutes in its rows and 5.0 in the faults). Run K, the same CI at commit 994bf6b
+(only documents changed after run J), from /tmp/FinalCi.brqh/Camdcc, again gave the same figures and SIGNOFF
+PASS everywhere, in 963 s (16.1 minutes). All three are under CI's 30 minutes and around its 20-minute aim, so
+the time of each new drawn block must be found elsewhere.
 Run H, with the configurations one after another and microseconds of transient for every mismatch sample,
 took 35.8 minutes. `.ci/run` prints its own time in its last lines.
 
