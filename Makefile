@@ -15,7 +15,7 @@ all: cells rtl model layout
 cells: $(NETLISTS)
 
 # xschem wants a ~/.xschem, and memory undo lets parallel runs start together
-build/cells/%.spice: cells/%.sch
+build/cells/%.spice: cells/%.sch cells/%.sym
 	@mkdir -p build/cells $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/cells $< >build/cells/$*.log 2>&1

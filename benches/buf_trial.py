@@ -92,6 +92,7 @@ def circuit(edits, probe=None):
     first = "half_b" if probe == "half" else "half"
     second = "inv_b" if probe == "inv" else "inv"
     second_in = "in inn" if follower(inv) else "inn vb"
+    # each buffer's feedback port on its output
     return text + f"""
 vdd vdd 0 {{vdd}}
 vb vb 0 0.8
@@ -101,8 +102,8 @@ ibh ibh 0 10u
 ibi ibi 0 10u
 ven en_h 0 {{vdd}}
 venb en_hb 0 0
-xh vdd 0 in vb inn ibh en_h en_hb {first}
-xi vdd 0 {second_in} inp ibi en_h en_hb {second}
+xh vdd 0 in vb inn inn ibh en_h en_hb {first}
+xi vdd 0 {second_in} inp inp ibi en_h en_hb {second}
 xa 0 inp vb vb vb inn vb vb vb wp wp wp wp wn wn wn wn x1 x2 array
 cinn inn 0 40f
 cinp inp 0 30f
@@ -126,6 +127,7 @@ def margin(folder, edits, probe, corner, temp, vdd, x):
     prefix = f"x{probe[0]}"
     gate = broken(cell(probe, edits), probe)[1]
     outside = {"out": "inn" if probe == "half" else "inp", "in": "in", "inn": "inn", "vb": "vb"}
+    outside["fb"] = outside["out"]
     node = outside[gate] if gate in ports(cell(probe, edits), probe) else f"{prefix}.{gate}"
     for mode in ("v", "i"):
         control = [

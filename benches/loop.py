@@ -37,10 +37,9 @@ LOOPS = {
     },
     "buf": {
         "rest_first": True,
-        # Channel 1's buffers, each broken at its input pair's gate, with the array and the other buffer as they
-        # are in the macro. The break edits the cell, so every channel carries a probe and only channel 1's is
-        # driven. inv's feedback is a wire from out, so its probe is read on the top-level net inp1.
-        "breaks": [("half", "XM1", 1, "load"), ("inv", "XM1", 1, "load")],
+        # Channel 1's buffers, each broken at its feedback port, with the array and the other buffer as they are
+        # in the macro. The ports are joined to the outputs in the top level, so the break survives extraction.
+        "breaks": [("camdcc", "xhalf1", 5, "load"), ("camdcc", "xinv1", 5, "load")],
         "cases": [
             ("low", {"w": 1, "x": -0.5}),
             ("high", {"w": 1, "x": 0.5}),

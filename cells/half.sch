@@ -47,6 +47,7 @@ C {iopin.sym} 140 320 0 0 {name=p2 lab=vss}
 C {iopin.sym} -720 -120 0 0 {name=p3 lab=in}
 C {ipin.sym} 500 -180 0 1 {name=p4 lab=vb}
 C {opin.sym} 980 -100 0 0 {name=p5 lab=out}
+C {iopin.sym} 980 440 0 0 {name=p9 lab=fb}
 C {iopin.sym} -260 -300 0 0 {name=p6 lab=ib}
 C {ipin.sym} -260 -380 0 0 {name=p7 lab=en_h}
 C {ipin.sym} -260 -340 0 0 {name=p8 lab=en_hb}
@@ -181,5 +182,5 @@ N 650 440 820 440 {}
 N 60 440 60 540 {}
 N 60 540 410 540 {}
 N 470 540 820 540 {}
-N 820 -100 820 440 {}
+N 820 440 980 440 {lab=fb}
 N 820 440 820 540 {}

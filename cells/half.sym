@@ -23,6 +23,9 @@ T {vb} -75 54 0 0 0.15 0.15 {}
 L 4 100 0 80 0 {}
 B 5 97.5 -2.5 102.5 2.5 {name=out dir=out}
 T {out} 75 -6 0 1 0.15 0.15 {}
+L 4 100 20 80 20 {}
+B 5 97.5 17.5 102.5 22.5 {name=fb dir=inout}
+T {fb} 75 14 0 1 0.15 0.15 {}
 L 4 -100 80 -80 80 {}
 B 5 -102.5 77.5 -97.5 82.5 {name=ib dir=inout}
 T {ib} -75 74 0 0 0.15 0.15 {}

@@ -44,6 +44,7 @@ C {iopin.sym} 140 320 0 0 {name=p2 lab=vss}
 C {iopin.sym} -720 -120 0 0 {name=p3 lab=in}
 C {ipin.sym} -720 120 0 0 {name=p4 lab=inn}
 C {opin.sym} 980 -100 0 0 {name=p5 lab=out}
+C {iopin.sym} 980 440 0 0 {name=p9 lab=fb}
 C {iopin.sym} -260 -300 0 0 {name=p6 lab=ib}
 C {ipin.sym} -260 -380 0 0 {name=p7 lab=en_h}
 C {ipin.sym} -260 -340 0 0 {name=p8 lab=en_hb}
@@ -177,9 +178,9 @@ N 490 0 550 0 {}
 N 610 0 720 0 {}
 N 720 -100 820 -100 {lab=out}
 N 820 -100 980 -100 {lab=out}
-N 820 -100 820 440 {lab=out}
-N 820 440 60 440 {lab=out}
-N 60 440 60 -120 {lab=out}
-N 60 -120 180 -120 {lab=out}
-N 180 -120 180 -180 {lab=out}
-N 180 -180 220 -180 {lab=out}
+N 820 440 980 440 {lab=fb}
+N 820 440 60 440 {lab=fb}
+N 60 440 60 -120 {lab=fb}
+N 60 -120 180 -120 {lab=fb}
+N 180 -120 180 -180 {lab=fb}
+N 180 -180 220 -180 {lab=fb}

@@ -3,6 +3,7 @@
 namespace eval layout {}
 
 proc layout::start {cell} {
+    set ::layout::top $cell
     drc off
     units microns
     snap internal
@@ -94,4 +95,105 @@ for i in range(0, len(values), 4):
 layout.write(path)
 }
     exec python3 -c $script $path $cell $layer $datatype {*}[concat {*}$rects]
+}
+
+# One generated cell for each size, kept for reuse. Widths are per finger:
+# every finger of a matched device is its own instance, so that fingers of
+# two devices can be interleaved.
+array set made {}
+proc layout::dev {gen w l} {
+    global made
+    set key "$gen $w $l"
+    if {![info exists made($key)]} {
+        set p [sg13g2::${gen}_defaults]
+        dict set p w $w
+        dict set p l $l
+        dict set p nf 1
+        dict set p doports 0
+        dict set p viasrc 0
+        dict set p viadrn 0
+        dict set p viagate 0
+        set made($key) [magic::gencell_makecell sg13g2::$gen {*}$p]
+    }
+    return $made($key)
+}
+
+proc layout::resistor {w l} {
+    global made
+    set key "rppd $w $l"
+    if {![info exists made($key)]} {
+        set p [sg13g2::rppd_defaults]
+        dict set p w $w
+        dict set p l $l
+        dict set p bar 0
+        dict set p guard 0
+        dict set p doports 0
+        set made($key) [magic::gencell_makecell sg13g2::rppd {*}$p]
+    }
+    return $made($key)
+}
+
+proc layout::size {cell} {
+    load $cell
+    select top cell
+    set b [box values]
+    load $::layout::top
+    return $b
+}
+
+# A row of instances from left to right, bottoms on y, 1.2 um apart. Each
+# item is {name gen w l}. Returns the row's extent {x1 y1 x2 y2}; the
+# centre, width and length of every instance go to placed().
+array set placed {}
+proc layout::row {x y items} {
+    global placed
+    set x0 $x
+    set top $y
+    foreach item $items {
+        lassign $item name gen w l
+        if {$gen eq "rppd"} {
+            set cell [layout::resistor $w $l]
+        } else {
+            set cell [layout::dev $gen $w $l]
+        }
+        lassign [layout::size $cell] bx1 by1 bx2 by2
+        set cx [expr {$x - $bx1}]
+        set cy [expr {$y - $by1}]
+        box values 0 0 0 0
+        getcell $cell child 0 0 parent $cx $cy
+        select cell [lindex [what -list] 2 end]
+        identify $name
+        set placed($name) [list $cx $cy $w $l]
+        set x [expr {$x + ($bx2 - $bx1) + 1.2}]
+        set top [expr {max($top, $y + $by2 - $by1)}]
+    }
+    return [list $x0 $y [expr {$x - 1.2}] $top]
+}
+
+# Expand a finger pattern: names repeated in the given order, numbered per
+# device, e.g. {M2 M5} -> M2_f1 M5_f1.
+proc layout::fingers {pattern gen w l} {
+    array set count {}
+    set items {}
+    foreach name $pattern {
+        if {![info exists count($name)]} { set count($name) 0 }
+        incr count($name)
+        lappend items [list ${name}_f$count($name) $gen $w $l]
+    }
+    return $items
+}
+
+# N-well tie along a line, as layout::tie with N+ in the well
+proc layout::ntie {x1 y x2} {
+    layout::rect hvnsd [expr {$x1 - 0.17}] [expr {$y - 0.17}] [expr {$x2 + 0.17}] [expr {$y + 0.17}]
+    layout::rect m1 [expr {$x1 - 0.08}] [expr {$y - 0.08}] [expr {$x2 + 0.08}] [expr {$y + 0.08}]
+    layout::rect hvnsc [expr {$x1 + 0.3}] [expr {$y - 0.08}] [expr {$x2 - 0.3}] [expr {$y + 0.08}]
+}
+
+# Via with 0.4 um pads, for stacks whose pads would stand alone under the
+# metal area minimum
+proc layout::pad_via {cut lower upper x y} {
+    layout::rect $lower [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    layout::rect $upper [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    layout::rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }

@@ -16,15 +16,16 @@ xbias vdd vss iref en_h en_hb ib_mdcc ib_tia ib_inv1 ib_inv2 ib_inv3 ib_inv4 ib_
 + bias
 
 * balanced drive at half swing: inn = vb - x/2 feeds the swapped pair, inp = vb + x/2 the direct one. inv follows
-* the tap (2 in + inn) / 3, so the channel sees x + V_os,inv - V_os,half.
-xhalf1 vdd vss in1 vb inn1 ib_half1 en_h en_hb half
-xhalf2 vdd vss in2 vb inn2 ib_half2 en_h en_hb half
-xhalf3 vdd vss in3 vb inn3 ib_half3 en_h en_hb half
-xhalf4 vdd vss in4 vb inn4 ib_half4 en_h en_hb half
-xinv1 vdd vss in1 inn1 inp1 ib_inv1 en_h en_hb inv
-xinv2 vdd vss in2 inn2 inp2 ib_inv2 en_h en_hb inv
-xinv3 vdd vss in3 inn3 inp3 ib_inv3 en_h en_hb inv
-xinv4 vdd vss in4 inn4 inp4 ib_inv4 en_h en_hb inv
+* the tap (2 in + inn) / 3, so the channel sees x + V_os,inv - V_os,half. Each buffer's feedback port is joined
+* to its output here, so that the buffer loops break on a net of the top level.
+xhalf1 vdd vss in1 vb inn1 inn1 ib_half1 en_h en_hb half
+xhalf2 vdd vss in2 vb inn2 inn2 ib_half2 en_h en_hb half
+xhalf3 vdd vss in3 vb inn3 inn3 ib_half3 en_h en_hb half
+xhalf4 vdd vss in4 vb inn4 inn4 ib_half4 en_h en_hb half
+xinv1 vdd vss in1 inn1 inp1 inp1 ib_inv1 en_h en_hb inv
+xinv2 vdd vss in2 inn2 inp2 inp2 ib_inv2 en_h en_hb inv
+xinv3 vdd vss in3 inn3 inp3 inp3 ib_inv3 en_h en_hb inv
+xinv4 vdd vss in4 inn4 inp4 inp4 ib_inv4 en_h en_hb inv
 
 * weight pairs and conveyor
 xarray vss inp1 inp2 inp3 inp4 inn1 inn2 inn3 inn4 wp1 wp2 wp3 wp4 wn1 wn2 wn3 wn4 x1 x2 array
