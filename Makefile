@@ -32,7 +32,10 @@ build/model/camdcc.osdi: model/camdcc.va
 # drawn blocks: Magic writes the GDS from the block's script
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/array.gds build/layout/mdcc.gds
+LAYOUTS := array mdcc lshift
+LAYOUT_GDS := $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUTS)))
+
+layout: $(LAYOUT_GDS)
 
 build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p build/layout
@@ -41,8 +44,8 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@test -s $@ || { echo "magic wrote no $@ (build/layout/$*.log)"; exit 1; }
 
 # the committed pictures of the drawn blocks, with their captions
-layout-png: build/layout/array.gds build/layout/mdcc.gds
-	python3 doc/figures.py build/records/figures doc/figures array-layout mdcc-layout
+layout-png: $(LAYOUT_GDS)
+	python3 doc/figures.py build/records/figures doc/figures $(addsuffix -layout,$(LAYOUTS))
 
 build/rtl/camdcc_seq: rtl/camdcc_seq.sv
 	@mkdir -p build/rtl
