@@ -414,6 +414,8 @@ FIGURES = {
     "tia-schematic": lambda runs, path: schematic("tia", path, 3000),
     "array-layout": lambda runs, path: layout("array", path, (900, 520)),
     "mdcc-layout": lambda runs, path: layout("mdcc", path, (900, 600)),
+    "half-layout": lambda runs, path: layout("half", path, (640, 880)),
+    "inv-layout": lambda runs, path: layout("inv", path, (700, 740)),
     "lshift-layout": lambda runs, path: layout("lshift", path, (500, 540)),
 }
 

@@ -1,0 +1,401 @@
+# inv: follower of the tap (2 in + inn)/3 (sg13_hv, kit generators)
+
+source [file join [file dirname [info script]] common.tcl]
+layout::start inv
+
+# Terminals: drain gate source of every transistor, top and bottom end of
+# every resistor, top and bottom plate of every capacitor. The chain
+# segments alternate their ends, so each joint is one track above or
+# below the bank. The dummies RD1 and RD2 have both ends on vss.
+array set terminals {
+    MB {ib ib vdd}       MP1 {ib en_h vdd}
+    MT {tail ib vdd}     ML {out ib vdd}
+    M1 {o1m fb tail}     M2 {o1 tap tail}
+    M3 {o1m o1m vss}     M4 {o1 o1m vss}
+    MN1 {o1m en_hb vss}  MN2 {o1 en_hb vss}
+    M6 {out o1 vss}      MS {rb2s en_h rb2}
+    RA0 {ra1 in}    RA1 {ra1 tap}
+    RB0 {rb1 inn}   RB1 {rb1 rb2}   RB2 {rb3 rb2s}  RB3 {rb3 tap}
+    RD1 {vss vss}   RD2 {vss vss}   RZ {o1 cz}
+    CA {in tap}     CB {inn tap}    CC {cz out}
+}
+
+# Vertical metal4 tracks, one a net, between the resistor bank and the
+# transistor rows; ports at the top in the schematic's pin order
+set nets {vss in inn tap rb2 rb2s cz o1 o1m tail fb out ib en_h en_hb vdd}
+set pins {vdd vss in inn out fb ib en_h en_hb}
+set bank_local {ra1 rb1 rb3}
+
+proc device_of {instance} {
+    regsub {_f[0-9]+$} $instance {} name
+    return $name
+}
+
+proc names_of {items} {
+    set names {}
+    foreach item $items { lappend names [lindex $item 0] }
+    return $names
+}
+
+# Nets a transistor row takes up (gates) and down (source and drain)
+proc row_nets {names} {
+    global terminals
+    set up {}
+    set down {}
+    foreach instance $names {
+        lassign $terminals([device_of $instance]) drain gate source
+        lappend up $gate
+        lappend down $drain $source
+    }
+    return [list [lsort -unique $up] [lsort -unique $down]]
+}
+
+# Channel between two rows: gate nets of the row below at the bottom,
+# nets shared by both rows in the middle, source and drain nets of the row
+# above on top, so that no two metal2 stubs overlap. The tie net joins
+# the upper group.
+set channel_count 0
+proc channel {below above tie} {
+    global nets channel_count channel_nets
+    set low {}
+    set shared {}
+    set high {}
+    foreach net $nets {
+        set in_low [expr {[lsearch $below $net] >= 0}]
+        set in_high [expr {[lsearch $above $net] >= 0 || $net eq $tie}]
+        if {$in_low && $in_high} {
+            lappend shared $net
+        } elseif {$in_low} {
+            lappend low $net
+        } elseif {$in_high} {
+            lappend high $net
+        }
+    }
+    set channel_nets($channel_count) [concat $low $shared $high]
+    incr channel_count
+    return [expr {$channel_count - 1}]
+}
+
+proc channel_place {k y} {
+    global channel_nets channel_y
+    set i 0
+    foreach net $channel_nets($k) {
+        set channel_y($k,$net) [expr {$y + 0.6 * $i}]
+        incr i
+    }
+    return [expr {$y + 0.6 * ($i - 1)}]
+}
+
+# Track extents: both ends of every channel track
+array set track_end {}
+proc reach {k net x} {
+    global track_end
+    if {![info exists track_end($k,$net)]} {
+        set track_end($k,$net) [list $x $x]
+    }
+    lassign $track_end($k,$net) low high
+    set track_end($k,$net) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+}
+
+# Metal2 stub from a via1 on a terminal to a via2 on its channel track
+proc stub {k net x y} {
+    global channel_y
+    set ty $channel_y($k,$net)
+    layout::via1 $x $y
+    layout::via2 $x $ty
+    layout::rect m2 [expr {$x - 0.15}] [expr {min($y, $ty) - 0.15}] [expr {$x + 0.15}] [expr {max($y, $ty) + 0.15}]
+    reach $k $net $x
+}
+
+# Every terminal of a transistor row to its channels: gates from the top
+# contact up to channel k_up, source (left) and drain (right) from the
+# bottom of their contact columns down to channel k_down.
+proc wire_row {names k_down k_up} {
+    global terminals placed
+    foreach instance $names {
+        lassign $terminals([device_of $instance]) drain gate source
+        lassign $placed($instance) cx cy w l
+        set column [expr {$l / 2.0 + 0.19}]
+        set bottom [expr {$cy - $w / 2.0 + 0.25}]
+        stub $k_up $gate $cx [expr {$cy + $w / 2.0 + 0.22}]
+        stub $k_down $source [expr {$cx - $column}] $bottom
+        stub $k_down $drain [expr {$cx + $column}] $bottom
+        if {$l < 1} {
+            set half_l [expr {$l / 2.0 - 0.02}]
+            layout::rect m1 [expr {$cx - $half_l}] [expr {$cy - $w / 2.0 - 0.4}] \
+                [expr {$cx + $half_l}] [expr {$cy - $w / 2.0 - 0.14}]
+        }
+    }
+}
+
+# Gate and contact column x of a row's instances placed from x, as
+# layout::row would place them
+proc row_columns {x items} {
+    set gates {}
+    set columns {}
+    foreach item $items {
+        lassign $item name gen w l
+        lassign [layout::size [layout::dev $gen $w $l]] bx1 by1 bx2 by2
+        set cx [expr {$x - $bx1}]
+        lappend gates $cx
+        lappend columns [expr {$cx - $l / 2.0 - 0.19}] [expr {$cx + $l / 2.0 + 0.19}]
+        set x [expr {$x + ($bx2 - $bx1) + 1.2}]
+    }
+    return [list $gates $columns]
+}
+
+# Least shift from start (um) that keeps every contact column of a row
+# 0.6 um clear of the gate stubs of the row below, so that the metal2
+# stubs of the two rows never meet in the channel between them
+proc clear_shift {below below_shift items start} {
+    global x0
+    set gates [lindex [row_columns [expr {$x0 + $below_shift}] $below] 0]
+    for {set step 0} {$step <= 50} {incr step} {
+        set shift [expr {$start + 0.1 * $step}]
+        set clear 1
+        foreach c [lindex [row_columns [expr {$x0 + $shift}] $items] 1] {
+            foreach g $gates {
+                if {abs($g - $c) < 0.6} { set clear 0 }
+            }
+        }
+        if {$clear} { return $shift }
+    }
+    error "no clear shift for the row of [lindex $items 0 0]"
+}
+
+# Tie strip to the tie net's track in its channel, at the rows' left edge
+proc wire_tie {k net x y} {
+    layout::rect m1 [expr {$x - 0.15}] [expr {$y - 0.08}] [expr {$x + 1.0}] [expr {$y + 0.08}]
+    stub $k $net $x $y
+}
+
+# Resistor bank: RA and RB interleaved in one row so that both have the
+# row's centre as centroid (RA at the 2nd and 5th place of six), a dummy
+# at each end, RZ beside the dummies
+set bank {}
+foreach name {RD1 RB0 RA0 RB1 RB2 RA1 RB3 RD2} {
+    lappend bank [list $name rppd 1 96]
+}
+lappend bank {RZ rppd 2 80}
+set bank_extent [layout::row 0 0 $bank]
+set bank_right [lindex $bank_extent 2]
+layout::tie 0 -2 $bank_right -2
+set track_left [expr {$bank_right + 3}]
+set x0 [expr {$track_left + 0.6 * [llength $nets] + 2.5}]
+proc track_x {net} {
+    global nets track_left
+    return [expr {$track_left + 0.6 * [lsearch $nets $net]}]
+}
+
+# Rows, bottom to top. The input pair takes two rows of 16 fingers, ABBA
+# along each row and crossed between the rows, so both devices share one
+# centroid. The mirror XM3/XM4 stands side by side, MB in the middle of
+# the tail source that copies it.
+set nmos_items [concat [layout::fingers {MS MS} sg13_hv_nmos 5 0.45] \
+    [list {MN1 sg13_hv_nmos 2 0.5} {M3 sg13_hv_nmos 6 6} {M4 sg13_hv_nmos 6 6} {MN2 sg13_hv_nmos 2 0.5}] \
+    [layout::fingers {M6 M6 M6 M6} sg13_hv_nmos 10 0.5]]
+set pattern {M1 M2 M2 M1 M1 M2 M2 M1 M1 M2 M2 M1 M1 M2 M2 M1}
+set crossed [string map {M1 M2 M2 M1} $pattern]
+set pair_items [layout::fingers [concat $pattern $crossed] sg13_hv_pmos 10 2]
+set pair_a_items [lrange $pair_items 0 15]
+set pair_b_items [lrange $pair_items 16 end]
+set source_items [layout::fingers {MT MT MT MT MT MT MB MB MB MB MB MT MT MT MT MT MT} sg13_hv_pmos 2 2]
+set load_items [concat [layout::fingers {ML ML ML ML ML ML ML ML ML ML} sg13_hv_pmos 2 2] \
+    [list {MP1 sg13_hv_pmos 2 0.5}]]
+
+# Capacitors over the rows, left to right: name and side
+set caps {CA 25 CB 14 CC 28}
+set cap_bottoms {}
+foreach {name side} $caps { lappend cap_bottoms [lindex $terminals($name) 1] }
+
+set rows {nmos pair_a pair_b source load}
+foreach row $rows {
+    lassign [row_nets [names_of [set ${row}_items]]] up($row) down($row)
+}
+set ch(nmos) [channel {} $down(nmos) vss]
+set ch(pair_a) [channel $up(nmos) $down(pair_a) vdd]
+set ch(pair_b) [channel $up(pair_a) $down(pair_b) vdd]
+set ch(source) [channel $up(pair_b) $down(source) vdd]
+set ch(load) [channel $up(source) $down(load) vdd]
+set ch(top) [channel $up(load) $cap_bottoms vdd]
+
+# NMOS row over its substrate tie
+set last [channel_place $ch(nmos) 3.0]
+set tie_y [expr {$last + 1.0}]
+set shift(nmos) 0
+set extent(nmos) [layout::row $x0 [expr {$tie_y + 1.5}] $nmos_items]
+layout::tie $x0 $tie_y [lindex $extent(nmos) 2] $tie_y
+wire_tie $ch(nmos) vss [expr {$x0 - 1.0}] $tie_y
+set previous $extent(nmos)
+
+# PMOS rows in one N-well, a well tie below every row and above the last
+set last [channel_place $ch(pair_a) [expr {[lindex $previous 3] + 1.0}]]
+set well_bottom [expr {max($last + 1.0, [lindex $previous 3] + 4)}]
+set tie_y [expr {$well_bottom + 1.5}]
+set well_right 0
+set ntie_rows {}
+set below nmos
+foreach row {pair_a pair_b source load} {
+    if {$row ne "pair_a"} {
+        set last [channel_place $ch($row) [expr {[lindex $previous 3] + 1.0}]]
+        set tie_y [expr {max($last + 1.0, [lindex $previous 3] + 2)}]
+    }
+    set shift($row) [clear_shift [set ${below}_items] $shift($below) [set ${row}_items] $shift($below)]
+    set extent($row) [layout::row [expr {$x0 + $shift($row)}] [expr {$tie_y + 2}] [set ${row}_items]]
+    set below $row
+    set well_right [expr {max($well_right, [lindex $extent($row) 2])}]
+    lappend ntie_rows $tie_y
+    set previous $extent($row)
+}
+set tie_y [expr {[lindex $previous 3] + 2}]
+lappend ntie_rows $tie_y
+set last [channel_place $ch(top) [expr {$tie_y + 1.0}]]
+foreach y $ntie_rows k [list $ch(pair_a) $ch(pair_b) $ch(source) $ch(load) $ch(top)] {
+    layout::ntie $x0 $y $well_right
+    wire_tie $k vdd [expr {$x0 - 1.0}] $y
+}
+layout::rect nwell [expr {$x0 - 2}] $well_bottom [expr {$well_right + 2}] [expr {$tie_y + 1.5}]
+
+foreach row $rows above {pair_a pair_b source load top} {
+    wire_row [names_of [set ${row}_items]] $ch($row) $ch($above)
+}
+
+# Capacitors in a row over the top channel. The bottom plate (metal5)
+# goes down to its track in the top channel, the top plate (TopMetal1)
+# up to a via stack on its own track above the caps. Each stack sits
+# 0.8 um higher than the one on its left, so that its track passes them.
+set p [sg13g2::cap_cmim_defaults]
+dict set p doports 0
+if {[dict exists $p guard]} { dict set p guard 0 }
+set cap_y [expr {$last + 2.5}]
+set cap_x $x0
+set cap_height 0
+foreach {name side} $caps {
+    dict set p w $side
+    dict set p l $side
+    set cell($name) [magic::gencell_makecell sg13g2::cap_cmim {*}$p]
+    lassign [layout::size $cell($name)] cx1 cy1 cx2 cy2
+    set cap_height [expr {max($cap_height, $cy2 - $cy1)}]
+}
+set i 0
+foreach {name side} $caps {
+    lassign $terminals($name) top_net bottom_net
+    set cap $cell($name)
+    lassign [layout::size $cap] cx1 cy1 cx2 cy2
+    set cx [expr {$cap_x - $cx1}]
+    set cy [expr {$cap_y - $cy1}]
+    box values 0 0 0 0
+    getcell $cap child 0 0 parent $cx $cy
+    set vy $channel_y($ch(top),$bottom_net)
+    layout::rect m5 [expr {$cx - 0.5}] [expr {$vy - 0.2}] [expr {$cx + 0.5}] [expr {$cy + $cy1 + 0.5}]
+    layout::pad_via via4 m4 m5 $cx $vy
+    layout::pad_via via3 m3 m4 $cx $vy
+    reach $ch(top) $bottom_net $cx
+    set ty [expr {$cap_y + $cap_height + 3.0 + 0.8 * $i}]
+    layout::rect m6 [expr {$cx - 1.1}] [expr {$cy + $cy2 - 2.0}] [expr {$cx + 1.1}] [expr {$ty + 1.1}]
+    layout::rect m5 [expr {$cx - 0.8}] [expr {$ty - 0.8}] [expr {$cx + 0.8}] [expr {$ty + 0.8}]
+    layout::rect via5 [expr {$cx - 0.6}] [expr {$ty - 0.6}] [expr {$cx + 0.6}] [expr {$ty + 0.6}]
+    layout::pad_via via4 m4 m5 $cx $ty
+    layout::pad_via via3 m3 m4 $cx $ty
+    set channel_y(cap,$top_net) $ty
+    reach cap $top_net $cx
+    set cap_x [expr {$cap_x + $cx2 - $cx1 + 2.0}]
+    incr i
+}
+set rows_top [expr {$cap_y + $cap_height + 3.0 + 0.8 * $i + 1.5}]
+
+# Resistor ends: top ends to tracks above the bank and the rows, bottom
+# ends to tracks below the bank. The bank's tie joins the vss track below.
+set bank_top [lindex $bank_extent 3]
+set tracks_base [expr {max($bank_top, $rows_top)}]
+set bank_nets(top) {}
+set bank_nets(bottom) {}
+foreach name [names_of $bank] {
+    lassign $terminals($name) high low
+    lappend bank_nets(top) $high
+    lappend bank_nets(bottom) $low
+}
+foreach end {top bottom} {
+    set ordered($end) {}
+    foreach net [concat $nets $bank_local] {
+        if {[lsearch $bank_nets($end) $net] >= 0} { lappend ordered($end) $net }
+    }
+}
+set i 0
+foreach net $ordered(top) {
+    set channel_y(banktop,$net) [expr {$tracks_base + 1.5 + 0.6 * $i}]
+    incr i
+}
+set i 0
+foreach net $ordered(bottom) {
+    set channel_y(bankbottom,$net) [expr {-3.0 - 0.6 * $i}]
+    incr i
+}
+foreach name [names_of $bank] {
+    lassign $terminals($name) high low
+    lassign $placed($name) cx cy w l
+    set end [expr {$l / 2.0 + 0.24}]
+    set ty $channel_y(banktop,$high)
+    layout::via2 $cx $ty
+    layout::rect m2 [expr {$cx - 0.15}] [expr {$cy + $end}] [expr {$cx + 0.15}] [expr {$ty + 0.15}]
+    reach banktop $high $cx
+    set ty $channel_y(bankbottom,$low)
+    layout::via2 $cx $ty
+    layout::rect m2 [expr {$cx - 0.15}] [expr {$ty - 0.15}] [expr {$cx + 0.15}] [expr {$cy - $end}]
+    reach bankbottom $low $cx
+}
+set x [expr {$bank_right + 1.0}]
+layout::rect m1 [expr {$bank_right - 0.5}] -2.08 [expr {$x + 0.15}] -1.92
+layout::via1 $x -2
+set ty $channel_y(bankbottom,vss)
+layout::via2 $x $ty
+layout::rect m2 [expr {$x - 0.15}] [expr {$ty - 0.15}] [expr {$x + 0.15}] -1.85
+reach bankbottom vss $x
+
+# Channel tracks (metal3) from their metal4 track to their last stub;
+# joints inside the bank stay on metal3
+array set span {}
+foreach key [array names track_end] {
+    lassign [split $key ,] k net
+    set y $channel_y($k,$net)
+    lassign $track_end($key) low high
+    if {[lsearch $bank_local $net] >= 0} {
+        layout::rect m3 [expr {$low - 0.15}] [expr {$y - 0.15}] [expr {$high + 0.15}] [expr {$y + 0.15}]
+        continue
+    }
+    set tx [track_x $net]
+    layout::rect m3 [expr {min($tx, $low) - 0.15}] [expr {$y - 0.15}] [expr {max($tx, $high) + 0.15}] [expr {$y + 0.15}]
+    layout::via3 $tx $y
+    if {![info exists span($net)]} { set span($net) [list $y $y] }
+    lassign $span($net) low high
+    set span($net) [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
+}
+
+# Metal4 tracks up to a common top, port labels at the top
+set top [expr {$tracks_base + 1.5 + 0.6 * [llength $ordered(top)] + 1.0}]
+foreach net $nets {
+    if {![info exists span($net)]} { error "net $net has no track" }
+    set tx [track_x $net]
+    set low [lindex $span($net) 0]
+    set high [expr {[lsearch $pins $net] >= 0 ? $top : [lindex $span($net) 1]}]
+    layout::rect m4 [expr {$tx - 0.15}] [expr {$low - 0.15}] [expr {$tx + 0.15}] [expr {$high + 0.15}]
+}
+set index 1
+foreach net $pins {
+    set tx [track_x $net]
+    layout::port $net $index m4 [expr {$tx - 0.15}] [expr {$top - 0.85}] [expr {$tx + 0.15}] [expr {$top + 0.15}]
+    incr index
+}
+
+# EXTBlock over every resistor, which Magic leaves out of its GDS
+set blocks {}
+foreach name [names_of $bank] {
+    lassign $placed($name) cx cy w l
+    set dx [expr {$w / 2.0 + 0.18}]
+    set dy [expr {$l / 2.0 + 0.43 + 0.18}]
+    lappend blocks [list [expr {$cx - $dx}] [expr {$cy - $dy}] [expr {$cx + $dx}] [expr {$cy + $dy}]]
+}
+
+layout::write_gds inv build/layout/inv.gds
+layout::add_gds_rects build/layout/inv.gds inv 111 0 $blocks
+quit -noprompt
