@@ -32,7 +32,7 @@ build/model/camdcc.osdi: model/camdcc.va
 # drawn blocks: Magic writes the GDS from the block's script
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-LAYOUTS := array mdcc half inv lshift
+LAYOUTS := array mdcc half inv lshift tia
 LAYOUT_GDS := $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUTS)))
 
 layout: $(LAYOUT_GDS)

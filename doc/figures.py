@@ -417,6 +417,7 @@ FIGURES = {
     "half-layout": lambda runs, path: layout("half", path, (640, 880)),
     "inv-layout": lambda runs, path: layout("inv", path, (700, 740)),
     "lshift-layout": lambda runs, path: layout("lshift", path, (500, 540)),
+    "tia-layout": lambda runs, path: layout("tia", path, (900, 840)),
 }
 
 
