@@ -27,8 +27,10 @@ T {wide, near weak
 inversion for gm} 740 200 0 0 0.18 0.18 {}
 T {class A, 20 uA covers
 Rf and the pair} 740 -400 0 0 0.18 0.18 {}
-T {CC for a crossover near 13 MHz with the
-24 uA pair; RZ 2/80 um for the phase} 420 -70 0 0 0.18 0.18 {}
+T {CC for a crossover near 11 MHz with the
+24 uA pair; RZ 2/100 um for the phase. Both
+sized on the drawn block: its wiring puts
+about 60 fF on o1 and on o1m} 420 -70 0 0 0.18 0.18 {}
 T {Rin = 200 kOhm in eight 25 kOhm
 units, Rf = 100 kOhm in four:
 gain -1/2} -460 -200 0 0 0.18 0.18 {}
@@ -79,9 +81,9 @@ C {lab_pin.sym} 720 180 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 -360 0 0 {name=ML l=2u w=20u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 680 -360 0 0 {name=l13 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 720 -360 0 1 {name=l14 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/rppd.sym} 460 0 3 0 {name=RZ w=2u l=80u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 460 0 3 0 {name=RZ w=2u l=100u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 530 0 0 0 {name=w4 sig_type=std_logic lab=cz}
-C {sg13g2_pr/cap_cmim.sym} 580 0 3 0 {name=CC model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 580 0 3 0 {name=CC model=cap_cmim w=22u l=22u m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} -300 -120 3 0 {name=RI[7:0] w=2u l=192u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -330 -120 0 0 {name=l15 sig_type=std_logic lab=in,ri[1:7]}
 C {lab_pin.sym} -270 -120 0 1 {name=l16 sig_type=std_logic lab=ri[1:7],neg}

@@ -6,7 +6,8 @@ layout::start half
 # Terminals: drain gate source of every transistor, top and bottom end of
 # every resistor, top and bottom plate of every capacitor. The chain
 # segments alternate their ends, so each joint is one track above or
-# below the bank. The dummies RD1 and RD2 have both ends on vss.
+# below the bank. The dummies RD1 and RD2 have both ends on vss. RZ has
+# its o1 end at the bottom, so that o1's metal4 track ends at the pair rows.
 array set terminals {
     MB {ib ib vdd}       MP1 {ib en_h vdd}
     MT {tail ib vdd}     ML {out ib vdd}
@@ -17,13 +18,21 @@ array set terminals {
     RI7 {ri1 in}    RI6 {ri1 ri2}   RI5 {ri3 ri2}   RI4 {ri3 ri4}
     RI3 {ri5 ri4}   RI2 {ri5 ri6}   RI1 {ri7 ri6}   RI0 {ri7 neg}
     RF0 {rf1 negs}  RF1 {rf1 rf2}   RF2 {rf3 rf2}   RF3 {rf3 fb}
-    RD1 {vss vss}   RD2 {vss vss}   RZ {o1 cz}
+    RD1 {vss vss}   RD2 {vss vss}   RZ {cz o1}
     CF {negs fb}    CI {in neg}     CC {cz out}
 }
 
 # Vertical metal4 tracks, one a net, between the resistor bank and the
-# transistor rows; ports at the top in the schematic's pin order
-set nets {vss in neg negs fb cz o1 o1m tail vb out ib en_h en_hb vdd}
+# transistor rows; ports at the top in the schematic's pin order. The
+# first stage's outputs o1 and o1m stand two empty slots from vdd shields
+# (vdd:1, vdd:2) and vdd, and their channel tracks two slots from shields
+# on the channel's tie net. Side by side with the other nets they coupled
+# to each other and to vb, tail and cz, and shields at the plain 0.6 um pitch
+# turned that into as much capacitance to the rails, which costs the
+# buffer loop's phase margin just the same.
+set nets {vss in neg negs fb cz tail vb out ib en_h en_hb vdd:1 - - o1 - - vdd:2 - - o1m - - vdd}
+set guarded {o1 o1m}
+set spacing 2
 set pins {vdd vss in vb out fb ib en_h en_hb}
 set bank_local {ri1 ri2 ri3 ri4 ri5 ri6 ri7 rf1 rf2 rf3}
 
@@ -72,16 +81,47 @@ proc channel {below above tie} {
             lappend high $net
         }
     }
-    set channel_nets($channel_count) [concat $low $shared $high]
+    set channel_nets($channel_count) [shield_guarded [concat $low $shared $high] $tie]
     incr channel_count
     return [expr {$channel_count - 1}]
+}
+
+proc is_rail {net} {
+    return [expr {[lsearch {vss vdd} [lindex [split $net :] 0]] >= 0}]
+}
+
+# Every guarded net gets empty slots (-) on both sides and then a rail or
+# a shield track on the tie net (named like vss:1)
+proc shield_guarded {tracks tie} {
+    global guarded spacing
+    set gap [lrepeat $spacing -]
+    set result {}
+    set count 0
+    set open 0
+    foreach net $tracks {
+        set inside [expr {[lsearch $guarded $net] >= 0}]
+        if {$open} {
+            lappend result {*}$gap
+            if {$inside || ![is_rail $net]} { lappend result "$tie:[incr count]" }
+            set open 0
+        } elseif {$inside && ([llength $result] == 0 || ![is_rail [lindex $result end]])} {
+            lappend result "$tie:[incr count]"
+        }
+        if {$inside} {
+            lappend result {*}$gap
+            set open 1
+        }
+        lappend result $net
+    }
+    if {$open} { lappend result {*}$gap "$tie:[incr count]" }
+    return $result
 }
 
 proc channel_place {k y} {
     global channel_nets channel_y
     set i 0
     foreach net $channel_nets($k) {
-        set channel_y($k,$net) [expr {$y + 0.6 * $i}]
+        if {$net ne "-"} { set channel_y($k,$net) [expr {$y + 0.6 * $i}] }
         incr i
     }
     return [expr {$y + 0.6 * ($i - 1)}]
@@ -177,7 +217,7 @@ set bank {}
 foreach name {RD1 RI7 RI6 RF0 RI5 RI4 RF1 RF2 RI3 RI2 RF3 RI1 RI0 RD2} {
     lappend bank [list $name rppd 2 192]
 }
-lappend bank {RZ rppd 2 80}
+lappend bank {RZ rppd 2 100}
 set bank_extent [layout::row 0 0 $bank]
 set bank_right [lindex $bank_extent 2]
 layout::tie 0 -2 $bank_right -2
@@ -205,7 +245,7 @@ set load_items [concat [layout::fingers {ML ML ML ML ML ML ML ML ML ML} sg13_hv_
     [list {MP1 sg13_hv_pmos 2 0.5}]]
 
 # Capacitors over the rows, left to right: name and side
-set caps {CF 24 CI 17 CC 20}
+set caps {CF 24 CI 17 CC 22}
 set cap_bottoms {}
 foreach {name side} $caps { lappend cap_bottoms [lindex $terminals($name) 1] }
 
@@ -322,14 +362,18 @@ foreach end {top bottom} {
         if {[lsearch $bank_nets($end) $net] >= 0} { lappend ordered($end) $net }
     }
 }
+set ordered(top) [shield_guarded $ordered(top) vss]
+set ordered(bottom) [shield_guarded $ordered(bottom) vss]
+set channel_nets(banktop) $ordered(top)
+set channel_nets(bankbottom) $ordered(bottom)
 set i 0
 foreach net $ordered(top) {
-    set channel_y(banktop,$net) [expr {$tracks_base + 1.5 + 0.6 * $i}]
+    if {$net ne "-"} { set channel_y(banktop,$net) [expr {$tracks_base + 1.5 + 0.6 * $i}] }
     incr i
 }
 set i 0
 foreach net $ordered(bottom) {
-    set channel_y(bankbottom,$net) [expr {-3.0 - 0.6 * $i}]
+    if {$net ne "-"} { set channel_y(bankbottom,$net) [expr {-3.0 - 0.6 * $i}] }
     incr i
 }
 foreach name [names_of $bank] {
@@ -353,32 +397,85 @@ layout::via2 $x $ty
 layout::rect m2 [expr {$x - 0.15}] [expr {$ty - 0.15}] [expr {$x + 0.15}] -1.85
 reach bankbottom vss $x
 
-# Channel tracks (metal3) from their metal4 track to their last stub;
-# joints inside the bank stay on metal3
-array set span {}
+# Extent of every channel, metal4 tracks of its nets included
 foreach key [array names track_end] {
     lassign [split $key ,] k net
-    set y $channel_y($k,$net)
+    lassign $track_end($key) low high
+    if {[lsearch $bank_local $net] < 0} {
+        set tx [track_x $net]
+        set low [expr {min($low, $tx)}]
+        set high [expr {max($high, $tx)}]
+    }
+    if {![info exists reach_of($k)]} { set reach_of($k) [list $low $high] }
+    lassign $reach_of($k) a b
+    set reach_of($k) [list [expr {min($a, $low)}] [expr {max($b, $high)}]]
+}
+
+# Shields run the whole length of their channel
+foreach k [array names channel_nets] {
+    foreach net $channel_nets($k) {
+        if {[string match *:* $net]} { set track_end($k,$net) $reach_of($k) }
+    }
+}
+
+# Heights of the signal nets' metal4 tracks
+array set span {}
+proc widen {net y} {
+    global span
+    if {![info exists span($net)]} { set span($net) [list $y $y] }
+    lassign $span($net) low high
+    set span($net) [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
+}
+foreach key [array names track_end] {
+    lassign [split $key ,] k net
+    set net [lindex [split $net :] 0]
+    if {[lsearch $bank_local $net] >= 0 || [is_rail $net]} continue
+    widen $net $channel_y($key)
+}
+
+# Channel tracks (metal3) from their metal4 track to their last stub;
+# joints inside the bank stay on metal3. The vdd shields beside o1 and
+# o1m span both nets' tracks, and every vdd channel track within that
+# height takes a via on each of them.
+set shield_low [tcl::mathfunc::min {*}[lmap net $guarded {lindex $span($net) 0}]]
+set shield_high [tcl::mathfunc::max {*}[lmap net $guarded {lindex $span($net) 1}]]
+foreach key [array names track_end] {
+    lassign [split $key ,] k net
+    set y $channel_y($key)
+    set net [lindex [split $net :] 0]
     lassign $track_end($key) low high
     if {[lsearch $bank_local $net] >= 0} {
         layout::rect m3 [expr {$low - 0.15}] [expr {$y - 0.15}] [expr {$high + 0.15}] [expr {$y + 0.15}]
         continue
     }
-    set tx [track_x $net]
-    layout::rect m3 [expr {min($tx, $low) - 0.15}] [expr {$y - 0.15}] [expr {max($tx, $high) + 0.15}] [expr {$y + 0.15}]
-    layout::via3 $tx $y
-    if {![info exists span($net)]} { set span($net) [list $y $y] }
-    lassign $span($net) low high
-    set span($net) [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
+    set xs {}
+    foreach track $nets {
+        if {[lindex [split $track :] 0] ne $net} continue
+        if {$track ne $net && ($y < $shield_low || $y > $shield_high)} continue
+        lappend xs [track_x $track]
+        set tied($track) 1
+    }
+    set x1 [tcl::mathfunc::min $low {*}$xs]
+    set x2 [tcl::mathfunc::max $high {*}$xs]
+    layout::rect m3 [expr {$x1 - 0.15}] [expr {$y - 0.15}] [expr {$x2 + 0.15}] [expr {$y + 0.15}]
+    foreach tx $xs { layout::via3 $tx $y }
+    widen $net $y
 }
 
 # Metal4 tracks up to a common top, port labels at the top
 set top [expr {$tracks_base + 1.5 + 0.6 * [llength $ordered(top)] + 1.0}]
 foreach net $nets {
-    if {![info exists span($net)]} { error "net $net has no track" }
+    if {$net eq "-"} continue
     set tx [track_x $net]
-    set low [lindex $span($net) 0]
-    set high [expr {[lsearch $pins $net] >= 0 ? $top : [lindex $span($net) 1]}]
+    if {[string match *:* $net]} {
+        if {![info exists tied($net)]} { error "shield $net has no via" }
+        set low $shield_low
+        set high $shield_high
+    } else {
+        if {![info exists span($net)]} { error "net $net has no track" }
+        set low [lindex $span($net) 0]
+        set high [expr {[lsearch $pins $net] >= 0 ? $top : [lindex $span($net) 1]}]
+    }
     layout::rect m4 [expr {$tx - 0.15}] [expr {$low - 0.15}] [expr {$tx + 0.15}] [expr {$high + 0.15}]
 }
 set index 1

@@ -38,19 +38,19 @@ xlshift2 vdd vss drain2 sink2 nbias_x en_hb lshift
 xtia vdd vss sum vmid out out ib_tia en_h en_hb tia
 xclamp vdd vss out sum vmid clamp_h clamp_hb en_h en_hb clamp
 
-* wire loads: routed length at 0.1 fF/um plus 10 fF a pin reached
-cw_in1 in1 vss 50f $ 300 um, 2 pins
-cw_in2 in2 vss 50f $ 300 um, 2 pins
-cw_in3 in3 vss 50f $ 300 um, 2 pins
-cw_in4 in4 vss 50f $ 300 um, 2 pins
-cw_inn1 inn1 vss 40f $ 200 um, 3 pins, 1 in a drawn block
-cw_inn2 inn2 vss 40f $ 200 um, 3 pins, 1 in a drawn block
-cw_inn3 inn3 vss 40f $ 200 um, 3 pins, 1 in a drawn block
-cw_inn4 inn4 vss 40f $ 200 um, 3 pins, 1 in a drawn block
-cw_inp1 inp1 vss 30f $ 200 um, 2 pins, 1 in a drawn block
-cw_inp2 inp2 vss 30f $ 200 um, 2 pins, 1 in a drawn block
-cw_inp3 inp3 vss 30f $ 200 um, 2 pins, 1 in a drawn block
-cw_inp4 inp4 vss 30f $ 200 um, 2 pins, 1 in a drawn block
+* wire loads: routed length at 0.1 fF/um plus 10 fF a pin reached in a block still drawn as a schematic
+cw_in1 in1 vss 30f $ 300 um, 2 pins, both in drawn blocks
+cw_in2 in2 vss 30f $ 300 um, 2 pins, both in drawn blocks
+cw_in3 in3 vss 30f $ 300 um, 2 pins, both in drawn blocks
+cw_in4 in4 vss 30f $ 300 um, 2 pins, both in drawn blocks
+cw_inn1 inn1 vss 22f $ 200 um and 20 um from out to fb, 4 pins, all in drawn blocks
+cw_inn2 inn2 vss 22f $ 200 um and 20 um from out to fb, 4 pins, all in drawn blocks
+cw_inn3 inn3 vss 22f $ 200 um and 20 um from out to fb, 4 pins, all in drawn blocks
+cw_inn4 inn4 vss 22f $ 200 um and 20 um from out to fb, 4 pins, all in drawn blocks
+cw_inp1 inp1 vss 22f $ 200 um and 20 um from out to fb, 3 pins, all in drawn blocks
+cw_inp2 inp2 vss 22f $ 200 um and 20 um from out to fb, 3 pins, all in drawn blocks
+cw_inp3 inp3 vss 22f $ 200 um and 20 um from out to fb, 3 pins, all in drawn blocks
+cw_inp4 inp4 vss 22f $ 200 um and 20 um from out to fb, 3 pins, all in drawn blocks
 cw_wp1 wp1 vss 30f $ 300 um, 1 pin, in a drawn block
 cw_wp2 wp2 vss 30f $ 300 um, 1 pin, in a drawn block
 cw_wp3 wp3 vss 30f $ 300 um, 1 pin, in a drawn block
@@ -59,29 +59,29 @@ cw_wn1 wn1 vss 30f $ 300 um, 1 pin, in a drawn block
 cw_wn2 wn2 vss 30f $ 300 um, 1 pin, in a drawn block
 cw_wn3 wn3 vss 30f $ 300 um, 1 pin, in a drawn block
 cw_wn4 wn4 vss 30f $ 300 um, 1 pin, in a drawn block
-cw_x1 x1 vss 15f $ 150 um, 2 pins, 2 in a drawn block
-cw_x2 x2 vss 15f $ 150 um, 2 pins, 2 in a drawn block
-cw_drain1 drain1 vss 15f $ 50 um, 2 pins, 1 in a drawn block
-cw_drain2 drain2 vss 15f $ 50 um, 2 pins, 1 in a drawn block
-cw_sink1 sink1 vss 15f $ 50 um, 2 pins, 1 in a drawn block
-cw_sink2 sink2 vss 15f $ 50 um, 2 pins, 1 in a drawn block
-cw_nbias_x nbias_x vss 30f $ 100 um, 3 pins, 1 in a drawn block
-cw_vb vb vss 130f $ 400 um, 10 pins, 1 in a drawn block
-cw_sum sum vss 30f $ 100 um, 3 pins, 1 in a drawn block
-cw_vmid vmid vss 40f $ 200 um, 2 pins
-cw_out out vss 60f $ 300 um, 3 pins
+cw_x1 x1 vss 15f $ 150 um, 2 pins, both in drawn blocks
+cw_x2 x2 vss 15f $ 150 um, 2 pins, both in drawn blocks
+cw_drain1 drain1 vss 5f $ 50 um, 2 pins, both in drawn blocks
+cw_drain2 drain2 vss 5f $ 50 um, 2 pins, both in drawn blocks
+cw_sink1 sink1 vss 5f $ 50 um, 2 pins, both in drawn blocks
+cw_sink2 sink2 vss 5f $ 50 um, 2 pins, both in drawn blocks
+cw_nbias_x nbias_x vss 10f $ 100 um, 3 pins, all in drawn blocks
+cw_vb vb vss 40f $ 400 um, 5 pins, all in drawn blocks
+cw_sum sum vss 20f $ 100 um, 3 pins, 2 in drawn blocks
+cw_vmid vmid vss 30f $ 200 um, 2 pins, 1 in a drawn block
+cw_out out vss 40f $ 300 um and 20 um from out to fb, 3 pins, 2 in a drawn block
 cw_ib_mdcc ib_mdcc vss 30f $ 200 um, 2 pins, 1 in a drawn block
-cw_ib_tia ib_tia vss 50f $ 300 um, 2 pins
-cw_ib_inv1 ib_inv1 vss 40f $ 200 um, 2 pins
-cw_ib_inv2 ib_inv2 vss 40f $ 200 um, 2 pins
-cw_ib_inv3 ib_inv3 vss 40f $ 200 um, 2 pins
-cw_ib_inv4 ib_inv4 vss 40f $ 200 um, 2 pins
-cw_ib_half1 ib_half1 vss 40f $ 200 um, 2 pins
-cw_ib_half2 ib_half2 vss 40f $ 200 um, 2 pins
-cw_ib_half3 ib_half3 vss 40f $ 200 um, 2 pins
-cw_ib_half4 ib_half4 vss 40f $ 200 um, 2 pins
-cw_en_h en_h vss 240f $ 1200 um, 13 pins, 1 in a drawn block
-cw_en_hb en_hb vss 240f $ 1200 um, 13 pins, 1 in a drawn block
+cw_ib_tia ib_tia vss 40f $ 300 um, 2 pins, 1 in a drawn block
+cw_ib_inv1 ib_inv1 vss 30f $ 200 um, 2 pins, 1 in a drawn block
+cw_ib_inv2 ib_inv2 vss 30f $ 200 um, 2 pins, 1 in a drawn block
+cw_ib_inv3 ib_inv3 vss 30f $ 200 um, 2 pins, 1 in a drawn block
+cw_ib_inv4 ib_inv4 vss 30f $ 200 um, 2 pins, 1 in a drawn block
+cw_ib_half1 ib_half1 vss 30f $ 200 um, 2 pins, 1 in a drawn block
+cw_ib_half2 ib_half2 vss 30f $ 200 um, 2 pins, 1 in a drawn block
+cw_ib_half3 ib_half3 vss 30f $ 200 um, 2 pins, 1 in a drawn block
+cw_ib_half4 ib_half4 vss 30f $ 200 um, 2 pins, 1 in a drawn block
+cw_en_h en_h vss 150f $ 1200 um, 13 pins, 10 in drawn blocks
+cw_en_hb en_hb vss 150f $ 1200 um, 15 pins, 12 in drawn blocks
 cw_clamp_h clamp_h vss 40f $ 200 um, 2 pins
 cw_clamp_hb clamp_hb vss 40f $ 200 um, 2 pins
 
