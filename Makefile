@@ -151,15 +151,16 @@ pytest:
 	python3 -m pytest -q tests
 
 # ---- sign-off: one target a configuration ----
-# camdcc takes most of the time, a drawn block about a minute at one job. On four cores or more camdcc runs
-# on all cores but one, and beside it the blocks run one after another on the last core. On fewer cores every
-# configuration runs alone on all of them. The jobs never outnumber the cores.
+# camdcc takes most of the time, a drawn block under a minute at one job. On four cores or more camdcc runs
+# on every core, and beside it the blocks run one after another at one job: one job more than the cores for
+# their three minutes, which costs less than a core left idle for the whole of camdcc. On fewer cores every
+# configuration runs alone on all of them.
 CORES := $(shell nproc)
 MAIN := camdcc
 NAMES := $(basename $(notdir $(CONFIGS)))
 BLOCKS := $(filter-out $(MAIN),$(NAMES))
 SIDE_BY_SIDE := $(shell [ $(CORES) -ge 4 ] && echo yes)
-MAIN_JOBS := $(if $(SIDE_BY_SIDE),$(shell echo $$(( $(CORES) - 1 ))),$(CORES))
+MAIN_JOBS := $(CORES)
 BLOCK_JOBS := $(if $(SIDE_BY_SIDE),1,$(CORES))
 SIGNOFF_TARGETS := $(addprefix signoff-,$(filter $(MAIN),$(NAMES)) $(BLOCKS))
 

@@ -3,7 +3,8 @@ mac: DC weighted sum of camdcc over sixteen vectors after a wake-up by the seque
 .include $ROOT/benches/lib/supplies.inc
 .include $ROOT/benches/lib/seq.inc
 
-* vectors: weight w and input x of each channel, held 2 us each from 3 us
+* vectors: weight w and input x of each channel, the first to 5 us (through the wake-up), then 1 us each;
+* each is read 0.85 to 0.95 us after its edge, over ten time constants of a 2 MHz output pole
 *  n     w1    w2    w3    w4     x1    x2    x3    x4   sum
 *  1  0.00  0.00  0.00  0.00   0.00  0.00  0.00  0.00  0.000
 *  2  1.00  1.00  1.00  1.00   0.50  0.50  0.50  0.50  2.000
@@ -23,100 +24,100 @@ mac: DC weighted sum of camdcc over sixteen vectors after a wake-up by the seque
 * 16 -1.00 -1.00 -1.00 -1.00  -0.25 -0.25 -0.25 -0.25  1.000
 
 vin1 in1_src 0 pwl(
-+ 0 0.8  4.98u 0.8  5u 1.3  6.98u 1.3  7u 0.3  8.98u 0.3
-+ 9u 1.3  10.98u 1.3  11u 0.3  12.98u 0.3  13u 1.3  14.98u 1.3
-+ 15u 0.8  16.98u 0.8  17u 0.8  18.98u 0.8  19u 0.8  20.98u 0.8
-+ 21u 1.3  22.98u 1.3  23u 1.3  24.98u 1.3  25u 1.05  26.98u 1.05
-+ 27u 1.3  28.98u 1.3  29u 1.05  30.98u 1.05  31u 1.05  32.98u 1.05
-+ 33u 0.55
++ 0 0.8  4.98u 0.8  5u 1.3  5.98u 1.3  6u 0.3  6.98u 0.3
++ 7u 1.3  7.98u 1.3  8u 0.3  8.98u 0.3  9u 1.3  9.98u 1.3
++ 10u 0.8  10.98u 0.8  11u 0.8  11.98u 0.8  12u 0.8  12.98u 0.8
++ 13u 1.3  13.98u 1.3  14u 1.3  14.98u 1.3  15u 1.05  15.98u 1.05
++ 16u 1.3  16.98u 1.3  17u 1.05  17.98u 1.05  18u 1.05  18.98u 1.05
++ 19u 0.55
 + )
 vin2 in2_src 0 pwl(
-+ 0 0.8  4.98u 0.8  5u 1.3  6.98u 1.3  7u 0.3  8.98u 0.3
-+ 9u 1.3  10.98u 1.3  11u 0.3  12.98u 0.3  13u 0.8  14.98u 0.8
-+ 15u 1.3  16.98u 1.3  17u 0.8  18.98u 0.8  19u 0.8  20.98u 0.8
-+ 21u 0.3  22.98u 0.3  23u 1.3  24.98u 1.3  25u 1.05  26.98u 1.05
-+ 27u 1.05  28.98u 1.05  29u 0.3  30.98u 0.3  31u 1.05  32.98u 1.05
-+ 33u 0.55
++ 0 0.8  4.98u 0.8  5u 1.3  5.98u 1.3  6u 0.3  6.98u 0.3
++ 7u 1.3  7.98u 1.3  8u 0.3  8.98u 0.3  9u 0.8  9.98u 0.8
++ 10u 1.3  10.98u 1.3  11u 0.8  11.98u 0.8  12u 0.8  12.98u 0.8
++ 13u 0.3  13.98u 0.3  14u 1.3  14.98u 1.3  15u 1.05  15.98u 1.05
++ 16u 1.05  16.98u 1.05  17u 0.3  17.98u 0.3  18u 1.05  18.98u 1.05
++ 19u 0.55
 + )
 vin3 in3_src 0 pwl(
-+ 0 0.8  4.98u 0.8  5u 1.3  6.98u 1.3  7u 0.3  8.98u 0.3
-+ 9u 1.3  10.98u 1.3  11u 0.3  12.98u 0.3  13u 0.8  14.98u 0.8
-+ 15u 0.8  16.98u 0.8  17u 0.3  18.98u 0.3  19u 0.8  20.98u 0.8
-+ 21u 0.8  22.98u 0.8  23u 1.3  24.98u 1.3  25u 1.05  26.98u 1.05
-+ 27u 0.55  28.98u 0.55  29u 1.3  30.98u 1.3  31u 1.05  32.98u 1.05
-+ 33u 0.55
++ 0 0.8  4.98u 0.8  5u 1.3  5.98u 1.3  6u 0.3  6.98u 0.3
++ 7u 1.3  7.98u 1.3  8u 0.3  8.98u 0.3  9u 0.8  9.98u 0.8
++ 10u 0.8  10.98u 0.8  11u 0.3  11.98u 0.3  12u 0.8  12.98u 0.8
++ 13u 0.8  13.98u 0.8  14u 1.3  14.98u 1.3  15u 1.05  15.98u 1.05
++ 16u 0.55  16.98u 0.55  17u 1.3  17.98u 1.3  18u 1.05  18.98u 1.05
++ 19u 0.55
 + )
 vin4 in4_src 0 pwl(
-+ 0 0.8  4.98u 0.8  5u 1.3  6.98u 1.3  7u 0.3  8.98u 0.3
-+ 9u 1.3  10.98u 1.3  11u 0.3  12.98u 0.3  13u 0.8  14.98u 0.8
-+ 15u 0.8  16.98u 0.8  17u 0.8  18.98u 0.8  19u 0.3  20.98u 0.3
-+ 21u 0.8  22.98u 0.8  23u 1.3  24.98u 1.3  25u 1.05  26.98u 1.05
-+ 27u 0.3  28.98u 0.3  29u 1.05  30.98u 1.05  31u 1.05  32.98u 1.05
-+ 33u 0.55
++ 0 0.8  4.98u 0.8  5u 1.3  5.98u 1.3  6u 0.3  6.98u 0.3
++ 7u 1.3  7.98u 1.3  8u 0.3  8.98u 0.3  9u 0.8  9.98u 0.8
++ 10u 0.8  10.98u 0.8  11u 0.8  11.98u 0.8  12u 0.3  12.98u 0.3
++ 13u 0.8  13.98u 0.8  14u 1.3  14.98u 1.3  15u 1.05  15.98u 1.05
++ 16u 0.3  16.98u 0.3  17u 1.05  17.98u 1.05  18u 1.05  18.98u 1.05
++ 19u 0.55
 + )
 vwp1 wp1_src 0 pwl(
-+ 0 2.75  4.98u 2.75  5u 3  6.98u 3  7u 3  8.98u 3
-+ 9u 2.5  10.98u 2.5  11u 2.5  12.98u 2.5  13u 3  14.98u 3
-+ 15u 2.75  16.98u 2.75  17u 2.75  18.98u 2.75  19u 2.75  20.98u 2.75
-+ 21u 3  22.98u 3  23u 3  24.98u 3  25u 2.875  26.98u 2.875
-+ 27u 3  28.98u 3  29u 2.625  30.98u 2.625  31u 3  32.98u 3
-+ 33u 2.5
++ 0 2.75  4.98u 2.75  5u 3  5.98u 3  6u 3  6.98u 3
++ 7u 2.5  7.98u 2.5  8u 2.5  8.98u 2.5  9u 3  9.98u 3
++ 10u 2.75  10.98u 2.75  11u 2.75  11.98u 2.75  12u 2.75  12.98u 2.75
++ 13u 3  13.98u 3  14u 3  14.98u 3  15u 2.875  15.98u 2.875
++ 16u 3  16.98u 3  17u 2.625  17.98u 2.625  18u 3  18.98u 3
++ 19u 2.5
 + )
 vwp2 wp2_src 0 pwl(
-+ 0 2.75  4.98u 2.75  5u 3  6.98u 3  7u 3  8.98u 3
-+ 9u 2.5  10.98u 2.5  11u 2.5  12.98u 2.5  13u 2.75  14.98u 2.75
-+ 15u 2.5  16.98u 2.5  17u 2.75  18.98u 2.75  19u 2.75  20.98u 2.75
-+ 21u 3  22.98u 3  23u 2.5  24.98u 2.5  25u 2.875  26.98u 2.875
-+ 27u 2.875  28.98u 2.875  29u 3  30.98u 3  31u 3  32.98u 3
-+ 33u 2.5
++ 0 2.75  4.98u 2.75  5u 3  5.98u 3  6u 3  6.98u 3
++ 7u 2.5  7.98u 2.5  8u 2.5  8.98u 2.5  9u 2.75  9.98u 2.75
++ 10u 2.5  10.98u 2.5  11u 2.75  11.98u 2.75  12u 2.75  12.98u 2.75
++ 13u 3  13.98u 3  14u 2.5  14.98u 2.5  15u 2.875  15.98u 2.875
++ 16u 2.875  16.98u 2.875  17u 3  17.98u 3  18u 3  18.98u 3
++ 19u 2.5
 + )
 vwp3 wp3_src 0 pwl(
-+ 0 2.75  4.98u 2.75  5u 3  6.98u 3  7u 3  8.98u 3
-+ 9u 2.5  10.98u 2.5  11u 2.5  12.98u 2.5  13u 2.75  14.98u 2.75
-+ 15u 2.75  16.98u 2.75  17u 3  18.98u 3  19u 2.75  20.98u 2.75
-+ 21u 2.75  22.98u 2.75  23u 3  24.98u 3  25u 2.875  26.98u 2.875
-+ 27u 2.625  28.98u 2.625  29u 2.875  30.98u 2.875  31u 3  32.98u 3
-+ 33u 2.5
++ 0 2.75  4.98u 2.75  5u 3  5.98u 3  6u 3  6.98u 3
++ 7u 2.5  7.98u 2.5  8u 2.5  8.98u 2.5  9u 2.75  9.98u 2.75
++ 10u 2.75  10.98u 2.75  11u 3  11.98u 3  12u 2.75  12.98u 2.75
++ 13u 2.75  13.98u 2.75  14u 3  14.98u 3  15u 2.875  15.98u 2.875
++ 16u 2.625  16.98u 2.625  17u 2.875  17.98u 2.875  18u 3  18.98u 3
++ 19u 2.5
 + )
 vwp4 wp4_src 0 pwl(
-+ 0 2.75  4.98u 2.75  5u 3  6.98u 3  7u 3  8.98u 3
-+ 9u 2.5  10.98u 2.5  11u 2.5  12.98u 2.5  13u 2.75  14.98u 2.75
-+ 15u 2.75  16.98u 2.75  17u 2.75  18.98u 2.75  19u 2.5  20.98u 2.5
-+ 21u 2.75  22.98u 2.75  23u 2.5  24.98u 2.5  25u 2.875  26.98u 2.875
-+ 27u 2.5  28.98u 2.5  29u 2.5  30.98u 2.5  31u 3  32.98u 3
-+ 33u 2.5
++ 0 2.75  4.98u 2.75  5u 3  5.98u 3  6u 3  6.98u 3
++ 7u 2.5  7.98u 2.5  8u 2.5  8.98u 2.5  9u 2.75  9.98u 2.75
++ 10u 2.75  10.98u 2.75  11u 2.75  11.98u 2.75  12u 2.5  12.98u 2.5
++ 13u 2.75  13.98u 2.75  14u 2.5  14.98u 2.5  15u 2.875  15.98u 2.875
++ 16u 2.5  16.98u 2.5  17u 2.5  17.98u 2.5  18u 3  18.98u 3
++ 19u 2.5
 + )
 vwn1 wn1_src 0 pwl(
-+ 0 2.75  4.98u 2.75  5u 2.5  6.98u 2.5  7u 2.5  8.98u 2.5
-+ 9u 3  10.98u 3  11u 3  12.98u 3  13u 2.5  14.98u 2.5
-+ 15u 2.75  16.98u 2.75  17u 2.75  18.98u 2.75  19u 2.75  20.98u 2.75
-+ 21u 2.5  22.98u 2.5  23u 2.5  24.98u 2.5  25u 2.625  26.98u 2.625
-+ 27u 2.5  28.98u 2.5  29u 2.875  30.98u 2.875  31u 2.5  32.98u 2.5
-+ 33u 3
++ 0 2.75  4.98u 2.75  5u 2.5  5.98u 2.5  6u 2.5  6.98u 2.5
++ 7u 3  7.98u 3  8u 3  8.98u 3  9u 2.5  9.98u 2.5
++ 10u 2.75  10.98u 2.75  11u 2.75  11.98u 2.75  12u 2.75  12.98u 2.75
++ 13u 2.5  13.98u 2.5  14u 2.5  14.98u 2.5  15u 2.625  15.98u 2.625
++ 16u 2.5  16.98u 2.5  17u 2.875  17.98u 2.875  18u 2.5  18.98u 2.5
++ 19u 3
 + )
 vwn2 wn2_src 0 pwl(
-+ 0 2.75  4.98u 2.75  5u 2.5  6.98u 2.5  7u 2.5  8.98u 2.5
-+ 9u 3  10.98u 3  11u 3  12.98u 3  13u 2.75  14.98u 2.75
-+ 15u 3  16.98u 3  17u 2.75  18.98u 2.75  19u 2.75  20.98u 2.75
-+ 21u 2.5  22.98u 2.5  23u 3  24.98u 3  25u 2.625  26.98u 2.625
-+ 27u 2.625  28.98u 2.625  29u 2.5  30.98u 2.5  31u 2.5  32.98u 2.5
-+ 33u 3
++ 0 2.75  4.98u 2.75  5u 2.5  5.98u 2.5  6u 2.5  6.98u 2.5
++ 7u 3  7.98u 3  8u 3  8.98u 3  9u 2.75  9.98u 2.75
++ 10u 3  10.98u 3  11u 2.75  11.98u 2.75  12u 2.75  12.98u 2.75
++ 13u 2.5  13.98u 2.5  14u 3  14.98u 3  15u 2.625  15.98u 2.625
++ 16u 2.625  16.98u 2.625  17u 2.5  17.98u 2.5  18u 2.5  18.98u 2.5
++ 19u 3
 + )
 vwn3 wn3_src 0 pwl(
-+ 0 2.75  4.98u 2.75  5u 2.5  6.98u 2.5  7u 2.5  8.98u 2.5
-+ 9u 3  10.98u 3  11u 3  12.98u 3  13u 2.75  14.98u 2.75
-+ 15u 2.75  16.98u 2.75  17u 2.5  18.98u 2.5  19u 2.75  20.98u 2.75
-+ 21u 2.75  22.98u 2.75  23u 2.5  24.98u 2.5  25u 2.625  26.98u 2.625
-+ 27u 2.875  28.98u 2.875  29u 2.625  30.98u 2.625  31u 2.5  32.98u 2.5
-+ 33u 3
++ 0 2.75  4.98u 2.75  5u 2.5  5.98u 2.5  6u 2.5  6.98u 2.5
++ 7u 3  7.98u 3  8u 3  8.98u 3  9u 2.75  9.98u 2.75
++ 10u 2.75  10.98u 2.75  11u 2.5  11.98u 2.5  12u 2.75  12.98u 2.75
++ 13u 2.75  13.98u 2.75  14u 2.5  14.98u 2.5  15u 2.625  15.98u 2.625
++ 16u 2.875  16.98u 2.875  17u 2.625  17.98u 2.625  18u 2.5  18.98u 2.5
++ 19u 3
 + )
 vwn4 wn4_src 0 pwl(
-+ 0 2.75  4.98u 2.75  5u 2.5  6.98u 2.5  7u 2.5  8.98u 2.5
-+ 9u 3  10.98u 3  11u 3  12.98u 3  13u 2.75  14.98u 2.75
-+ 15u 2.75  16.98u 2.75  17u 2.75  18.98u 2.75  19u 3  20.98u 3
-+ 21u 2.75  22.98u 2.75  23u 3  24.98u 3  25u 2.625  26.98u 2.625
-+ 27u 3  28.98u 3  29u 3  30.98u 3  31u 2.5  32.98u 2.5
-+ 33u 3
++ 0 2.75  4.98u 2.75  5u 2.5  5.98u 2.5  6u 2.5  6.98u 2.5
++ 7u 3  7.98u 3  8u 3  8.98u 3  9u 2.75  9.98u 2.75
++ 10u 2.75  10.98u 2.75  11u 2.75  11.98u 2.75  12u 3  12.98u 3
++ 13u 2.75  13.98u 2.75  14u 3  14.98u 3  15u 2.625  15.98u 2.625
++ 16u 3  16.98u 3  17u 3  17.98u 3  18u 2.5  18.98u 2.5
++ 19u 3
 + )
 
 rin1 in1_src in1 1k
@@ -137,7 +138,7 @@ rwn4 wn4_src wn4 1k
 .control
 save v(out) v(xdut.x1) v(xdut.x2) v(in1_src) v(in2_src) v(in3_src) v(in4_src) v(wp1_src) v(wp2_src)
 + v(wp3_src) v(wp4_src) v(wn1_src) v(wn2_src) v(wn3_src) v(wn4_src) i(vvb_src)
-tran 5n 35u uic
+tran 5n 20u uic
 wrdata mac.txt v(out) v(xdut.x1) v(xdut.x2) v(in1_src) v(in2_src) v(in3_src) v(in4_src) v(wp1_src) v(wp2_src)
 + v(wp3_src) v(wp4_src) v(wn1_src) v(wn2_src) v(wn3_src) v(wn4_src) i(vvb_src)
 .endc

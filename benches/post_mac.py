@@ -8,7 +8,7 @@ import numpy as np
 import measure
 
 FIRST_SAMPLE = 4.9e-6
-HOLD = 2e-6
+HOLD = 1e-6
 VECTORS = 16
 WINDOW = (-0.15e-6, -0.05e-6)
 B = 0.8

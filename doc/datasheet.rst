@@ -226,6 +226,42 @@ build/records/figures/ and writes the PNGs with doc/figures.py.
 Layout
 ------
 
+Six of the nine leaves are drawn by Magic scripts in layout/ and pass the kit's DRC deck, LVS and
+the own rule script (LU.b and the space beside wide metal) in their own sign-off configurations.
+The macro simulates each of them on its extracted netlist (capacitance only). The bias block, the
+clamp and the level shifters are still leaf schematics with estimated wire loads, and the leaves
+are not yet assembled, so the macro has no outline of its own.
+
+============ ================== ========== ==========================================================
+block        outline (um)       area (um2) matching
+============ ================== ========== ==========================================================
+array        167.68 x 90.44     15,165     each device split in two halves about the centre
+mdcc         312.62 x 251.86    78,736     followers and replica interdigitated, mirrors and resistors common-centroid
+half         155.98 x 212.46    33,140     input pair ABBA in two rows, RI and RF segments interleaved in one row
+inv          129.38 x 154.50    19,989     input pair ABBA in two rows, RA among the RB segments in one row
+lshift       17.01 x 18.44      314        one cell, placed twice, so both sides are the same drawing
+tia          195.00 x 181.53    35,398     input pair ABBA, class-AB control pair beside its replica, R_F in one row with dummies
+============ ================== ========== ==========================================================
+
+Every drawn block that rests on a resistor has a row of its own that a wrong resistor fails, and
+LVS also compares a series string's merged length. The rows below run on each block's extracted
+netlist alone at the three corners (run L, ``signoff run`` of each block's configuration).
+
+========================================================= =============== ========== ========== ==========
+block row                                                 limit           tt         ss_cold    ff_hot
+========================================================= =============== ========== ========== ==========
+tia: DC transresistance against sixteen kit R_F segments  +- 1 %          -0.0004 %  -0.0004 %  -0.0004 %
+half: gain against -1/2, from the in pin                  +- 1 %          0.162 %    0.168 %    0.148 %
+inv: tap follower's gain against 1/2, from the in pin     +- 1 %          0.126 %    0.129 %    0.134 %
+lshift: shift from the follower's drain to the sink gate  630 to 1110 mV  941.5 mV   1033.6 mV  811.7 mV
+array: balanced HD3 of a channel, worst of four           <= -46 dB       -53.3 dB   -50.4 dB   -59.3 dB
+mdcc: X1 against B over the X current range               <= 1 mV         0.10 mV    0.11 mV    0.40 mV
+mdcc: z's response to equal X currents at 2 MHz           <= 3 %          1.67 %     1.99 %     1.52 %
+========================================================= =============== ========== ========== ==========
+
+R_F drawn one segment short (the planted fault tia_rf_short) reads -6.25 % at every corner and
+fails LVS as well (1440 um of rppd against 1536 um).
+
 .. figure:: figures/array-layout.png
 
    The weight array: 192 units of W = 3 um, L = 8 um, each device split about the centre.
@@ -234,9 +270,23 @@ Layout
 
    The conveyor: followers and replica interdigitated, mirrors and resistors common-centroid.
 
-The array and the conveyor are drawn and pass the kit's DRC deck and LVS in their own sign-off
-configurations. The buffers, the TIA, the bias, the clamp and the level shifters are leaf
-schematics that have not been drawn yet, so the macro has no outline or area figure.
+.. figure:: figures/tia-layout.png
+
+   The transimpedance amplifier: R_F's sixteen segments on the left, the transistor rows on the
+   right and the Miller caps and C_F above them.
+
+.. figure:: figures/half-layout.png
+
+   half: RI and RF in one bank of 192 um segments, the input pair in two rows of 16 fingers, the
+   caps above.
+
+.. figure:: figures/inv-layout.png
+
+   inv: RA and RB in one bank, then the same amplifier as half.
+
+.. figure:: figures/lshift-layout.png
+
+   The X level shift: ML's two fingers, MNL and the power-down switch in one row.
 
 Behavioural model
 -----------------

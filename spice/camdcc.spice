@@ -82,6 +82,9 @@ cw_ib_half3 ib_half3 vss 30f $ 200 um, 2 pins, 1 in a drawn block
 cw_ib_half4 ib_half4 vss 30f $ 200 um, 2 pins, 1 in a drawn block
 cw_en_h en_h vss 150f $ 1200 um, 13 pins, 10 in drawn blocks
 cw_en_hb en_hb vss 150f $ 1200 um, 15 pins, 12 in drawn blocks
+cw_iref iref vss 40f $ 300 um, 1 pin
+cw_en en vss 30f $ 200 um, 1 pin
+cw_clamp clamp vss 30f $ 200 um, 1 pin
 cw_clamp_h clamp_h vss 40f $ 200 um, 2 pins
 cw_clamp_hb clamp_hb vss 40f $ 200 um, 2 pins
 

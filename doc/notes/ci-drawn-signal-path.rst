@@ -1,0 +1,55 @@
+CI with the signal path drawn
+=============================
+
+With tia, half, inv and lshift drawn, the macro's benches run on six extracted leaves. The first
+clean-clone CI of that circuit (run L, from a folder with capital letters, 2026-12-25, commit
+5d6fd35) ended SIGNOFF FAIL for camdcc and took 32.9 minutes. The six drawn blocks passed in their
+own configurations. Three things went wrong, and each is mended as below.
+
+Supply bench at ff_hot
+----------------------
+
+Symptom
+   ipd gave no value at ff_hot: "Timestep too small" at 2.0025 us, trouble with node iref, just
+   after en rises.
+
+Cause
+   The iref net, like en and clamp, had no wire load in the top level, so only junctions held it.
+   In power-down the reference's mirror pulls it towards vdd, and at enable the bias block's diode
+   takes it down within a step. The extracted leaves changed the circuit's matrix enough for that
+   step to fail at ff_hot.
+
+Fix
+   The top level gives iref, en and clamp their estimated wire loads (routed length at 0.1 fF/um
+   plus 10 fF a schematic pin, as every other net). ``signoff sim signoff/camdcc.toml supply
+   --corner ff_hot`` then gave ipd 0.040 uA.
+
+The model fault on a drawn TIA
+------------------------------
+
+Symptom
+   fault_model was not caught: model_pole passed at every corner with C_F doubled.
+
+Cause
+   The patch doubled C_F in the TIA's schematic, and the macro now simulates the TIA's layout, so
+   the patched circuit was never simulated.
+
+Fix
+   The patch now draws C_F 22.4 um square in layout/tia.tcl, and the fault builds the layout. On a
+   patched copy, the model bench at tt fitted a pole of 1.36 MHz against the 2 MHz row.
+
+Time
+----
+
+Symptom
+   camdcc took 32.9 minutes: 23.9 in its rows on seven jobs and 9.0 in the planted faults, which
+   signoff runs one after another. The rows' benches took about 9,900 s of simulation in all,
+   nearly twice run I's, because every leaf of the signal path now brings its extracted
+   capacitances. The mac bench was the longest (about 500 s a corner), and no_b_return reruns it.
+
+Fix
+   The mac bench holds each vector 1 us instead of 2 us and reads it 0.85 to 0.95 us after its
+   edge. At tt it gave err_pct 0.2278 % against 0.2266 % with 2 us holds, the same gain (0.40483)
+   and full scale (0.809 V), and took 353 s against 487 s on the same busy machine. camdcc now
+   runs on every core, with the drawn blocks beside it at one job for their three minutes, instead
+   of leaving one core to the blocks for the whole run.

@@ -46,14 +46,14 @@ and the main curves.
 | block | source | what it does |
 |---|---|---|
 | array | cells/array.sch, layout/array.tcl | four channels, each a direct and a swapped pair; every device 12 units of W = 3 um, L = 8 um in series; drawn common-centroid, each device split in two halves about the centre |
-| half, inv | cells/half.sch, cells/inv.sch | half: gain -1/2 about vb; inv: follower of the tap (2 in + inn) / 3; alike two-stage amplifiers (24 uA tail, 160/2 um pair, 6/6 um mirror) for the half-swing balanced drive; in power-down a switch opens each one's resistive path where it sits at vb, so the inputs draw no current |
+| half, inv | cells/half.sch, cells/inv.sch, layout/half.tcl, layout/inv.tcl | half: gain -1/2 about vb; inv: follower of the tap (2 in + inn) / 3; alike two-stage amplifiers (24 uA tail, 160/2 um pair, 6/6 um mirror) for the half-swing balanced drive, each with a feedback port joined to its output in the top level; in power-down a switch opens each one's resistive path where it sits at vb, so the inputs draw no current; drawn with the input pair ABBA and the feedback resistors interleaved in one row |
 | mdcc | cells/mdcc.sch, layout/mdcc.tcl | replica, cascoded NMOS X followers in flipped-voltage-follower loops (0.5 pF with a 30 kOhm zero resistor on each follower drain), 10 uA a side through degenerated sinks, copies and Z mirror, side 1's copy gate behind an rppd lag matched to the Z mirror's pole, on-chip return of the replica current; drawn with followers and replica interdigitated, mirrors and resistors common-centroid |
-| lshift | cells/lshift.sch | the X loop's level shift from follower drain to sink gate, one per side, placed beside mdcc in the top level |
-| tia | cells/tia.sch | folded-cascode input, floating class-AB control, rail-to-rail output, R_F = 200 kOhm rppd, C_F and Miller cap_cmim |
+| lshift | cells/lshift.sch, layout/lshift.tcl | the X loop's level shift from follower drain to sink gate, one per side, placed beside mdcc in the top level; one drawn cell for both sides |
+| tia | cells/tia.sch, layout/tia.tcl | folded-cascode input, floating class-AB control, rail-to-rail output, R_F = 200 kOhm rppd, C_F and Miller cap_cmim; drawn with the input pair ABBA, the class-AB control pair beside its replica and R_F in one row with dummies |
 | clamp | cells/clamp.sch | vmid divider with precharge (its island tied to vss when not precharging), R_F bypass while clamped, output pull-down in power-down |
 | bias | cells/bias.sch | beta multiplier with gated start-up (gm-constant lines for tia and buffers), iref mirror for mdcc with a self-ending kick at enable that settles the conveyor's mirror line before clamp release, power-down switches |
 | ls | cells/ls.sch | 1.2 V to vdd level shifter |
-| camdcc | spice/camdcc.spice | the macro: leaf cells with estimated wire loads, the drawn array and conveyor extracted |
+| camdcc | spice/camdcc.spice | the macro: the drawn array, conveyor, buffers, level shifts and TIA extracted, the bias, clamp and level shifters as leaf schematics, estimated wire loads between blocks |
 | camdcc_seq | rtl/camdcc_seq.sv | wake-up sequencer: OFF, START (8 cycles, clamped), SETTLE (6 cycles), RUN (ready) |
 
 ## Pins
