@@ -6,10 +6,12 @@ bw: small-signal bandwidth from in1 to out at full weight, into 2 pF
 .include $ROOT/benches/lib/drive.inc
 
 .control
-save v(out) i(vdd)
+save v(out) i(vdd) i(vvb_src)
 op
 let idd = -i(vdd)
 wrdata bw_op.txt idd
+let ivb = i(vvb_src)
+wrdata bw_vb.txt ivb
 ac dec 40 1k 1g
 let gain = mag(v(out))
 wrdata bw.txt gain

@@ -240,7 +240,7 @@ def deck(loop, folder):
                                  f"{1 if (other == tag and mode == 'i') else 0}")
                 name = f"{case}_{tag}_{mode}"
                 lines += [
-                    "ac dec 15 1 3g",
+                    "ac dec 10 1 1g",
                     f"let vdrive = v({drive})",
                     f"let vload = v({load})",
                     f"let iload = -i({source})",

@@ -138,7 +138,7 @@ rwn4 wn4_src wn4 1k
 .control
 save v(out) v(xdut.x1) v(xdut.x2) v(in1_src) v(in2_src) v(in3_src) v(in4_src) v(wp1_src) v(wp2_src)
 + v(wp3_src) v(wp4_src) v(wn1_src) v(wn2_src) v(wn3_src) v(wn4_src) i(vvb_src)
-tran 5n 20u uic
+tran 5n 20u 0 20n uic
 wrdata mac.txt v(out) v(xdut.x1) v(xdut.x2) v(in1_src) v(in2_src) v(in3_src) v(in4_src) v(wp1_src) v(wp2_src)
 + v(wp3_src) v(wp4_src) v(wn1_src) v(wn2_src) v(wn3_src) v(wn4_src) i(vvb_src)
 .endc

@@ -14,7 +14,7 @@ rclamp clamp_src clamp 2k
 * ill-conditioned (high-impedance nodes held only by leakage) and failed for some mismatch samples.
 .control
 save i(vdd)
-tran 5n 16u uic
+tran 5n 16u 0 20n uic
 let idd = -i(vdd)
 wrdata supply.txt idd
 .endc

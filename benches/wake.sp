@@ -9,7 +9,7 @@ wake: power-down released asynchronously to the clock, three channels at +0.5 V 
 * ill-conditioned (high-impedance nodes held only by leakage) and failed for some mismatch samples.
 .control
 save v(out) v(xdut.vmid) v(pd) v(clamp) v(en) v(ready) v(xdut.x1) v(xdut.x2) v(vb)
-tran 2n 6u uic
+tran 2n 6u 0 10n uic
 wrdata wake.txt v(out) v(xdut.vmid) v(pd) v(clamp) v(en) v(ready) v(xdut.x1) v(xdut.x2) v(vb)
 .endc
 .end

@@ -167,13 +167,15 @@ def test_supply_takes_the_worse_power_down(tmp_path):
         post_supply.figures(str(path))
 
 
-def bw_record(folder, quality, supply=0.9e-3):
+def bw_record(folder, quality, supply=0.9e-3, pin=-2.5e-8):
     f = np.logspace(3, 9, 241)
     s = 1j * f / 6e6
     gain = np.abs(0.4 / (1 + s / quality + s ** 2))
     write(os.path.join(folder, "bw.txt"), f, [gain])
     with open(os.path.join(folder, "bw_op.txt"), "w") as handle:
         handle.write(f" 0.000000000e+00 {supply:.9e}\n")
+    with open(os.path.join(folder, "bw_vb.txt"), "w") as handle:
+        handle.write(f" 0.000000000e+00 {pin:.9e}\n")
 
 
 def test_bw_prints_bandwidth_and_peaking(tmp_path):
@@ -185,6 +187,25 @@ def test_bw_prints_bandwidth_and_peaking(tmp_path):
     assert post_bw.figures(str(tmp_path))["peaking_db"] == pytest.approx(6.301, abs=0.05)
     bw_record(str(tmp_path), 0.5)
     assert post_bw.figures(str(tmp_path))["peaking_db"] == 0.0
+
+
+def test_bw_gives_the_vb_pin_current_in_either_direction(tmp_path):
+    bw_record(str(tmp_path), 1.0, pin=-2.5e-8)
+    assert post_bw.figures(str(tmp_path))["ivb_ua"] == pytest.approx(0.025, rel=1e-6)
+    bw_record(str(tmp_path), 1.0, pin=1.0e-5)
+    assert post_bw.figures(str(tmp_path))["ivb_ua"] == pytest.approx(10.0, rel=1e-6)
+
+
+def test_bw_refuses_a_missing_or_garbled_vb_record(tmp_path):
+    bw_record(str(tmp_path), 1.0)
+    os.remove(os.path.join(str(tmp_path), "bw_vb.txt"))
+    with pytest.raises(measure.MeasureError):
+        post_bw.figures(str(tmp_path))
+    bw_record(str(tmp_path), 1.0)
+    with open(os.path.join(str(tmp_path), "bw_vb.txt"), "w") as handle:
+        handle.write(" 0.000000000e+00 nan\n")
+    with pytest.raises(measure.MeasureError):
+        post_bw.figures(str(tmp_path))
 
 
 def test_bw_refuses_an_unbiased_macro_or_a_garbled_record(tmp_path):

@@ -4,7 +4,9 @@ CI with the signal path drawn
 With tia, half, inv and lshift drawn, the macro's benches run on six extracted leaves. The first
 clean-clone CI of that circuit (run L, from a folder with capital letters, 2026-12-25, commit
 5d6fd35) ended SIGNOFF FAIL for camdcc and took 32.9 minutes. The six drawn blocks passed in their
-own configurations. Three things went wrong, and each is mended as below.
+own configurations. Three things went wrong, and each is mended as below. The next clean-clone CI
+(run M, commit 67266b8) ended SIGNOFF PASS everywhere, but ``make test`` took 30.6 minutes and
+3.24 hours of CPU, so the benches were shortened again (the last section).
 
 Supply bench at ff_hot
 ----------------------
@@ -53,3 +55,29 @@ Fix
    and full scale (0.809 V), and took 353 s against 487 s on the same busy machine. camdcc now
    runs on every core, with the drawn blocks beside it at one job for their three minutes, instead
    of leaving one core to the blocks for the whole run.
+
+Time, again
+-----------
+
+Symptom
+   Run M took 30.6 minutes and 3.24 hours of CPU. camdcc's rows took 23.3 minutes on eight jobs
+   (about 11,000 s of simulation, each job slower than on seven) and its faults 6.8 minutes, of
+   which no_b_return's rerun of the mac bench at tt took 408 s while the other cores stood idle.
+
+Cause
+   The loop benches swept 142 points from 1 Hz to 3 GHz four or eight times a case, about 48 s a
+   sweep on the extracted macro, and the transients were held to a 5 ns step (2 ns for wake)
+   where nothing moves. The fault ran the longest bench of all.
+
+Fix
+   - Loop sweeps take 10 points a decade from 1 Hz to 1 GHz (91 points). At tt tia_loop read 60.20
+     and 58.53 deg at 0 and 100 C against 60.39 and 58.62 deg with the old sweep. A start at
+     100 Hz was tried and refused by the phase-margin measure: the clamped TIA's loop does not yet
+     show negative feedback there.
+   - mac, supply and wake keep their print steps and take at most 20, 20 and 10 ns a step. At tt
+     mac gave err_pct 0.22764 % against 0.22776 % in 346 s against 394 s, supply ipd 0.01538
+     against 0.01548 uA (iact the same) in 97 s against 167 s, and wake 1.2874 against 1.2857 us
+     in 183 s against 225 s, each pair run side by side on the same machine.
+   - The bw bench also prints the vb pin's current at its operating point, held by a new own row
+     (vb_rest, at most 0.5 uA as vb_pin), and no_b_return must now fail that row: 10.0 uA at tt on
+     a patched copy, against 0.024 uA (tt) and 0.111 uA (ff_hot) on the circuit as drawn.

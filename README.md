@@ -71,70 +71,76 @@ and the main curves.
 
 ## Results
 
-Every figure below comes from ngspice 45 with the kit's corner models, on the drawn array and conveyor
-extracted (capacitance only) and every other block as a leaf schematic with junction areas and the estimated wire
-loads of spice/camdcc.spice. "run I" is a clean-clone `.ci/run` with an empty HOME on the circuit as committed,
-from a folder whose path has capital letters (/tmp/CiRunJ/Camdcc, 2026-12-25): `signoff run` of
-signoff/camdcc.toml, signoff/array.toml and signoff/mdcc.toml, every one SIGNOFF PASS. Its model rows compare
-the Verilog-A model, fitted at each corner, with the transistors; the rows of the array and the conveyor alone
-come from their own configurations. "record" is a make target outside CI. Mismatch figures are |mean| +
-3 sigma of 30 fixed-seed samples. CI repeats every row at every corner and prints the verdicts in its log.
+Every figure below comes from ngspice 45 with the kit's corner models. The array, the conveyor, the input
+buffers, the X level shifts and the TIA are simulated as drawn and extracted (capacitance only), and the bias
+block, the clamp and the level shifters as leaf schematics with junction areas, with the estimated wire loads
+of spice/camdcc.spice between the blocks. "run M" is a clean-clone `.ci/run` with an empty HOME on the circuit
+as committed (2026-12-25, commit 67266b8), from a folder whose path has capital letters: `signoff run` of every
+configuration in signoff/, each SIGNOFF PASS. Its model rows compare the Verilog-A model, fitted at each
+corner, with the transistors; the rows of the drawn blocks alone come from their own configurations. "record"
+is a make target outside CI. Mismatch figures are |mean| + 3 sigma of 30 fixed-seed samples. CI repeats every
+row at every corner and prints the verdicts in its log.
 
 | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
-| function_tt: weighted-sum error, best fit | <= 1 % FS at tt | 0.23 % | | | run I |
-| function: weighted-sum error, best fit | <= 2 % FS | 0.23 % | 0.31 % | 0.13 % | run I |
-| thd: 1 Vpp 100 kHz, one channel full weight | <= -40 dB | -53.0 dB | -50.3 dB | -57.7 dB | run I |
-| thd_stretch | <= -50 dB at tt | -53.0 dB | | | run I |
-| thd_1meg (own): 1 Vpp 1 MHz, one channel full weight | <= -40 dB | -45.9 dB | -46.0 dB | -46.8 dB | run I |
-| bw: -3 dB into 2 pF | >= 2 MHz | 2.98 MHz | 2.32 MHz | 3.68 MHz | run I |
-| peaking (own): largest gain over the low-frequency gain | <= 1 dB | 0.01 dB | 0.00 dB | 0.68 dB | run I |
-| xoff: X1-X2 offset | <= 6 mV | 1.83 mV | 1.83 mV | 1.83 mV | run I |
-| xoff_stretch | <= 3 mV | 1.83 mV | 1.83 mV | 1.83 mV | run I |
-| out_offset (own): output at zero sum against vdd/2 | <= 45 mV | 21.7 mV | | 19.6 mV | run I |
-| in1..in4_offset (own): channel offsets referred to the input | <= 6 mV | 2.57 to 3.52 mV | | 2.50 to 3.35 mV | run I |
-| gain_mm: channel gain mismatch | <= 2 % | 0.75 % | | | run I |
-| wake: pd release to 1 % of the step | <= 2 us | 1.29 us | 1.36 us | 1.25 us | run I |
-| ipd: power-down current with the iref pin's | <= 2 uA | 0.005 uA | 0.005 uA | 0.029 uA | run I |
-| iact: active current | <= 1.2 mA at tt | 0.954 mA | | | run I |
-| tia_pm: TIA loop, running and clamped, 0 and 100 C | >= 45 deg | 68.8 deg | 71.1 deg | 65.7 deg | run I |
-| x_pm: x1 loop at both ends of its current, 0 and 100 C | >= 45 deg | 71.0 deg | 75.1 deg | 66.3 deg | run I |
-| buf_pm: input buffers' loops, 0 and 100 C | >= 45 deg | 57.9 deg | 59.5 deg | 55.9 deg | run I |
-| startup: bias enable to 2 %, 0 and 100 C | <= 1 us | 0.25 us | 0.30 us | 0.20 us | run I |
-| headroom (own): least V_DS - V_DSsat in tia, mdcc, lshift, 0 and 100 C | >= 50 mV | 134.9 mV | 128.0 mV | 114.9 mV | run I |
-| wake_clamp (own): out against vdd/2 while clamped | <= 20 mV | 1.8 mV | 2.2 mV | 3.2 mV | run I |
-| wake_ready (own): output error when ready rises | <= 1 % | 0.009 % | 0.033 % | 0.009 % | run I |
-| wake_x (own): X1 and X2 against B at clamp release, worse side | <= 2 mV | 0.08 mV | 0.14 mV | 0.99 mV | run I |
-| wake_x_diff (own): X1 - X2 at clamp release | <= 1 mV | 0.023 mV | 0.042 mV | 0.312 mV | run I |
-| wake_overshoot (own): output past its final value after clamp release | <= 5 % | 0.000 % | 0.000 % | 0.019 % | run I |
-| vb_pin (own): DC current of vb | <= 0.5 uA | 0.024 uA | 0.034 uA | 0.111 uA | run I |
-| x_common (own): common X against B | <= 1 mV | 0.10 mV | 0.14 mV | 0.49 mV | run I |
-| pair_h2 (stretch): one pair alone, worst of 0/27/100 C | <= -46 dB | -28.3 dB | | | run I |
-| pair_bal_h3 (stretch): balanced channel at half swing, worst of 0/27/100 C | <= -46 dB | -51.5 dB | | | run I |
-| model: Verilog-A model against transistors, DC weighted sum | <= 2 % FS | 0.18 % | 0.23 % | 0.19 % | run I |
-| model_pole (own): fitted pole, -3 dB from in1 at full weight | >= 2 MHz | 2.98 MHz | 2.32 MHz | 3.68 MHz | run I |
-| model_swing (own): fitted output at a sum of +-2 V inside 0.3 V to vdd - 0.3 V | >= 0 mV | 529 mV | 228 mV | 939 mV | run I |
-| seq_bench: failed checks of the sequencer around the model | 0 | 0 | | | run I |
-| seq_reset: unknown outputs after reset, Icarus | 0 | 0 | | | run I |
-| seq_setup: worst setup slack at slow and fast, 5 % derate, routed | >= 0 ns | 78.68 ns | | | run I |
-| seq_hold: worst hold slack at slow and fast, 5 % derate, routed | >= 0 ns | 0.10 ns | | | run I |
-| seq_route: detailed-route and antenna violations | 0 | 0 | | | run I |
-| array bal_h3 (own): balanced channel, worst of four, extracted array alone | <= -46 dB | -53.3 dB | -50.4 dB | -59.3 dB | run I |
-| x_track (own): X1 against B over the X current range, extracted mdcc alone | <= 1 mV | 0.10 mV | 0.11 mV | 0.40 mV | run I |
-| z_leak (own): common X current reaching z at 2 MHz, extracted mdcc alone | <= 3 % | 1.67 % | 1.99 % | 1.52 % | run I |
-| lub, metal_wide (own rule script) on both drawn blocks | 0 | 0, 0 | | | run I |
+| function_tt: weighted-sum error, best fit | <= 1 % FS at tt | 0.23 % | | | run M |
+| function: weighted-sum error, best fit | <= 2 % FS | 0.23 % | 0.32 % | 0.13 % | run M |
+| thd: 1 Vpp 100 kHz, one channel full weight | <= -40 dB | -53.0 dB | -50.3 dB | -57.7 dB | run M |
+| thd_stretch | <= -50 dB at tt | -53.0 dB | | | run M |
+| thd_1meg (own): 1 Vpp 1 MHz, one channel full weight | <= -40 dB | -45.7 dB | -45.8 dB | -46.5 dB | run M |
+| bw: -3 dB into 2 pF | >= 2 MHz | 2.99 MHz | 2.33 MHz | 3.70 MHz | run M |
+| peaking (own): largest gain over the low-frequency gain | <= 1 dB | 0.02 dB | 0.00 dB | 0.70 dB | run M |
+| xoff: X1-X2 offset | <= 6 mV | 1.95 mV | 1.95 mV | 1.95 mV | run M |
+| xoff_stretch | <= 3 mV | 1.95 mV | 1.95 mV | 1.95 mV | run M |
+| out_offset (own): output at zero sum against vdd/2 | <= 45 mV | 24.2 mV | | 21.9 mV | run M |
+| in1..in4_offset (own): channel offsets referred to the input | <= 6 mV | 2.63 to 3.66 mV | | 2.66 to 3.63 mV | run M |
+| gain_mm: channel gain mismatch | <= 2 % | 0.76 % | | | run M |
+| wake: pd release to 1 % of the step | <= 2 us | 1.29 us | 1.35 us | 1.25 us | run M |
+| ipd: power-down current with the iref pin's | <= 2 uA | 0.015 uA | 0.017 uA | 0.040 uA | run M |
+| iact: active current | <= 1.2 mA at tt | 0.959 mA | | | run M |
+| tia_pm: TIA loop, running and clamped, 0 and 100 C | >= 45 deg | 58.6 deg | 62.9 deg | 52.7 deg | run M |
+| x_pm: x1 loop at both ends of its current, 0 and 100 C | >= 45 deg | 71.0 deg | 75.1 deg | 66.3 deg | run M |
+| buf_pm: input buffers' loops, 0 and 100 C | >= 45 deg | 63.4 deg | 65.2 deg | 61.2 deg | run M |
+| startup: bias enable to 2 %, 0 and 100 C | <= 1 us | 0.25 us | 0.30 us | 0.20 us | run M |
+| headroom (own): least V_DS - V_DSsat in tia, mdcc, lshift, 0 and 100 C | >= 50 mV | 134.8 mV | 127.9 mV | 114.9 mV | run M |
+| wake_clamp (own): out against vdd/2 while clamped | <= 20 mV | 1.9 mV | 2.2 mV | 3.4 mV | run M |
+| wake_ready (own): output error when ready rises | <= 1 % | 0.007 % | 0.028 % | 0.010 % | run M |
+| wake_x (own): X1 and X2 against B at clamp release, worse side | <= 2 mV | 0.09 mV | 0.19 mV | 1.13 mV | run M |
+| wake_x_diff (own): X1 - X2 at clamp release | <= 1 mV | 0.049 mV | 0.035 mV | 0.448 mV | run M |
+| wake_overshoot (own): output past its final value after clamp release | <= 5 % | 0.000 % | 0.000 % | 0.023 % | run M |
+| vb_pin (own): DC current of vb | <= 0.5 uA | 0.024 uA | 0.035 uA | 0.111 uA | run M |
+| x_common (own): common X against B | <= 1 mV | 0.11 mV | 0.14 mV | 0.49 mV | run M |
+| pair_h2 (stretch): one pair alone, worst of 0/27/100 C | <= -46 dB | -28.3 dB | | | run M |
+| pair_bal_h3 (stretch): balanced channel at half swing, worst of 0/27/100 C | <= -46 dB | -51.5 dB | | | run M |
+| model: Verilog-A model against transistors, DC weighted sum | <= 2 % FS | 0.18 % | 0.23 % | 0.19 % | run M |
+| model_pole (own): fitted pole, -3 dB from in1 at full weight | >= 2 MHz | 2.99 MHz | 2.33 MHz | 3.70 MHz | run M |
+| model_swing (own): fitted output at a sum of +-2 V inside 0.3 V to vdd - 0.3 V | >= 0 mV | 529 mV | 228 mV | 939 mV | run M |
+| seq_bench: failed checks of the sequencer around the model | 0 | 0 | | | run M |
+| seq_reset: unknown outputs after reset, Icarus | 0 | 0 | | | run M |
+| seq_setup: worst setup slack at slow and fast, 5 % derate, routed | >= 0 ns | 78.68 ns | | | run M |
+| seq_hold: worst hold slack at slow and fast, 5 % derate, routed | >= 0 ns | 0.10 ns | | | run M |
+| seq_route: detailed-route and antenna violations | 0 | 0 | | | run M |
+| tia rt (own): DC transresistance against sixteen kit R_F segments, extracted tia alone | +- 1 % | -0.0004 % | -0.0004 % | -0.0004 % | run M |
+| half gain (own): gain against -1/2 from the in pin, extracted half alone | +- 1 % | 0.162 % | 0.168 % | 0.148 % | run M |
+| inv tap_gain (own): tap follower's gain against 1/2, extracted inv alone | +- 1 % | 0.126 % | 0.129 % | 0.134 % | run M |
+| lshift shift (own): follower drain to sink gate at the X loop's rest, extracted lshift alone | 630 to 1110 mV | 941.5 mV | 1033.6 mV | 811.7 mV | run M |
+| array bal_h3 (own): balanced channel, worst of four, extracted array alone | <= -46 dB | -53.3 dB | -50.4 dB | -59.3 dB | run M |
+| x_track (own): X1 against B over the X current range, extracted mdcc alone | <= 1 mV | 0.10 mV | 0.11 mV | 0.40 mV | run M |
+| z_leak (own): common X current reaching z at 2 MHz, extracted mdcc alone | <= 3 % | 1.67 % | 1.99 % | 1.52 % | run M |
+| lub, metal_wide (own rule script) on the six drawn blocks | 0 | 0, 0 | | | run M |
 | cm_leak (record): common-mode leak at zero weighted sum, sum x = +-2 V | <= 1 % FS | 0.26 % FS | | | record |
 
-The iact row holds at tt alone. The headroom row reads the extracted conveyor's devices by their extracted names.
-The sequencer's rows run once, with no corner of their own: seq_bench drives the Verilog-A model from the RTL, and
-seq_flow times the routed sequencer at the slow and fast Liberty corners itself (doc/sequencer.rst). The
-common-mode leak record was made on the conveyor with side 1's gate lag, before the input buffers' power-down
-switches, the bias block's kick and the clamp's tie went in; none of those three touches the conveyor's side
-match, the source of the leak. The power-down current fell from 0.30 uA (run H, ff_hot) to 0.03 uA after the
-input buffers' switches and the conveyor's gate lag went in, and run I is its only figure on this circuit; the
-supply bench reads the tail of the transition into power-down, not only the leakage. Planted faults
-(`[[fault]]`): no_b_return and the TIA's doubled C_F in circuits, the array's swapped side in the layout and a
-SETTLE state one cycle short in the logic; run I caught every one.
+The iact row holds at tt alone. The headroom row reads the extracted conveyor's, level shifts' and TIA's
+devices by their extracted names. The sequencer's rows run once, with no corner of their own: seq_bench drives
+the Verilog-A model from the RTL, and seq_flow times the routed sequencer at the slow and fast Liberty corners
+itself (doc/sequencer.rst). The extracted leaves bring their devices finger by finger, each with a mismatch
+draw of its own, so run M's 30 samples are other draws than those of the schematic buffers, and the offsets
+moved within their limits (xoff 1.83 to 1.95 mV, out_offset 21.7 to 24.2 mV at tt). The common-mode leak
+record was made on the conveyor with side 1's gate lag, before the input buffers' power-down switches, the
+bias block's kick, the clamp's tie and the drawn signal path; none of those touches the conveyor's side
+match, the source of the leak. Planted faults (`[[fault]]`): no_b_return and the TIA's doubled C_F (drawn) in
+circuits, the array's swapped side and R_F one segment short in the layout, and a SETTLE state one cycle short
+in the logic; run M caught every one.
 
 ## Figures and power-down pin currents
 
@@ -166,12 +172,13 @@ vdd 0.5 nA at tt and 20 nA at ff_hot, the iref pin is open (under 0.1 nA) and ou
 ## Sign-off
 
 The project needs the `signoff` command of this machine, which judges every row of the specification over
-corners and mismatch. Only a last line of `SIGNOFF PASS` is signed off. In run I every configuration ended
-`SIGNOFF PASS`. What is not met is listed, with its reason, in `signoff/pending`, which CI prints; it is empty
-now that the bw bench finds its operating point at the sf, 3.6 V, 0 C crossing (see the crossings record). The
-stretch row pair_h2 (one pair alone, without the balanced drive) is printed as missed and gates nothing. The
-corners and limits in `signoff/corners.toml` and `signoff/camdcc.limits.toml` are locked copies and are never
-edited here.
+corners and mismatch. Only a last line of `SIGNOFF PASS` is signed off. In run M every configuration ended
+`SIGNOFF PASS`. What is not met is listed, with its reason, in `signoff/pending`, which CI prints. No row of
+any configuration is pending. The list holds one line on the shared notes, which say that LVS does not
+compare resistor bodies: here netgen compares a series string's merged length, so the planted R_F fault fails
+LVS as well as the TIA's own row. The stretch row pair_h2 (one pair alone, without the balanced drive) is
+printed as missed and gates nothing. The corners and limits in `signoff/corners.toml`,
+`signoff/camdcc.limits.toml` and `signoff/camdcc8.limits.toml` are locked copies and are never edited here.
 
 ## Commands on a fresh machine
 
@@ -193,10 +200,10 @@ The tests, which CI runs (`.ci/run` installs the Python packages first): the mea
 
 Python packages: numpy, scipy, pytest and klayout, and matplotlib, cairosvg and pillow for the figures, all
 served by the registry (`requirements.txt`). The tools (ngspice 45 with d_cosim, Icarus Verilog, xschem, Magic,
-signoff) and the IHP kit under `$PDK_ROOT` are on the machine. `make layout` writes the drawn blocks' GDS into
-build/layout/ from their Magic scripts (doc/figures/array-layout.png, doc/figures/mdcc-layout.png, made by
-`make layout-png`); both pass the kit's DRC deck and LVS in their own configurations, signoff/array.toml and
-signoff/mdcc.toml.
+signoff) and the IHP kit under `$PDK_ROOT` are on the machine. `make layout` writes the six drawn blocks' GDS
+(array, mdcc, half, inv, lshift and tia) into build/layout/ from their Magic scripts, and `make layout-png` draws
+them into doc/figures/*-layout.png. Each passes the kit's DRC deck, LVS and the own rule script in its own
+configuration, signoff/BLOCK.toml, with one row on the block alone.
 
 Records made outside CI, failures included, with the commands in their documents:
 
