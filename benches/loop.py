@@ -218,7 +218,9 @@ def deck(loop, folder):
     # before, and hands each case's point to its sweeps as nodesets, which keeps gmin stepping short at the
     # cold corners. The x and buffer loops start from rest.
     # The direct Newton iteration fails on the whole macro and took over three minutes of a cold run, so the
-    # operating-point deck goes straight to gmin stepping. The sweeps keep it, because they start from nodesets.
+    # operating-point deck goes straight to gmin stepping. The sweeps skip it too: on the extracted macro the
+    # direct iteration from the nodesets failed as well and cost half of each sweep (59 s against 26 s a sweep,
+    # the same response).
     op_lines = circuit + [".option noopiter"] + control + (["op"] if LOOPS[loop]["rest_first"] else [])
     op_lines += ["set width=1000"]
     for case, settings in LOOPS[loop]["cases"]:
@@ -229,7 +231,8 @@ def deck(loop, folder):
 
     result = []
     for case, settings in LOOPS[loop]["cases"]:
-        lines = circuit + [f".include loop_{case}_nodeset.inc"] + control + settings_lines(settings, vddl)
+        lines = (circuit + [f".include loop_{case}_nodeset.inc", ".option noopiter"] + control
+                 + settings_lines(settings, vddl))
         runs = []
         for tag, drive, load, source in probes:
             for mode in ("v", "i"):

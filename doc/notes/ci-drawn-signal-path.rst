@@ -81,3 +81,22 @@ Fix
    - The bw bench also prints the vb pin's current at its operating point, held by a new own row
      (vb_rest, at most 0.5 uA as vb_pin), and no_b_return must now fail that row: 10.0 uA at tt on
      a patched copy, against 0.024 uA (tt) and 0.111 uA (ff_hot) on the circuit as drawn.
+
+CPU time
+--------
+
+Symptom
+   Run N (commit 54c2ca2) ended SIGNOFF PASS everywhere in 27.7 minutes, but with 3.39 hours of CPU.
+   The shorter loop sweeps had not made the loop benches faster: a sweep of 91 points took as long
+   as one of 142.
+
+Cause
+   Every AC sweep solves its own operating point from the nodesets of the loop's operating-point
+   deck. On the extracted macro the direct iteration from those nodesets failed every time, and
+   ngspice then fell back to gmin stepping. One buf_loop sweep at tt took 59 s, of which the AC
+   points themselves took a few seconds.
+
+Fix
+   The sweep decks skip the direct iteration (noopiter) as the operating-point deck already does.
+   The same sweep then took 26 s and gave the same response (largest difference 7e-10 over the
+   record).
