@@ -37,7 +37,7 @@ LAYOUT_GDS := $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUTS)))
 
 layout: $(LAYOUT_GDS)
 
-build/layout/%.gds: layout/%.tcl layout/common.tcl
+build/layout/%.gds: layout/%.tcl layout/common.tcl layout/amplifier.tcl
 	@mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/layout/$*.log 2>&1 </dev/null

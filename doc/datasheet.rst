@@ -98,40 +98,40 @@ also run each corner at both ends of the temperature range. "Extracted" means th
 conveyor, the input buffers, the X level shifts and the TIA as drawn and extracted (capacitance
 only), with the bias block, the clamp and the level shifters as leaf schematics with junction
 areas and the estimated wire loads between blocks, which is how the macro is simulated in
-sign-off. Run M is the sign-off run ``signoff run signoff/camdcc.toml`` of a clean-clone CI on
-the circuit as committed (2026-12-25, commit 67266b8, from a folder whose path has capital
+sign-off. Run O is the sign-off run ``signoff run signoff/camdcc.toml`` of a clean-clone CI on
+the circuit as committed (2026-12-25, commit 5ffddda, from a folder whose path has capital
 letters); "model" rows are its model bench; "record" is a make target outside CI, made on an
 earlier circuit where its row says so.
 
 ========================================== ========= ========= =============== =============== ========= ============
 characteristic                             limit     min       typ (tt)        max             view      run
 ========================================== ========= ========= =============== =============== ========= ============
-gain G per unit weight                     (none)    0.282 V/V 0.414 V/V       0.491 V/V       extracted run M, model
-full scale FS                              (none)    0.552 V   0.809 V         0.959 V         extracted run M, model
-weighted-sum error, best-fit line          <= 2 % FS 0.13 %    0.23 %          0.32 %          extracted run M
-weighted-sum error at tt                   <= 1 % FS           0.23 %                          extracted run M
-THD, 1 Vpp at 100 kHz, full weight         <= -40 dB -57.7 dB  -53.0 dB        -50.3 dB        extracted run M
-THD, 1 Vpp at 1 MHz, full weight           <= -40 dB -46.5 dB  -45.7 dB        -45.7 dB        extracted run M
--3 dB bandwidth into 2 pF                  >= 2 MHz  2.33 MHz  2.99 MHz        3.70 MHz        extracted run M
-peaking over the low-frequency gain        <= 1 dB   0.00 dB   0.02 dB         0.70 dB         extracted run M
-X1-X2 offset, mean + 3 sigma               <= 6 mV   1.95 mV   1.95 mV         1.95 mV         extracted run M
-output offset, mean + 3 sigma              <= 45 mV            24.2 mV         21.9 mV         extracted run M
-input offset per channel, mean + 3 sigma   <= 6 mV             2.63 to 3.66 mV 2.66 to 3.63 mV extracted run M
-channel gain mismatch, 3 sigma             <= 2 %              0.76 %                          extracted run M
+gain G per unit weight                     (none)    0.282 V/V 0.414 V/V       0.491 V/V       extracted run O, model
+full scale FS                              (none)    0.552 V   0.809 V         0.959 V         extracted run O, model
+weighted-sum error, best-fit line          <= 2 % FS 0.13 %    0.23 %          0.32 %          extracted run O
+weighted-sum error at tt                   <= 1 % FS           0.23 %                          extracted run O
+THD, 1 Vpp at 100 kHz, full weight         <= -40 dB -57.7 dB  -53.0 dB        -50.3 dB        extracted run O
+THD, 1 Vpp at 1 MHz, full weight           <= -40 dB -46.5 dB  -45.7 dB        -45.7 dB        extracted run O
+-3 dB bandwidth into 2 pF                  >= 2 MHz  2.33 MHz  2.99 MHz        3.70 MHz        extracted run O
+peaking over the low-frequency gain        <= 1 dB   0.00 dB   0.02 dB         0.70 dB         extracted run O
+X1-X2 offset, mean + 3 sigma               <= 6 mV   1.95 mV   1.95 mV         1.95 mV         extracted run O
+output offset, mean + 3 sigma              <= 45 mV            24.2 mV         21.9 mV         extracted run O
+input offset per channel, mean + 3 sigma   <= 6 mV             2.63 to 3.66 mV 2.66 to 3.63 mV extracted run O
+channel gain mismatch, 3 sigma             <= 2 %              0.76 %                          extracted run O
 common-mode leak at zero sum               <= 1 % FS           0.26 %                          extracted record
-wake-up, pd release to 1 % of the step     <= 2 us   1.25 us   1.29 us         1.35 us         extracted run M
-output error when ready rises              <= 1 %    0.007 %   0.007 %         0.028 %         extracted run M
-X against B at clamp release               <= 2 mV   0.09 mV   0.09 mV         1.13 mV         extracted run M
-overshoot after clamp release              <= 5 %    0.000 %   0.000 %         0.023 %         extracted run M
-active supply current                      <= 1.2 mA           0.959 mA                        extracted run M
-power-down supply current, iref's included <= 2 uA   0.015 uA  0.015 uA        0.040 uA        extracted run M
-vb pin DC current                          <= 0.5 uA 0.024 uA  0.024 uA        0.111 uA        extracted run M
-TIA loop phase margin, 0/100 C             >= 45 deg 52.7 deg  58.6 deg        62.9 deg        extracted run M
-X loop phase margin, 0/100 C               >= 45 deg 66.3 deg  71.0 deg        75.1 deg        extracted run M
-input buffers' phase margin, 0/100 C       >= 45 deg 61.2 deg  63.4 deg        65.2 deg        extracted run M
-bias start-up to 2 %, 0/100 C              <= 1 us   0.20 us   0.25 us         0.30 us         schematic run M
-model against transistors, DC sum          <= 2 % FS 0.18 %    0.18 %          0.23 %          model     run M
-model pole                                 >= 2 MHz  2.33 MHz  2.99 MHz        3.70 MHz        model     run M
+wake-up, pd release to 1 % of the step     <= 2 us   1.26 us   1.29 us         1.36 us         extracted run O
+output error when ready rises              <= 1 %    0.006 %   0.006 %         0.028 %         extracted run O
+X against B at clamp release               <= 2 mV   0.09 mV   0.09 mV         1.13 mV         extracted run O
+overshoot after clamp release              <= 5 %    0.000 %   0.000 %         0.025 %         extracted run O
+active supply current                      <= 1.2 mA           0.959 mA                        extracted run O
+power-down supply current, iref's included <= 2 uA   0.015 uA  0.015 uA        0.040 uA        extracted run O
+vb pin DC current                          <= 0.5 uA 0.024 uA  0.024 uA        0.111 uA        extracted run O
+TIA loop phase margin, 0/100 C             >= 45 deg 52.7 deg  58.5 deg        62.8 deg        extracted run O
+X loop phase margin, 0/100 C               >= 45 deg 66.3 deg  71.0 deg        75.1 deg        extracted run O
+input buffers' phase margin, 0/100 C       >= 45 deg 61.2 deg  63.3 deg        65.2 deg        extracted run O
+bias start-up to 2 %, 0/100 C              <= 1 us   0.20 us   0.25 us         0.30 us         schematic run O
+model against transistors, DC sum          <= 2 % FS 0.18 %    0.18 %          0.23 %          model     run O
+model pole                                 >= 2 MHz  2.33 MHz  2.99 MHz        3.70 MHz        model     run O
 ========================================== ========= ========= =============== =============== ========= ============
 
 Min and max are the lowest and the highest of the three corners' figures, whichever way the limit
@@ -153,8 +153,8 @@ At enable the bias block briefly joins the conveyor's mirror line to four more u
 fed by four more copies of the reference, and a timer of its own core current ends this about
 0.45 us later (tt). The line then settles in about 0.3 us instead of 0.75 us (the note on the
 conveyor's late start), so the X loops hold X at B before the clamp is released, and the output
-settles from clamp release without overshoot: in run M X sits at most 1.13 mV from B at release
-and the overshoot is at most 0.023 % of the step, at ff_hot.
+settles from clamp release without overshoot: in run O X sits at most 1.13 mV from B at release
+and the overshoot is at most 0.025 % of the step, at ff_hot.
 
 The two input buffers of each channel add their offsets as x + V_os,inv - V_os,half, and both are
 the same amplifier at the same operating point, so their systematic parts cancel. The note on the
@@ -166,14 +166,14 @@ Sequencer
 ============================================================ ======= ========== =========
 characteristic                                               limit   result     run
 ============================================================ ======= ========== =========
-failed checks of the self-checking bench around the model    0       0          run M
-outputs unknown after reset (Icarus)                         0       0          run M
-setup slack, slow and fast corners, 5 % derate, routed       >= 0    78.68 ns   run M
-hold slack, slow and fast corners, 5 % derate, routed        >= 0    0.10 ns    run M
-detailed-route and antenna violations                        0       0          run M
+failed checks of the self-checking bench around the model    0       0          run O
+outputs unknown after reset (Icarus)                         0       0          run O
+setup slack, slow and fast corners, 5 % derate, routed       >= 0    78.68 ns   run O
+hold slack, slow and fast corners, 5 % derate, routed        >= 0    0.10 ns    run O
+detailed-route and antenna violations                        0       0          run O
 ============================================================ ======= ========== =========
 
-These rows run once in run M, at tt, with no corner of their own. The sequencer holds the macro in
+These rows run once in run O, at tt, with no corner of their own. The sequencer holds the macro in
 power-down (en 0, clamp 1) until pd falls, then enables it for eight cycles with the output clamped
 at mid-rail, releases the clamp for six more cycles and asserts ready. pd high returns it to
 power-down from any state. The sequencer's document gives its ports and timing.
@@ -206,7 +206,7 @@ conveyor). HD2 lies far below HD3 because the balanced drive cancels the pairs' 
 same lag. Side 2 passes the Z mirror, whose pole is set mostly by its degeneration resistor, and
 side 1's copy gate sits behind a matched rppd lag, so the current that both X terminals carry
 alike cancels at z up to a few MHz. At 1 MHz THD is -45.7, -45.8 and -46.5 dB at tt, ss_cold and
-ff_hot (run M, own row ``thd_1meg``). The worst crossing, slow and cold with best-case passives,
+ff_hot (run O, own row ``thd_1meg``). The worst crossing, slow and cold with best-case passives,
 gave -43.7 dB on the circuit before the buffers' power-down switches and the drawn signal path
 (the note on the Z path leak, ``signoff sim``), and has not been run again since.
 
@@ -248,7 +248,7 @@ tia          195.00 x 181.53    35,398     input pair ABBA, class-AB control pai
 
 Every drawn block that rests on a resistor has a row of its own that a wrong resistor fails, and
 LVS also compares a series string's merged length. The rows below run on each block's extracted
-netlist alone at the three corners (run L, ``signoff run`` of each block's configuration).
+netlist alone at the three corners (run O, ``signoff run`` of each block's configuration).
 
 ========================================================= =============== ========== ========== ==========
 block row                                                 limit           tt         ss_cold    ff_hot
@@ -296,6 +296,6 @@ Behavioural model
 
 model/camdcc.va is a Verilog-A model for OpenVAF with the macro's pins. Its gain, offset,
 cubic term and pole are fitted to the transistors at each corner, and it agrees with them on the
-DC weighted sum within 0.23 % of FS at every sign-off corner (run M). It has no even-order term and no
+DC weighted sum within 0.23 % of FS at every sign-off corner (run O). It has no even-order term and no
 per-channel offset, so it reads optimistic on THD and offset. The model's document gives the
 fitted values and the records made with it (``make linearity``, ``make spectrum``).

@@ -29,7 +29,7 @@ import post_offset  # noqa: E402
 import post_wake  # noqa: E402
 
 RECORDS = "records/camdcc_records.toml"
-SIMULATED = "leaf schematics with wire loads, array and conveyor extracted (capacitance only)"
+SIMULATED = "array, conveyor, buffers, level shifts and TIA extracted (capacitance only), other leaves schematic with wire loads"
 BW_CORNERS = ("tt", "ss_cold", "ff_hot")
 OFFSET_CORNERS = ("tt", "ff_hot")
 OFFSET_SAMPLES = 30

@@ -197,3 +197,179 @@ proc layout::pad_via {cut lower upper x y} {
     layout::rect $upper [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     layout::rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
+
+# Blocks drawn in rows and channels share the procedures below. They work
+# on the block's globals: terminals (drain gate source of every transistor,
+# the two ends of every resistor), placed, channel_nets, channel_y and
+# track_end.
+
+# Device of a finger instance, e.g. M2_f3 -> M2
+proc layout::device_of {instance} {
+    regsub {_f[0-9]+$} $instance {} name
+    return $name
+}
+
+proc layout::names_of {items} {
+    set names {}
+    foreach item $items { lappend names [lindex $item 0] }
+    return $names
+}
+
+# Nets a transistor row takes up (gates) and down (source and drain)
+proc layout::row_nets {names} {
+    global terminals
+    set up {}
+    set down {}
+    foreach instance $names {
+        lassign $terminals([layout::device_of $instance]) drain gate source
+        lappend up $gate
+        lappend down $drain $source
+    }
+    return [list [lsort -unique $up] [lsort -unique $down]]
+}
+
+# Nets of a channel between two rows, in three groups: gate nets of the
+# row below, nets shared by both rows, source and drain nets of the row
+# above, so that no two metal2 stubs overlap. The tie net joins the
+# upper group.
+proc layout::channel_groups {nets below above tie} {
+    set low {}
+    set shared {}
+    set high {}
+    foreach net $nets {
+        set in_low [expr {$net in $below}]
+        set in_high [expr {$net in $above || $net eq $tie}]
+        if {$in_low && $in_high} {
+            lappend shared $net
+        } elseif {$in_low} {
+            lappend low $net
+        } elseif {$in_high} {
+            lappend high $net
+        }
+    }
+    return [list $low $shared $high]
+}
+
+# New channel of the given tracks, bottom to top; returns its number
+set channel_count 0
+proc layout::new_channel {tracks} {
+    global channel_count channel_nets
+    set channel_nets($channel_count) $tracks
+    incr channel_count
+    return [expr {$channel_count - 1}]
+}
+
+# Tracks of channel k from y up at a 0.6 um pitch, empty slots (-)
+# included; returns the last track's y
+proc layout::channel_place {k y} {
+    global channel_nets channel_y
+    set i 0
+    foreach net $channel_nets($k) {
+        if {$net ne "-"} { set channel_y($k,$net) [expr {$y + 0.6 * $i}] }
+        incr i
+    }
+    return [expr {$y + 0.6 * ($i - 1)}]
+}
+
+# Metal4 track of a net, 0.6 um apart from track_left in the order of nets
+proc layout::track_x {net} {
+    global nets track_left
+    return [expr {$track_left + 0.6 * [lsearch $nets $net]}]
+}
+
+# Track extents: both ends of every channel track
+array set track_end {}
+proc layout::reach {k net x} {
+    global track_end
+    if {![info exists track_end($k,$net)]} {
+        set track_end($k,$net) [list $x $x]
+    }
+    lassign $track_end($k,$net) low high
+    set track_end($k,$net) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+}
+
+# Metal2 stub from a via1 on a terminal to a via2 on its channel track.
+# Every stub is kept with its net in stubs, for an overlap check.
+set stubs {}
+proc layout::stub {k net x y} {
+    global channel_y stubs
+    set ty $channel_y($k,$net)
+    layout::via1 $x $y
+    layout::via2 $x $ty
+    set rect [list [expr {$x - 0.15}] [expr {min($y, $ty) - 0.15}] [expr {$x + 0.15}] [expr {max($y, $ty) + 0.15}]]
+    layout::rect m2 {*}$rect
+    lappend stubs [list $net {*}$rect]
+    layout::reach $k $net $x
+}
+
+# Every terminal of a transistor row to its channels: gates from the top
+# contact up to channel k_up, source (left) and drain (right) down to
+# channel k_down. A device under 1 um wide has no room for a via in its
+# contact column between the two gate contacts, so its vias sit 0.1 um
+# outside the column at mid-height.
+proc layout::wire_row {names k_down k_up} {
+    global terminals placed
+    foreach instance $names {
+        lassign $terminals([layout::device_of $instance]) drain gate source
+        lassign $placed($instance) cx cy w l
+        set column [expr {$l / 2.0 + 0.19}]
+        set bottom [expr {$cy - $w / 2.0 + 0.25}]
+        if {$w < 1.0} {
+            set column [expr {$column + 0.1}]
+            set bottom $cy
+        }
+        layout::stub $k_up $gate $cx [expr {$cy + $w / 2.0 + 0.22}]
+        layout::stub $k_down $source [expr {$cx - $column}] $bottom
+        layout::stub $k_down $drain [expr {$cx + $column}] $bottom
+    }
+}
+
+# Tie strip to the tie net's track in its channel, at the rows' left edge
+proc layout::wire_tie {k net x y} {
+    layout::rect m1 [expr {$x - 0.15}] [expr {$y - 0.08}] [expr {$x + 1.0}] [expr {$y + 0.08}]
+    layout::stub $k $net $x $y
+}
+
+# Every resistor's top end up to its track above the bank (banktop),
+# its bottom end down to its track below the bank (bankbottom)
+proc layout::bank_ends {names} {
+    global terminals placed channel_y
+    foreach name $names {
+        lassign $terminals($name) high low
+        lassign $placed($name) cx cy w l
+        set end [expr {$l / 2.0 + 0.24}]
+        set ty $channel_y(banktop,$high)
+        layout::via2 $cx $ty
+        layout::rect m2 [expr {$cx - 0.15}] [expr {$cy + $end}] [expr {$cx + 0.15}] [expr {$ty + 0.15}]
+        layout::reach banktop $high $cx
+        set ty $channel_y(bankbottom,$low)
+        layout::via2 $cx $ty
+        layout::rect m2 [expr {$cx - 0.15}] [expr {$ty - 0.15}] [expr {$cx + 0.15}] [expr {$cy - $end}]
+        layout::reach bankbottom $low $cx
+    }
+}
+
+# The bank's substrate tie at y, from its right end to the vss track below
+proc layout::bank_tie {bank_right y} {
+    global channel_y
+    set x [expr {$bank_right + 1.0}]
+    layout::rect m1 [expr {$bank_right - 0.5}] [expr {$y - 0.08}] [expr {$x + 0.15}] [expr {$y + 0.08}]
+    layout::via1 $x $y
+    set ty $channel_y(bankbottom,vss)
+    layout::via2 $x $ty
+    layout::rect m2 [expr {$x - 0.15}] [expr {$ty - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    layout::reach bankbottom vss $x
+}
+
+# EXTBlock rectangles over resistors, which Magic leaves out of its GDS
+proc layout::resistor_blocks {names} {
+    global placed
+    set blocks {}
+    foreach name $names {
+        lassign $placed($name) cx cy w l
+        set dx [expr {$w / 2.0 + 0.18}]
+        set dy [expr {$l / 2.0 + 0.43 + 0.18}]
+        lappend blocks [list [expr {$cx - $dx}] [expr {$cy - $dy}] [expr {$cx + $dx}] [expr {$cy + $dy}]]
+    }
+    return $blocks
+}

@@ -49,53 +49,15 @@ set pins {vdd vss x1 x2 b z ib en_h en_hb nbias drain1 drain2 sink1 sink2}
 # The joint of the two lag halves stays on its metal3 track above the bank
 set bank_local {lagm1}
 
-proc device_of {instance} {
-    regsub {_f[0-9]+$} $instance {} name
-    return $name
-}
-
-# Nets a transistor row takes up (gates) and down (source and drain)
-proc row_nets {names} {
-    global terminals
-    set up {}
-    set down {}
-    foreach instance $names {
-        lassign $terminals([device_of $instance]) drain gate source
-        lappend up $gate
-        lappend down $drain $source
-    }
-    return [list [lsort -unique $up] [lsort -unique $down]]
-}
-
-# Channel between two rows: gate nets of the row below at the bottom,
-# nets shared by both rows in the middle, source and drain nets of the row
-# above on top, so that no two metal2 stubs overlap. The tie net joins
-# the upper group.
-set channel_count 0
+# Channel between two rows, paired nets shielded in every group
 proc channel {below above tie} {
-    global nets channel_count channel_nets
-    set shared {}
-    set low {}
-    set high {}
-    foreach net $nets {
-        set in_low [expr {[lsearch $below $net] >= 0}]
-        set in_high [expr {[lsearch $above $net] >= 0 || $net eq $tie}]
-        if {$in_low && $in_high} {
-            lappend shared $net
-        } elseif {$in_low} {
-            lappend low $net
-        } elseif {$in_high} {
-            lappend high $net
-        }
-    }
+    global nets
     set tracks {}
     set shields 0
-    foreach group [list $low $shared $high] {
+    foreach group [layout::channel_groups $nets $below $above $tie] {
         lappend tracks {*}[shield_pairs $group $tie shields]
     }
-    set channel_nets($channel_count) $tracks
-    incr channel_count
-    return [expr {$channel_count - 1}]
+    return [layout::new_channel $tracks]
 }
 
 # Shield tracks on the tie net close a group's paired nets at both ends,
@@ -122,65 +84,6 @@ proc shield_pairs {group tie counter} {
         [lrange $group $first $last] [list $after] [lrange $group [expr {$last + 1}] end]]
 }
 
-proc channel_place {k y} {
-    global channel_nets channel_y
-    set i 0
-    foreach net $channel_nets($k) {
-        set channel_y($k,$net) [expr {$y + 0.6 * $i}]
-        incr i
-    }
-    return [expr {$y + 0.6 * ($i - 1)}]
-}
-
-# Track extents: both ends of every channel track
-array set track_end {}
-proc reach {k net x} {
-    global track_end
-    if {![info exists track_end($k,$net)]} {
-        set track_end($k,$net) [list $x $x]
-    }
-    lassign $track_end($k,$net) low high
-    set track_end($k,$net) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
-}
-
-# Metal2 stub from a via1 on a terminal to a via2 on its channel track
-proc stub {k net x y} {
-    global channel_y
-    set ty $channel_y($k,$net)
-    layout::via1 $x $y
-    layout::via2 $x $ty
-    layout::rect m2 [expr {$x - 0.15}] [expr {min($y, $ty) - 0.15}] [expr {$x + 0.15}] [expr {max($y, $ty) + 0.15}]
-    reach $k $net $x
-}
-
-# Every terminal of a transistor row to its channels: gates from the top
-# contact up to channel k_up, source (left) and drain (right) from the
-# bottom of their contact columns down to channel k_down.
-proc wire_row {names k_down k_up} {
-    global terminals placed
-    foreach instance $names {
-        lassign $terminals([device_of $instance]) drain gate source
-        lassign $placed($instance) cx cy w l
-        set column [expr {$l / 2.0 + 0.19}]
-        set bottom [expr {$cy - $w / 2.0 + 0.25}]
-        stub $k_up $gate $cx [expr {$cy + $w / 2.0 + 0.22}]
-        stub $k_down $source [expr {$cx - $column}] $bottom
-        stub $k_down $drain [expr {$cx + $column}] $bottom
-    }
-}
-
-# Tie strip to the tie net's track in its channel, at the rows' left edge
-proc wire_tie {k net x y} {
-    layout::rect m1 [expr {$x - 0.15}] [expr {$y - 0.08}] [expr {$x + 1.0}] [expr {$y + 0.08}]
-    stub $k $net $x $y
-}
-
-proc names_of {items} {
-    set names {}
-    foreach item $items { lappend names [lindex $item 0] }
-    return $names
-}
-
 # Resistor bank, left: 30 kOhm units, RSH and the two halves of side 1's
 # gate lag. Matched pairs mirror about the bank's centre (RS1/RS2 and
 # RC1/RC2 common-centroid, RZ1/RZ2, RMP2/RMP5), with a dummy at each end.
@@ -198,10 +101,6 @@ set bank_right [lindex $bank_extent 2]
 layout::tie 0 -2 $bank_right -2
 set track_left [expr {$bank_right + 3}]
 set x0 [expr {$track_left + 0.6 * [llength $nets] + 2.5}]
-proc track_x {net} {
-    global nets track_left
-    return [expr {$track_left + 0.6 * [lsearch $nets $net]}]
-}
 
 # Row contents
 set pattern {MS1 MC1 MC2 MS2 MS2 MC2 MC1 MS1 MS1 MC1 MC2 MS2 MS2 MC2 MC1 MS1}
@@ -228,7 +127,7 @@ foreach {name} {MXP1 MXP2 MXP3} { lappend zcas_items [list $name sg13_hv_pmos 2 
 
 set rows {sink follower cascode small unit zmirror zcas}
 foreach row $rows {
-    lassign [row_nets [names_of [set ${row}_items]]] up($row) down($row)
+    lassign [layout::row_nets [layout::names_of [set ${row}_items]]] up($row) down($row)
 }
 
 # Channels, bottom to top: under the sinks, between every two rows, and
@@ -244,11 +143,11 @@ set ch(top) [channel $up(zcas) {comp1 comp2} vdd]
 
 # Sinks and copies: the four 4-finger devices in common centroid, so that
 # MS1/MC1 and MS2/MC2 match each other (sink to copy) and side to side.
-set last [channel_place $ch(sink) 3.0]
+set last [layout::channel_place $ch(sink) 3.0]
 set tie_y [expr {$last + 1.0}]
 set sinks [layout::row $x0 [expr {$tie_y + 1.5}] $sink_items]
 layout::tie $x0 $tie_y [lindex $sinks 2] $tie_y
-wire_tie $ch(sink) vss [expr {$x0 - 1.0}] $tie_y
+layout::wire_tie $ch(sink) vss [expr {$x0 - 1.0}] $tie_y
 
 # Followers and replica interdigitated, every device centred on the row's
 # middle: the X1-X2 offset is the followers' mismatch, and X - B is M1
@@ -257,11 +156,11 @@ wire_tie $ch(sink) vss [expr {$x0 - 1.0}] $tie_y
 # the B pin) and switches.
 set previous $sinks
 foreach row {follower cascode small} {
-    set last [channel_place $ch($row) [expr {[lindex $previous 3] + 1.0}]]
+    set last [layout::channel_place $ch($row) [expr {[lindex $previous 3] + 1.0}]]
     set tie_y [expr {max($last + 1.0, [lindex $previous 3] + 2.5)}]
     set extent($row) [layout::row $x0 [expr {$tie_y + 1.5}] [set ${row}_items]]
     layout::tie $x0 $tie_y [lindex $extent($row) 2] $tie_y
-    wire_tie $ch($row) vss [expr {$x0 - 1.0}] $tie_y
+    layout::wire_tie $ch($row) vss [expr {$x0 - 1.0}] $tie_y
     set previous $extent($row)
 }
 set extent(sink) $sinks
@@ -272,13 +171,13 @@ set extent(sink) $sinks
 # The Z mirror is common-centroid for the copy-to-Z gain match of the two
 # sides; the Z cascodes stand side to side next to the cascode bias and
 # the switches.
-set last [channel_place $ch(unit) [expr {[lindex $previous 3] + 1.0}]]
+set last [layout::channel_place $ch(unit) [expr {[lindex $previous 3] + 1.0}]]
 set well_bottom [expr {max($last + 1.0, [lindex $previous 3] + 4)}]
 set tie_y [expr {$well_bottom + 1.5}]
 set well_right 0
 foreach row {unit zmirror zcas} {
     if {$row ne "unit"} {
-        set last [channel_place $ch($row) [expr {[lindex $previous 3] + 1.0}]]
+        set last [layout::channel_place $ch($row) [expr {[lindex $previous 3] + 1.0}]]
         set tie_y [expr {max($last + 1.0, [lindex $previous 3] + 2)}]
     }
     set extent($row) [layout::row $x0 [expr {$tie_y + 2}] [set ${row}_items]]
@@ -288,17 +187,17 @@ foreach row {unit zmirror zcas} {
 }
 set tie_y [expr {[lindex $previous 3] + 2}]
 lappend ntie_rows $tie_y
-set last [channel_place $ch(top) [expr {$tie_y + 1.0}]]
+set last [layout::channel_place $ch(top) [expr {$tie_y + 1.0}]]
 set ntie_channels [list $ch(unit) $ch(zmirror) $ch(zcas) $ch(top)]
 foreach y $ntie_rows k $ntie_channels {
     layout::ntie $x0 $y $well_right
-    wire_tie $k vdd [expr {$x0 - 1.0}] $y
+    layout::wire_tie $k vdd [expr {$x0 - 1.0}] $y
 }
 layout::rect nwell [expr {$x0 - 2}] $well_bottom [expr {$well_right + 2}] [expr {$tie_y + 1.5}]
 
 # Every transistor row to its channels
 foreach row $rows above {follower cascode small unit zmirror zcas top} {
-    wire_row [names_of [set ${row}_items]] $ch($row) $ch($above)
+    layout::wire_row [layout::names_of [set ${row}_items]] $ch($row) $ch($above)
 }
 
 # Loop compensation caps, one a side, beside each other above the PMOS
@@ -323,7 +222,7 @@ foreach {name net plate dx} {CC1 drain1 comp1 0 CC2 drain2 comp2 1} {
     layout::rect m5 [expr {$cx - 0.5}] [expr {$vy - 0.2}] [expr {$cx + 0.5}] [expr {$capy + $cy1 + 0.5}]
     layout::pad_via via4 m4 m5 $cx $vy
     layout::pad_via via3 m3 m4 $cx $vy
-    reach $ch(top) $plate $cx
+    layout::reach $ch(top) $plate $cx
     set ty [expr {$capy + $cy2 + 3.0 + 0.8 * $dx}]
     layout::rect m6 [expr {$cx - 1.1}] [expr {$capy + $cy2 - 2.0}] [expr {$cx + 1.1}] [expr {$ty + 1.1}]
     layout::rect m5 [expr {$cx - 0.8}] [expr {$ty - 0.8}] [expr {$cx + 0.8}] [expr {$ty + 0.8}]
@@ -331,7 +230,7 @@ foreach {name net plate dx} {CC1 drain1 comp1 0 CC2 drain2 comp2 1} {
     layout::pad_via via4 m4 m5 $cx $ty
     layout::pad_via via3 m3 m4 $cx $ty
     set channel_y(cap,$net) $ty
-    reach cap $net $cx
+    layout::reach cap $net $cx
 }
 set rows_top [expr {$capy + $cy2 + 5.0}]
 
@@ -341,7 +240,7 @@ set bank_top [lindex $bank_extent 3]
 if {$rows_top > $bank_top} { error "rows reach over the bank's tracks" }
 set bank_nets(top) {}
 set bank_nets(bottom) {}
-foreach name [names_of $bank] {
+foreach name [layout::names_of $bank] {
     lassign $terminals($name) high low
     lappend bank_nets(top) $high
     lappend bank_nets(bottom) $low
@@ -363,26 +262,8 @@ foreach net $ordered(bottom) {
     set channel_y(bankbottom,$net) [expr {-3.0 - 0.6 * $i}]
     incr i
 }
-foreach name [names_of $bank] {
-    lassign $terminals($name) high low
-    lassign $placed($name) cx cy w l
-    set end [expr {$l / 2.0 + 0.24}]
-    set ty $channel_y(banktop,$high)
-    layout::via2 $cx $ty
-    layout::rect m2 [expr {$cx - 0.15}] [expr {$cy + $end}] [expr {$cx + 0.15}] [expr {$ty + 0.15}]
-    reach banktop $high $cx
-    set ty $channel_y(bankbottom,$low)
-    layout::via2 $cx $ty
-    layout::rect m2 [expr {$cx - 0.15}] [expr {$ty - 0.15}] [expr {$cx + 0.15}] [expr {$cy - $end}]
-    reach bankbottom $low $cx
-}
-set x [expr {$bank_right + 1.0}]
-layout::rect m1 [expr {$bank_right - 0.5}] -2.08 [expr {$x + 0.15}] -1.92
-layout::via1 $x -2
-set ty $channel_y(bankbottom,vss)
-layout::via2 $x $ty
-layout::rect m2 [expr {$x - 0.15}] [expr {$ty - 0.15}] [expr {$x + 0.15}] -1.85
-reach bankbottom vss $x
+layout::bank_ends [layout::names_of $bank]
+layout::bank_tie $bank_right -2
 
 # Shields run the whole length of their channel
 foreach k [array names channel_nets] {
@@ -422,7 +303,7 @@ foreach key [array names track_end] {
         layout::rect m3 [expr {$low - 0.15}] [expr {$y - 0.15}] [expr {$high + 0.15}] [expr {$y + 0.15}]
         continue
     }
-    set tx [track_x $net]
+    set tx [layout::track_x $net]
     layout::rect m3 [expr {min($tx, $low) - 0.15}] [expr {$y - 0.15}] [expr {max($tx, $high) + 0.15}] [expr {$y + 0.15}]
     layout::via3 $tx $y
     if {![info exists span($net)]} { set span($net) [list $y $y] }
@@ -435,26 +316,19 @@ foreach key [array names track_end] {
 set top [expr {$bank_top + 1.5 + 0.6 * [llength $ordered(top)] + 1.0}]
 foreach net $nets {
     if {![info exists span($net)]} { error "net $net has no track" }
-    set tx [track_x $net]
+    set tx [layout::track_x $net]
     set low [lindex $span($net) 0]
     set high [expr {[lsearch $pins $net] >= 0 ? $top : [lindex $span($net) 1]}]
     layout::rect m4 [expr {$tx - 0.15}] [expr {$low - 0.15}] [expr {$tx + 0.15}] [expr {$high + 0.15}]
 }
 set index 1
 foreach net $pins {
-    set tx [track_x $net]
+    set tx [layout::track_x $net]
     layout::port $net $index m4 [expr {$tx - 0.15}] [expr {$top - 0.85}] [expr {$tx + 0.15}] [expr {$top + 0.15}]
     incr index
 }
 
-# EXTBlock over every resistor, which Magic leaves out of its GDS
-set blocks {}
-foreach name [names_of $bank] {
-    lassign $placed($name) cx cy w l
-    set dx [expr {$w / 2.0 + 0.18}]
-    set dy [expr {$l / 2.0 + 0.43 + 0.18}]
-    lappend blocks [list [expr {$cx - $dx}] [expr {$cy - $dy}] [expr {$cx + $dx}] [expr {$cy + $dy}]]
-}
+set blocks [layout::resistor_blocks [layout::names_of $bank]]
 
 layout::write_gds mdcc build/layout/mdcc.gds
 layout::add_gds_rects build/layout/mdcc.gds mdcc 111 0 $blocks

@@ -37,54 +37,10 @@ proc width {net} {
     expr {$net in {vdd vss out} ? 1.0 : 0.3}
 }
 
-proc device_of {instance} {
-    regsub {_f[0-9]+$} $instance {} name
-    return $name
-}
-
-proc names_of {items} {
-    set names {}
-    foreach item $items { lappend names [lindex $item 0] }
-    return $names
-}
-
-# Nets a transistor row takes up (gates) and down (source and drain)
-proc row_nets {names} {
-    global terminals
-    set up {}
-    set down {}
-    foreach instance $names {
-        lassign $terminals([device_of $instance]) drain gate source
-        lappend up $gate
-        lappend down $drain $source
-    }
-    return [list [lsort -unique $up] [lsort -unique $down]]
-}
-
-# Channel between two rows: gate nets of the row below at the bottom,
-# nets shared by both rows in the middle, source and drain nets of the row
-# above on top, so that no two metal2 stubs overlap. The tie net joins
-# the upper group.
-set channel_count 0
+# Channel between two rows, local nets included
 proc channel {below above tie} {
-    global nets local channel_count channel_nets
-    set shared {}
-    set low {}
-    set high {}
-    foreach net [concat $nets $local] {
-        set in_low [expr {$net in $below}]
-        set in_high [expr {$net in $above || $net eq $tie}]
-        if {$in_low && $in_high} {
-            lappend shared $net
-        } elseif {$in_low} {
-            lappend low $net
-        } elseif {$in_high} {
-            lappend high $net
-        }
-    }
-    set channel_nets($channel_count) [concat $low $shared $high]
-    incr channel_count
-    return [expr {$channel_count - 1}]
+    global nets local
+    return [layout::new_channel [concat {*}[layout::channel_groups [concat $nets $local] $below $above $tie]]]
 }
 
 # Tracks of a channel from y up, 0.3 um apart edge to edge; returns the
@@ -98,58 +54,6 @@ proc channel_place {k y} {
         set edge [expr {$edge + $w + 0.3}]
     }
     return [expr {$edge - 0.3}]
-}
-
-array set track_end {}
-proc reach {k net x} {
-    global track_end
-    if {![info exists track_end($k,$net)]} {
-        set track_end($k,$net) [list $x $x]
-    }
-    lassign $track_end($k,$net) low high
-    set track_end($k,$net) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
-}
-
-# Metal2 stub from a via1 on a terminal to a via2 on its channel track.
-# Every stub is kept with its net for the overlap check at the end.
-set stubs {}
-proc stub {k net x y} {
-    global channel_y stubs
-    set ty $channel_y($k,$net)
-    layout::via1 $x $y
-    layout::via2 $x $ty
-    set rect [list [expr {$x - 0.15}] [expr {min($y, $ty) - 0.15}] [expr {$x + 0.15}] [expr {max($y, $ty) + 0.15}]]
-    layout::rect m2 {*}$rect
-    lappend stubs [list $net {*}$rect]
-    reach $k $net $x
-}
-
-# Every terminal of a transistor row to its channels: gates from the top
-# contact up to channel k_up, source (left) and drain (right) down to
-# channel k_down. A device under 1 um wide has no room for a via in its
-# contact column between the two gate contacts, so its vias sit 0.1 um
-# outside the column at mid-height.
-proc wire_row {names k_down k_up} {
-    global terminals placed
-    foreach instance $names {
-        lassign $terminals([device_of $instance]) drain gate source
-        lassign $placed($instance) cx cy w l
-        set column [expr {$l / 2.0 + 0.19}]
-        set bottom [expr {$cy - $w / 2.0 + 0.25}]
-        if {$w < 1.0} {
-            set column [expr {$column + 0.1}]
-            set bottom $cy
-        }
-        stub $k_up $gate $cx [expr {$cy + $w / 2.0 + 0.22}]
-        stub $k_down $source [expr {$cx - $column}] $bottom
-        stub $k_down $drain [expr {$cx + $column}] $bottom
-    }
-}
-
-# Tie strip to the tie net's track in its channel, at the rows' left edge
-proc wire_tie {k net x y} {
-    layout::rect m1 [expr {$x - 0.15}] [expr {$y - 0.08}] [expr {$x + 1.0}] [expr {$y + 0.08}]
-    stub $k $net $x $y
 }
 
 # R_F bank: sixteen segments in series, joined end to end alternately at
@@ -209,7 +113,7 @@ lappend out_items {MXA sg13_hv_pmos 2 0.5}
 
 set rows {sink cascode input small pcas psrc out}
 foreach row $rows {
-    lassign [row_nets [names_of [set ${row}_items]]] up($row) down($row)
+    lassign [layout::row_nets [layout::names_of [set ${row}_items]]] up($row) down($row)
 }
 
 # Channels, bottom to top: under the output NMOS row, between every two
@@ -233,7 +137,7 @@ foreach row {sink cascode input small} {
     set tie_y [expr {max($last + 1.0, [lindex $previous 3] + 2.5)}]
     set extent($row) [layout::row [expr {$x0 + $shift($row)}] [expr {$tie_y + 1.5}] [set ${row}_items]]
     layout::tie $x0 $tie_y [lindex $extent($row) 2] $tie_y
-    wire_tie $ch($row) vss [expr {$x0 - 1.0}] $tie_y
+    layout::wire_tie $ch($row) vss [expr {$x0 - 1.0}] $tie_y
     set previous $extent($row)
 }
 
@@ -258,18 +162,18 @@ lappend ntie_rows $tie_y
 set last [channel_place $ch(top) [expr {$tie_y + 1.0}]]
 foreach y $ntie_rows k [list $ch(pcas) $ch(psrc) $ch(out) $ch(top)] {
     layout::ntie $x0 $y $well_right
-    wire_tie $k vdd [expr {$x0 - 1.0}] $y
+    layout::wire_tie $k vdd [expr {$x0 - 1.0}] $y
 }
 layout::rect nwell [expr {$x0 - 2}] $well_bottom [expr {$well_right + 2}] [expr {$tie_y + 1.5}]
 
 foreach row $rows above {cascode input small pcas psrc out top} {
-    wire_row [names_of [set ${row}_items]] $ch($row) $ch($above)
+    layout::wire_row [layout::names_of [set ${row}_items]] $ch($row) $ch($above)
 }
 
 # The bottom gate contact of a gate under 0.6 um long is under Metal1's
 # least area (0.46 by 0.16 um): grow it down to 0.22 um
 foreach row $rows {
-    foreach instance [names_of [set ${row}_items]] {
+    foreach instance [layout::names_of [set ${row}_items]] {
         lassign $placed($instance) cx cy w l
         if {$l >= 0.6} continue
         set y [expr {$cy - $w / 2.0}]
@@ -308,7 +212,7 @@ foreach {name size top bottom dy} {CCA 23 out f2 0 CCB 23 out s8 0 CF 15.8 fb su
     layout::rect m5 [expr {$cx - 0.5}] [expr {$vy - 0.2}] [expr {$cx + 0.5}] [expr {$capy + 0.5}]
     layout::pad_via via4 m4 m5 $cx $vy
     layout::pad_via via3 m3 m4 $cx $vy
-    reach $ch(top) $bottom $cx
+    layout::reach $ch(top) $bottom $cx
     set ty [expr {$stack_y + $dy}]
     layout::rect m6 [expr {$cx - 1.1}] [expr {$cy + $cy2 - 2.0}] [expr {$cx + 1.1}] [expr {$ty + 1.1}]
     layout::rect m5 [expr {$cx - 0.8}] [expr {$ty - 0.8}] [expr {$cx + 0.8}] [expr {$ty + 0.8}]
@@ -316,7 +220,7 @@ foreach {name size top bottom dy} {CCA 23 out f2 0 CCB 23 out s8 0 CF 15.8 fb su
     layout::pad_via via4 m4 m5 $cx $ty
     layout::pad_via via3 m3 m4 $cx $ty
     set channel_y(cap,$top) $ty
-    reach cap $top $cx
+    layout::reach cap $top $cx
     set x [expr {$x + $cx2 - $cx1 + 2}]
 }
 set caps_top [expr {$stack_y + 1.2 + 1.1}]
@@ -344,7 +248,7 @@ proc bank_stub {name end k net} {
     set ty $channel_y($k,$net)
     layout::via2 $cx $ty
     layout::rect m2 [expr {$cx - 0.15}] [expr {min($y, $ty) - 0.15}] [expr {$cx + 0.15}] [expr {max($y, $ty) + 0.15}]
-    reach $k $net $cx
+    layout::reach $k $net $cx
 }
 
 # Series joints on the ends' metal2: the first joint at the bottom
@@ -365,13 +269,7 @@ foreach name {RDL RDR} {
     layout::rect m2 [expr {$cx - 0.15}] [expr {$tie_y - 0.15}] [expr {$cx + 0.15}] [expr {[head $name 1] + 0.15}]
     layout::via1 $cx $tie_y
 }
-set x [expr {$bank_right + 1.0}]
-layout::rect m1 [expr {$bank_right - 0.5}] [expr {$tie_y - 0.08}] [expr {$x + 0.15}] [expr {$tie_y + 0.08}]
-layout::via1 $x $tie_y
-set ty $channel_y(bankbottom,vss)
-layout::via2 $x $ty
-layout::rect m2 [expr {$x - 0.15}] [expr {$ty - 0.15}] [expr {$x + 0.15}] [expr {$tie_y + 0.15}]
-reach bankbottom vss $x
+layout::bank_tie $bank_right $tie_y
 
 # Channel tracks (metal3) from their metal4 track to their last stub
 array set span {}
@@ -433,14 +331,7 @@ foreach a $stubs {
 }
 if {[llength $meets]} { error "metal2 stubs meet: [join $meets {, }]" }
 
-# EXTBlock over every resistor, which Magic leaves out of its GDS
-set blocks {}
-foreach name [names_of $bank] {
-    lassign $placed($name) cx cy w l
-    set dx [expr {$w / 2.0 + 0.18}]
-    set dy [expr {$l / 2.0 + 0.43 + 0.18}]
-    lappend blocks [list [expr {$cx - $dx}] [expr {$cy - $dy}] [expr {$cx + $dx}] [expr {$cy + $dy}]]
-}
+set blocks [layout::resistor_blocks [layout::names_of $bank]]
 
 layout::write_gds tia build/layout/tia.gds
 layout::add_gds_rects build/layout/tia.gds tia 111 0 $blocks

@@ -29,12 +29,15 @@ In inv RA takes the 2nd and 5th of six places among RB, for the tap's 2:1. A dum
 of both banks (both ends on vss), and RZ stands outside the dummies. The chain segments alternate
 their ends, so every joint inside a chain is one short metal3 track above or below the bank.
 
-============  =======================  ========================
-block         outline (GDS)            area
-============  =======================  ========================
-half          149.98 x 208.86 um       31,325 um2
-inv           123.38 x 131.70 um       16,249 um2
-============  =======================  ========================
+============  =======================  ========================  ========================
+block         first draw (GDS)         area                      as committed
+============  =======================  ========================  ========================
+half          149.98 x 208.86 um       31,325 um2                155.98 x 212.46 um, 33,140 um2
+inv           123.38 x 131.70 um       16,249 um2                129.38 x 154.50 um, 19,989 um2
+============  =======================  ========================  ========================
+
+The blocks grew with the spacing of o1 and o1m (the section on the coupling of the first stage's
+outputs below).
 
 half's height is the bank's (RI and RF segments of 192 um), and the rows and caps fill only the
 lower 116 um beside it. inv's bank is 97 um tall, shorter than its rows and caps, so the tracks

@@ -100,9 +100,12 @@ Cause
 
 Fix
    The metal4 tracks were reordered so that every signal node has a bias line or an enable on
-   each side. a fell to 132 fF and f1 to f2 to 28 fF, and the same run gave 58.6 deg. The rest
-   lies in the floorplan and is still open: a and b run over six rows, from the output NMOS to
-   the output PMOS, and f1 and f2 stay side by side in the channels.
+   each side. a fell to 132 fF and f1 to f2 to 28 fF, and the same run gave 58.6 deg. In the
+   macro with the whole signal path drawn, tia_pm reads 58.5, 62.8 and 52.7 deg at tt, ss_cold
+   and ff_hot (run O), against 68.8, 71.1 and 65.7 deg with the TIA's schematic (run I), so the
+   45 deg row holds with 7.7 deg to spare at ff_hot. The rest of the loss lies in the floorplan
+   and is not mended: a and b run over six rows, from the output NMOS to the output PMOS, and f1
+   and f2 stay side by side in the channels.
 
 What LVS sees of R_F
 --------------------
@@ -110,9 +113,9 @@ What LVS sees of R_F
 The planted fault ``tia_rf_short`` joins the two ends of one segment on metal2, which leaves
 fifteen segments from fb to sum. We expected LVS to pass it, but it does not: netgen drops the
 shorted segment, merges the other fifteen in series and compares the length, 1440 um against
-the schematic's 1536 um. The fault is therefore listed twice, once for the transresistance row
-and once for LVS, and both catch it. The row still matters for what LVS lets through, such as a
-bent segment, whose length it accepts within 2 w a bend.
+the schematic's 1536 um. The fault is listed once, for the transresistance row, and LVS fails on
+it as well. The row still matters for what LVS lets through, such as a bent segment, whose length
+it accepts within 2 w a bend.
 
 Transresistance row
 -------------------

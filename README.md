@@ -74,8 +74,8 @@ and the main curves.
 Every figure below comes from ngspice 45 with the kit's corner models. The array, the conveyor, the input
 buffers, the X level shifts and the TIA are simulated as drawn and extracted (capacitance only), and the bias
 block, the clamp and the level shifters as leaf schematics with junction areas, with the estimated wire loads
-of spice/camdcc.spice between the blocks. "run M" is a clean-clone `.ci/run` with an empty HOME on the circuit
-as committed (2026-12-25, commit 67266b8), from a folder whose path has capital letters: `signoff run` of every
+of spice/camdcc.spice between the blocks. "run O" is a clean-clone `.ci/run` with an empty HOME on the circuit
+as committed (2026-12-25, commit 5ffddda), from a folder whose path has capital letters: `signoff run` of every
 configuration in signoff/, each SIGNOFF PASS. Its model rows compare the Verilog-A model, fitted at each
 corner, with the transistors; the rows of the drawn blocks alone come from their own configurations. "record"
 is a make target outside CI. Mismatch figures are |mean| + 3 sigma of 30 fixed-seed samples. CI repeats every
@@ -83,74 +83,78 @@ row at every corner and prints the verdicts in its log.
 
 | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
-| function_tt: weighted-sum error, best fit | <= 1 % FS at tt | 0.23 % | | | run M |
-| function: weighted-sum error, best fit | <= 2 % FS | 0.23 % | 0.32 % | 0.13 % | run M |
-| thd: 1 Vpp 100 kHz, one channel full weight | <= -40 dB | -53.0 dB | -50.3 dB | -57.7 dB | run M |
-| thd_stretch | <= -50 dB at tt | -53.0 dB | | | run M |
-| thd_1meg (own): 1 Vpp 1 MHz, one channel full weight | <= -40 dB | -45.7 dB | -45.8 dB | -46.5 dB | run M |
-| bw: -3 dB into 2 pF | >= 2 MHz | 2.99 MHz | 2.33 MHz | 3.70 MHz | run M |
-| peaking (own): largest gain over the low-frequency gain | <= 1 dB | 0.02 dB | 0.00 dB | 0.70 dB | run M |
-| xoff: X1-X2 offset | <= 6 mV | 1.95 mV | 1.95 mV | 1.95 mV | run M |
-| xoff_stretch | <= 3 mV | 1.95 mV | 1.95 mV | 1.95 mV | run M |
-| out_offset (own): output at zero sum against vdd/2 | <= 45 mV | 24.2 mV | | 21.9 mV | run M |
-| in1..in4_offset (own): channel offsets referred to the input | <= 6 mV | 2.63 to 3.66 mV | | 2.66 to 3.63 mV | run M |
-| gain_mm: channel gain mismatch | <= 2 % | 0.76 % | | | run M |
-| wake: pd release to 1 % of the step | <= 2 us | 1.29 us | 1.35 us | 1.25 us | run M |
-| ipd: power-down current with the iref pin's | <= 2 uA | 0.015 uA | 0.017 uA | 0.040 uA | run M |
-| iact: active current | <= 1.2 mA at tt | 0.959 mA | | | run M |
-| tia_pm: TIA loop, running and clamped, 0 and 100 C | >= 45 deg | 58.6 deg | 62.9 deg | 52.7 deg | run M |
-| x_pm: x1 loop at both ends of its current, 0 and 100 C | >= 45 deg | 71.0 deg | 75.1 deg | 66.3 deg | run M |
-| buf_pm: input buffers' loops, 0 and 100 C | >= 45 deg | 63.4 deg | 65.2 deg | 61.2 deg | run M |
-| startup: bias enable to 2 %, 0 and 100 C | <= 1 us | 0.25 us | 0.30 us | 0.20 us | run M |
-| headroom (own): least V_DS - V_DSsat in tia, mdcc, lshift, 0 and 100 C | >= 50 mV | 134.8 mV | 127.9 mV | 114.9 mV | run M |
-| wake_clamp (own): out against vdd/2 while clamped | <= 20 mV | 1.9 mV | 2.2 mV | 3.4 mV | run M |
-| wake_ready (own): output error when ready rises | <= 1 % | 0.007 % | 0.028 % | 0.010 % | run M |
-| wake_x (own): X1 and X2 against B at clamp release, worse side | <= 2 mV | 0.09 mV | 0.19 mV | 1.13 mV | run M |
-| wake_x_diff (own): X1 - X2 at clamp release | <= 1 mV | 0.049 mV | 0.035 mV | 0.448 mV | run M |
-| wake_overshoot (own): output past its final value after clamp release | <= 5 % | 0.000 % | 0.000 % | 0.023 % | run M |
-| vb_pin (own): DC current of vb | <= 0.5 uA | 0.024 uA | 0.035 uA | 0.111 uA | run M |
-| x_common (own): common X against B | <= 1 mV | 0.11 mV | 0.14 mV | 0.49 mV | run M |
-| pair_h2 (stretch): one pair alone, worst of 0/27/100 C | <= -46 dB | -28.3 dB | | | run M |
-| pair_bal_h3 (stretch): balanced channel at half swing, worst of 0/27/100 C | <= -46 dB | -51.5 dB | | | run M |
-| model: Verilog-A model against transistors, DC weighted sum | <= 2 % FS | 0.18 % | 0.23 % | 0.19 % | run M |
-| model_pole (own): fitted pole, -3 dB from in1 at full weight | >= 2 MHz | 2.99 MHz | 2.33 MHz | 3.70 MHz | run M |
-| model_swing (own): fitted output at a sum of +-2 V inside 0.3 V to vdd - 0.3 V | >= 0 mV | 529 mV | 228 mV | 939 mV | run M |
-| seq_bench: failed checks of the sequencer around the model | 0 | 0 | | | run M |
-| seq_reset: unknown outputs after reset, Icarus | 0 | 0 | | | run M |
-| seq_setup: worst setup slack at slow and fast, 5 % derate, routed | >= 0 ns | 78.68 ns | | | run M |
-| seq_hold: worst hold slack at slow and fast, 5 % derate, routed | >= 0 ns | 0.10 ns | | | run M |
-| seq_route: detailed-route and antenna violations | 0 | 0 | | | run M |
-| tia rt (own): DC transresistance against sixteen kit R_F segments, extracted tia alone | +- 1 % | -0.0004 % | -0.0004 % | -0.0004 % | run M |
-| half gain (own): gain against -1/2 from the in pin, extracted half alone | +- 1 % | 0.162 % | 0.168 % | 0.148 % | run M |
-| inv tap_gain (own): tap follower's gain against 1/2, extracted inv alone | +- 1 % | 0.126 % | 0.129 % | 0.134 % | run M |
-| lshift shift (own): follower drain to sink gate at the X loop's rest, extracted lshift alone | 630 to 1110 mV | 941.5 mV | 1033.6 mV | 811.7 mV | run M |
-| array bal_h3 (own): balanced channel, worst of four, extracted array alone | <= -46 dB | -53.3 dB | -50.4 dB | -59.3 dB | run M |
-| x_track (own): X1 against B over the X current range, extracted mdcc alone | <= 1 mV | 0.10 mV | 0.11 mV | 0.40 mV | run M |
-| z_leak (own): common X current reaching z at 2 MHz, extracted mdcc alone | <= 3 % | 1.67 % | 1.99 % | 1.52 % | run M |
-| lub, metal_wide (own rule script) on the six drawn blocks | 0 | 0, 0 | | | run M |
+| function_tt: weighted-sum error, best fit | <= 1 % FS at tt | 0.23 % | | | run O |
+| function: weighted-sum error, best fit | <= 2 % FS | 0.23 % | 0.32 % | 0.13 % | run O |
+| thd: 1 Vpp 100 kHz, one channel full weight | <= -40 dB | -53.0 dB | -50.3 dB | -57.7 dB | run O |
+| thd_stretch | <= -50 dB at tt | -53.0 dB | | | run O |
+| thd_1meg (own): 1 Vpp 1 MHz, one channel full weight | <= -40 dB | -45.7 dB | -45.8 dB | -46.5 dB | run O |
+| bw: -3 dB into 2 pF | >= 2 MHz | 2.99 MHz | 2.33 MHz | 3.70 MHz | run O |
+| peaking (own): largest gain over the low-frequency gain | <= 1 dB | 0.02 dB | 0.00 dB | 0.70 dB | run O |
+| xoff: X1-X2 offset | <= 6 mV | 1.95 mV | 1.95 mV | 1.95 mV | run O |
+| xoff_stretch | <= 3 mV | 1.95 mV | 1.95 mV | 1.95 mV | run O |
+| out_offset (own): output at zero sum against vdd/2 | <= 45 mV | 24.2 mV | | 21.9 mV | run O |
+| in1..in4_offset (own): channel offsets referred to the input | <= 6 mV | 2.63 to 3.66 mV | | 2.66 to 3.63 mV | run O |
+| gain_mm: channel gain mismatch | <= 2 % | 0.76 % | | | run O |
+| wake: pd release to 1 % of the step | <= 2 us | 1.29 us | 1.36 us | 1.26 us | run O |
+| ipd: power-down current with the iref pin's | <= 2 uA | 0.015 uA | 0.017 uA | 0.040 uA | run O |
+| iact: active current | <= 1.2 mA at tt | 0.959 mA | | | run O |
+| tia_pm: TIA loop, running and clamped, 0 and 100 C | >= 45 deg | 58.5 deg | 62.8 deg | 52.7 deg | run O |
+| x_pm: x1 loop at both ends of its current, 0 and 100 C | >= 45 deg | 71.0 deg | 75.1 deg | 66.3 deg | run O |
+| buf_pm: input buffers' loops, 0 and 100 C | >= 45 deg | 63.3 deg | 65.2 deg | 61.2 deg | run O |
+| startup: bias enable to 2 %, 0 and 100 C | <= 1 us | 0.25 us | 0.30 us | 0.20 us | run O |
+| headroom (own): least V_DS - V_DSsat in tia, mdcc, lshift, 0 and 100 C | >= 50 mV | 134.8 mV | 127.9 mV | 114.9 mV | run O |
+| wake_clamp (own): out against vdd/2 while clamped | <= 20 mV | 1.9 mV | 2.2 mV | 3.4 mV | run O |
+| wake_ready (own): output error when ready rises | <= 1 % | 0.006 % | 0.028 % | 0.010 % | run O |
+| wake_x (own): X1 and X2 against B at clamp release, worse side | <= 2 mV | 0.09 mV | 0.19 mV | 1.13 mV | run O |
+| wake_x_diff (own): X1 - X2 at clamp release | <= 1 mV | 0.049 mV | 0.035 mV | 0.445 mV | run O |
+| wake_overshoot (own): output past its final value after clamp release | <= 5 % | 0.000 % | 0.000 % | 0.025 % | run O |
+| vb_pin (own): DC current of vb | <= 0.5 uA | 0.024 uA | 0.035 uA | 0.111 uA | run O |
+| vb_rest (own): DC current of vb at the bw bench's operating point | <= 0.5 uA | 0.024 uA | 0.034 uA | 0.111 uA | run O |
+| x_common (own): common X against B | <= 1 mV | 0.11 mV | 0.14 mV | 0.49 mV | run O |
+| pair_h2 (stretch): one pair alone, worst of 0/27/100 C | <= -46 dB | -28.3 dB | | | run O |
+| pair_bal_h3 (stretch): balanced channel at half swing, worst of 0/27/100 C | <= -46 dB | -51.5 dB | | | run O |
+| model: Verilog-A model against transistors, DC weighted sum | <= 2 % FS | 0.18 % | 0.23 % | 0.19 % | run O |
+| model_pole (own): fitted pole, -3 dB from in1 at full weight | >= 2 MHz | 2.99 MHz | 2.33 MHz | 3.70 MHz | run O |
+| model_swing (own): fitted output at a sum of +-2 V inside 0.3 V to vdd - 0.3 V | >= 0 mV | 529 mV | 228 mV | 939 mV | run O |
+| seq_bench: failed checks of the sequencer around the model | 0 | 0 | | | run O |
+| seq_reset: unknown outputs after reset, Icarus | 0 | 0 | | | run O |
+| seq_setup: worst setup slack at slow and fast, 5 % derate, routed | >= 0 ns | 78.68 ns | | | run O |
+| seq_hold: worst hold slack at slow and fast, 5 % derate, routed | >= 0 ns | 0.10 ns | | | run O |
+| seq_route: detailed-route and antenna violations | 0 | 0 | | | run O |
+| tia rt (own): DC transresistance against sixteen kit R_F segments, extracted tia alone | +- 1 % | -0.0004 % | -0.0004 % | -0.0004 % | run O |
+| half gain (own): gain against -1/2 from the in pin, extracted half alone | +- 1 % | 0.162 % | 0.168 % | 0.148 % | run O |
+| inv tap_gain (own): tap follower's gain against 1/2, extracted inv alone | +- 1 % | 0.126 % | 0.129 % | 0.134 % | run O |
+| lshift shift (own): follower drain to sink gate at the X loop's rest, extracted lshift alone | 630 to 1110 mV | 941.5 mV | 1033.6 mV | 811.7 mV | run O |
+| array bal_h3 (own): balanced channel, worst of four, extracted array alone | <= -46 dB | -53.3 dB | -50.4 dB | -59.3 dB | run O |
+| x_track (own): X1 against B over the X current range, extracted mdcc alone | <= 1 mV | 0.10 mV | 0.11 mV | 0.40 mV | run O |
+| z_leak (own): common X current reaching z at 2 MHz, extracted mdcc alone | <= 3 % | 1.67 % | 1.99 % | 1.52 % | run O |
+| lub, metal_wide (own rule script) on the six drawn blocks | 0 | 0, 0 | | | run O |
 | cm_leak (record): common-mode leak at zero weighted sum, sum x = +-2 V | <= 1 % FS | 0.26 % FS | | | record |
 
 The iact row holds at tt alone. The headroom row reads the extracted conveyor's, level shifts' and TIA's
 devices by their extracted names. The sequencer's rows run once, with no corner of their own: seq_bench drives
 the Verilog-A model from the RTL, and seq_flow times the routed sequencer at the slow and fast Liberty corners
 itself (doc/sequencer.rst). The extracted leaves bring their devices finger by finger, each with a mismatch
-draw of its own, so run M's 30 samples are other draws than those of the schematic buffers, and the offsets
+draw of its own, so run O's 30 samples are other draws than those of the schematic buffers, and the offsets
 moved within their limits (xoff 1.83 to 1.95 mV, out_offset 21.7 to 24.2 mV at tt). The common-mode leak
 record was made on the conveyor with side 1's gate lag, before the input buffers' power-down switches, the
 bias block's kick, the clamp's tie and the drawn signal path; none of those touches the conveyor's side
-match, the source of the leak. Planted faults (`[[fault]]`): no_b_return and the TIA's doubled C_F (drawn) in
+match, the source of the leak. Planted faults (`[[fault]]`): no_b_return (caught by vb_rest) and the TIA's doubled C_F (drawn) in
 circuits, the array's swapped side and R_F one segment short in the layout, and a SETTLE state one cycle short
-in the logic; run M caught every one.
+in the logic; run O caught every one.
 
 ## Figures and power-down pin currents
 
 `make figures` runs the simulations below into build/records/figures/ and then doc/figures.py, which writes
 the PNGs in doc/figures/. Each PNG names in its caption the command and corner of its runs and what was
-simulated: leaf schematics with wire loads and the drawn array and conveyor extracted (capacitance only).
-None comes from the model; the gain figure plots the gain that the model bench fits to the transistors. The times are those of the `make figures` run that made the committed figures
-on this 8-core machine, with at most two ngspice runs at once and run I's planted faults sharing the machine
-for the first few minutes (about 17 minutes in all). The wake figure was drawn again from the same runs after
-its reader was given the wake record's three new columns.
+simulated. None comes from the model; the gain figure plots the gain that the model bench fits to the
+transistors. The committed curves (bandwidth, wake, transfer, offset, gain-temperature and distortion) were
+made before the signal path was drawn, on the circuit of run I with the array and conveyor extracted and the
+other leaves as schematics with wire loads, as their captions say; `make figures` has not been run again on the
+drawn signal path. Its THD and bandwidth rows in the table above differ from run I's by at most 0.3 dB and
+0.02 MHz at any corner. The times below are those of that earlier run on this
+8-core machine, with at most two ngspice runs at once. The six layout pictures are of the blocks as drawn now
+(`make layout-png`).
 
 | figure | what it shows | runs | time |
 |---|---|---|---|
@@ -159,7 +163,7 @@ its reader was given the wake record's three new columns.
 | transfer.png | DC output against the ideal weighted sum over the 16 mac vectors, and the error from the best-fit line | mac at tt, sequencer in Icarus | in the tt run |
 | offset.png | output and channel offsets of 30 mismatch samples | offset at tt and at ff_hot, `--samples 30 -j 2` | 178 s and 168 s |
 | mdcc-schematic.png, tia-schematic.png | the leaf schematics as drawn | xschem prints cells/*.sch | a few seconds |
-| array-layout.png, mdcc-layout.png | the drawn blocks with the kit's layer colours (also `make layout-png`) | build/layout/*.gds from `make layout` | a few seconds |
+| array-, mdcc-, half-, inv-, lshift- and tia-layout.png | the drawn blocks with the kit's layer colours (also `make layout-png`) | build/layout/*.gds from `make layout` | a few seconds |
 | gain-temperature.png | G fitted to the transistors at 0, 27 and 100 C at each process corner | model at tt, ss_cold and ff_hot, `--at temp=0,27,100 -j 2` | 54, 45 and 41 s |
 | distortion.png | THD, HD2 and HD3 of one channel at full weight against level (100 kHz) and frequency (1 Vpp) | thd at tt, `--at amp1=0.0625,0.125,0.25,0.5` and `--at f1=100k,300k,1meg`, `-j 2` | 188 and 82 s |
 
@@ -172,11 +176,12 @@ vdd 0.5 nA at tt and 20 nA at ff_hot, the iref pin is open (under 0.1 nA) and ou
 ## Sign-off
 
 The project needs the `signoff` command of this machine, which judges every row of the specification over
-corners and mismatch. Only a last line of `SIGNOFF PASS` is signed off. In run M every configuration ended
+corners and mismatch. Only a last line of `SIGNOFF PASS` is signed off. In run O every configuration ended
 `SIGNOFF PASS`. What is not met is listed, with its reason, in `signoff/pending`, which CI prints. No row of
-any configuration is pending. The list holds one line on the shared notes, which say that LVS does not
-compare resistor bodies: here netgen compares a series string's merged length, so the planted R_F fault fails
-LVS as well as the TIA's own row. The stretch row pair_h2 (one pair alone, without the balanced drive) is
+any configuration is pending. The list holds two lines of the project's own: CI's CPU time, 3.39 hours in
+run N against a budget of 3, and the shared notes' line that LVS does not compare resistor bodies (here
+netgen compares a series string's merged length, so the planted R_F fault fails LVS as well as the TIA's own
+row). The stretch row pair_h2 (one pair alone, without the balanced drive) is
 printed as missed and gates nothing. The corners and limits in `signoff/corners.toml`,
 `signoff/camdcc.limits.toml` and `signoff/camdcc8.limits.toml` are locked copies and are never edited here.
 
@@ -216,20 +221,20 @@ Records made outside CI, failures included, with the commands in their documents
     make pin-currents # every pin's current in power-down at tt, ss_cold and ff_hot (records/pin_currents.txt)
     make figures      # the datasheet's figures in doc/figures/, each from its own runs (see Figures)
 
-`make test` runs the configurations side by side, one make target each (`signoff-camdcc`,
-`signoff-array`, `signoff-mdcc`): on 4 or more cores camdcc gets all cores but one and the drawn blocks run
-one after another beside it on one core, and on fewer cores each runs alone on every core. CI's log prints each
-configuration's minutes and the total. In run I, on 8 cores, `make test` took 1080 s (18.0 minutes): camdcc
-17.5 minutes (13.0 in its rows and 4.5 in the planted faults), array 1.0 and mdcc 0.5, all three SIGNOFF PASS.
-Run J repeated it at commit b6f4d0c (documents, figures and a shared record reader changed since run I;
-after it only the bias schematic's comments, with its netlist unchanged, and documents), from
-/tmp/CiRunK/Camdcc: the same figures to the last digit and SIGNOFF PASS everywhere, in 1228 s
-(20.5 minutes; camdcc 15.0 minutes in its rows and 5.0 in the faults). Run K, the same CI at commit 994bf6b
-(only documents changed after run J), from /tmp/FinalCi.brqh/Camdcc, again gave the same figures and SIGNOFF
-PASS everywhere, in 963 s (16.1 minutes). All three are under CI's 30 minutes and around its 20-minute aim, so
-the time of each new drawn block must be found elsewhere.
-Run H, with the configurations one after another and microseconds of transient for every mismatch sample,
-took 35.8 minutes. `.ci/run` prints its own time in its last lines.
+`make test` runs the configurations side by side, one make target each (`signoff-camdcc` and one for each
+drawn block): on 4 or more cores camdcc runs on every core and the drawn blocks run one after another beside
+it at one job, and on fewer cores each runs alone on every core. CI's log prints each configuration's minutes,
+the total, and the CPU time of `make test` (user and system, children included). Run N, the clean-clone CI of the commit before run O (every configuration
+SIGNOFF PASS, the same figures but for the loop margins, which moved by at most 0.2 deg), took 27.7 minutes on
+8 cores with nothing else running (camdcc 27.1: 25.0 in its rows and 2.1 in the planted faults; the six drawn
+blocks 4.0 together beside it) and 3.39 hours of CPU, over the 3-hour budget, which stands in signoff/pending.
+Run O itself took 31.6 minutes and 3.44 hours of CPU because two `make figures` runs and Magic shared the
+machine for its first 25 minutes, so its time is no measure of CI. After run O the layout scripts were
+restructured to share their procedures (layout/common.tcl, layout/amplifier.tcl for half and inv): the six
+blocks' GDS, and the GDS of the three planted layout faults, were compared with those of run O's scripts layer
+by layer and label by label and are identical. The note on CI
+with the signal path drawn gives the earlier runs of this circuit (runs L, M and N) and what each change to the
+benches saved.
 
 ## Layout of the repository
 
