@@ -101,8 +101,8 @@ Fix
    The same sweep then took 26 s and gave the same response (largest difference 7e-10 over the
    record).
 
-Run O (commit 5ffddda) ended SIGNOFF PASS everywhere with the same figures as run N but for the loop
-margins (at most 0.2 deg apart). Its time, 31.6 minutes and 3.44 hours of CPU, is no measure: two
+Run O (commit 5ffddda) ended SIGNOFF PASS everywhere with run N's figures to the last digit, the loop
+margins included. Its time, 31.6 minutes and 3.44 hours of CPU, is no measure: two
 ``make figures`` runs and Magic shared the machine for its first 25 minutes, and every bench ran slower
 (xoff 2,769 s against 2,032 s in run N). buf_loop alone still fell from 1,815 to 1,630 s. The CPU
 time stays over the 3-hour budget (run N: 3.39 hours), and the mismatch operating points, about 180

@@ -225,7 +225,7 @@ Records made outside CI, failures included, with the commands in their documents
 drawn block): on 4 or more cores camdcc runs on every core and the drawn blocks run one after another beside
 it at one job, and on fewer cores each runs alone on every core. CI's log prints each configuration's minutes,
 the total, and the CPU time of `make test` (user and system, children included). Run N, the clean-clone CI of the commit before run O (every configuration
-SIGNOFF PASS, the same figures but for the loop margins, which moved by at most 0.2 deg), took 27.7 minutes on
+SIGNOFF PASS, with run O's figures to the last digit), took 27.7 minutes on
 8 cores with nothing else running (camdcc 27.1: 25.0 in its rows and 2.1 in the planted faults; the six drawn
 blocks 4.0 together beside it) and 3.39 hours of CPU, over the 3-hour budget, which stands in signoff/pending.
 Run O itself took 31.6 minutes and 3.44 hours of CPU because two `make figures` runs and Magic shared the
