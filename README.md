@@ -232,7 +232,8 @@ Run O itself took 31.6 minutes and 3.44 hours of CPU because two `make figures` 
 machine for its first 25 minutes, so its time is no measure of CI. After run O the layout scripts were
 restructured to share their procedures (layout/common.tcl, layout/amplifier.tcl for half and inv): the six
 blocks' GDS, and the GDS of the three planted layout faults, were compared with those of run O's scripts layer
-by layer and label by label and are identical. The note on CI
+by layer and label by label and are identical. Run P, the clean-clone CI of that restructure (commit c8f4304), ended SIGNOFF PASS everywhere in 22.8 minutes and 2.76
+ci:cpu-time  make test used 3.39 h of CPU in run N (27.7 min on 8 cores, nothing else running) against the 3 h budget that lets a 2-core machine finish; the mismatch operating points (about 180 samples of 15 to 25 s under gmin stepping) are the next lever hours of CPU with nothing else running. The note on CI
 with the signal path drawn gives the earlier runs of this circuit (runs L, M and N) and what each change to the
 benches saved.
 
