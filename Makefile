@@ -102,7 +102,7 @@ spectrum: $(addprefix model-fit-,$(MODEL_CORNERS))
 	python3 benches/model_records.py spectrum $(MODEL_CORNERS)
 
 # ---- co-simulation from a folder with capital letters (record) ----
-# seq_bench 60 times and the wake bench 3 times at tt, from a copy of the project under /tmp/CosimRepeat.XXXX/Camdcc,
+# seq_bench 60 times and the wake bench 3 times at tt, from a temporary copy of the project whose path has capital letters,
 # at most 4 runs at once (COSIM_JOBS). A run counts as hung when ngspice still runs after 5 times the bench's normal
 # time, 5 s for seq_bench and 100 s for wake at tt (on 8 busy cores), and is then killed.
 COSIM_JOBS ?= 4

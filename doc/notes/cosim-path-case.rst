@@ -40,7 +40,7 @@ within 0.2 s with ``the co-simulation did not load``.
 Record
 ------
 
-``make cosim-repeat`` copies the project to ``/tmp/CosimRepeat.XXXX/Camdcc``, builds it there and
+``make cosim-repeat`` copies the project to a temporary folder whose path has capital letters (CosimRepeat.XXXX/Camdcc), builds it there and
 runs ``seq_bench`` 60 times and the wake bench 3 times at tt (``signoff sim signoff/camdcc.toml
 wake --corner tt --samples 0``), each into its own folder under ``build/Repeat`` (for example
 ``build/Repeat/SeqBench07``). A run counts as hung when ngspice still runs after five times the
